@@ -1,0 +1,37 @@
+* Channel under test with its bench sources, shared by chan, zero and ripple
+.include spice/kenit.sp
+
+* TIMELINE
+* START rises at tstart. Its synchroniser and RST1 put the signal window at tsig (10 MHz clock),
+* and the ADC samples 50 ns before each hold ends.
+.param tstart=3u
+.param tsig=5.2052u
+.param trst2=39.2052u
+.param tsample1=37.1532u
+.param tsample2=71.1532u
+.param tstop=71.3u
+
+* SUPPLY, with optional ripple: 30 mV pp square wave at 3.3 MHz with 1 ns edges, one edge at tedge
+.param rip=0 tedge=0
+.param tripple='tedge - 0.5n - 151.515n*floor((tedge - 0.5n)/151.515n)'
+vsupply vdd_dc 0 {vdd}
+vripple vdd vdd_dc pulse(0 {rip} {tripple} 1n 1n 150.515n 303.03n)
+ibias vdd ibias 10u
+
+* CLOCK, RESET AND START through 50 ohm with 1 ns edges
+vclk clk_src 0 pulse(0 {vdd} 0 1n 1n 49n 100n)
+rclk clk_src clk 50
+vrst rst_src 0 pwl(0 0 500n 0 501n {vdd})
+rrst rst_src rst_n 50
+vstart start_src 0 pwl(0 0 {tstart} 0 {tstart+1n} {vdd} {tstart+500n} {vdd} {tstart+501n} 0)
+rstart start_src start 50
+
+* ECHO: ten bursts of A*exp(-alpha*tau)*sin(2*pi*f*tau), tau restarting every 3 us, through 1 kohm
+.param amp=0.15
+bburst vin_src 0 v = (time >= tsig && time < tsig + 30u) ?
++ amp*exp(-1e6*(time - tsig - 3u*floor((time - tsig)/3u)))*sin(2*pi*4e6*(time - tsig - 3u*floor((time - tsig)/3u))) : 0
+rsrc vin_src vin 1k
+
+* DUT with the 2 pF ADC sampling load
+xdut vdd 0 ibias vin vout clk rst_n start hold ref done kenit
+xadc vout 0 sky130_fd_pr__cap_mim_m3_1 W=31.6 L=31.6 MF=1 m=1

@@ -1,0 +1,18 @@
+* kenit noise: splitter with its core load, input-referred noise of (vpos - vneg)/2 from 10 kHz to 10 MHz
+.include benches/loads.inc
+* The sparse solver, since KLU gives wrong .noise results
+.options sparse
+vecho vin_src 0 dc 0 ac 1
+rsrc vin_src vin 1k
+xvcm vdd 0 ibn_vcm vref vsplit vcm_rst vcm_rst vcm
+xinv vdd 0 vin vsplit init init_b ibn_inv vneg vneg split_inv
+xnoninv vdd 0 vin vsplit init init_b ibn_noninv vpos vpos split_noninv
+xfollow vdd 0 vint ibn_out vout follower
+
+.control
+noise v(vpos, vneg) vecho dec 20 10k 10meg
+setplot noise2
+let split_noise_uv = inoise_total*1e6
+print split_noise_uv
+.endc
+.end

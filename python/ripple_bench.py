@@ -1,0 +1,78 @@
+"""Ripple bench: the 150 mV step without VDD ripple, and with a ripple edge 10 ns before each sampled instant.
+
+ngspice can't restart the Icarus co-simulation within one deck, so each run is a deck of its own.
+"""
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path.cwd()
+SEQUENCER = "build/rtl/sequencer.vvp"
+
+# Instants that freeze a ripple error: the RST1 and RST2 releases and the two ADC samples
+# (the timeline of benches/channel.inc)
+TARGETS = {"rst1": 5.2055e-6, "rst2": 39.2055e-6, "sample1": 37.1532e-6, "sample2": 71.1532e-6}
+RIPPLE_PP = 0.03
+EDGE_LEAD = 10e-9
+MEASURES = """
+.tran 2n {tstop} 0 5n
+.meas tran vout_sig find v(vout) at={tsample1}
+.meas tran vout_ref find v(vout) at={tsample2}
+"""
+
+
+def flatten(path, seen=()):
+    """The file with the project's .include lines read in, and the sequencer taken from the run folder."""
+    lines = []
+    for line in (ROOT / path).read_text().split("\n"):
+        match = re.match(r"\s*\.include\s+(\S+)", line, re.I)
+        if match and (ROOT / match[1]).is_file() and match[1] not in seen:
+            lines.append(flatten(match[1], (*seen, path)))
+        else:
+            lines.append(line.replace(f"$ROOT/{SEQUENCER}", "./sequencer.vvp"))
+    return "\n".join(lines)
+
+
+def step_change_pct(clean, rippled):
+    """Largest change of the step against the clean run, in percent of the clean step, as a magnitude."""
+    if not rippled:
+        raise ValueError("no rippled run")
+    if clean == 0:
+        raise ValueError("the clean step is zero")
+    return max(abs(step - clean) / abs(clean) * 100 for step in rippled)
+
+
+def run(folder, name, header, netlist, ripple, edge):
+    deck = folder / f"{name}.sp"
+    deck.write_text(f"* kenit ripple run {name}\n.include {header}\n.include {netlist}\n{flatten('benches/channel.inc')}\n"
+                    f".param rip={ripple} tedge={edge}\n{MEASURES}\n.end\n")
+    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True, timeout=3600)
+    log = done.stdout + done.stderr
+    (folder / f"{name}.log").write_text(log)
+    values = dict(re.findall(r"(?m)^(vout_sig|vout_ref)\s*=\s*(\S+)", log))
+    if done.returncode or re.search(r"(?im)^\s*error|simulation\(s\) aborted|timestep too small", log) or len(values) != 2:
+        raise RuntimeError(f"ripple run {name} failed; see {folder / (name + '.log')}")
+    return float(values["vout_sig"]) - float(values["vout_ref"])
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    link = folder / "sequencer.vvp"
+    link.unlink(missing_ok=True)
+    link.symlink_to(ROOT / SEQUENCER)
+    header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+
+    clean = run(folder, "clean", header, netlist, 0, 0)
+    rippled = {}
+    for name, instant in TARGETS.items():
+        rippled[name] = run(folder, name, header, netlist, RIPPLE_PP, instant - EDGE_LEAD)
+        print(f"ripple_{name}_pct = {abs(rippled[name] - clean) / abs(clean) * 100:.6g}")
+    print(f"step_clean_mv = {clean * 1000:.6g}")
+    print(f"ripple_pct = {step_change_pct(clean, list(rippled.values())):.6g}")
+
+
+if __name__ == "__main__":
+    sys.exit(main())

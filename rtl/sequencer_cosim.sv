@@ -1,0 +1,27 @@
+// Wrapper of the sequencer for ngspice d_cosim, with one input vector and one output vector.
+`timescale 1ns / 1ps
+module sequencer_cosim (
+    input  wire [2:0] pins_in,   // clk, rst_n, start
+    output wire [6:0] pins_out   // init_split, init_bias, rst_int, intg, hold, ref, done
+);
+
+    // ngspice can reject a time step after Icarus has taken an input edge from it, and then sends
+    // the edge again within a nanosecond. The inertial delay swallows the repeat.
+    wire #2 clk = pins_in[2];
+    wire #2 rst_n = pins_in[1];
+    wire #2 start = pins_in[0];
+
+    sequencer #(.CLK_HZ(`KENIT_CLK_HZ)) core (
+        .clk(clk),
+        .rst_n(rst_n),
+        .start(start),
+        .init_split(pins_out[6]),
+        .init_bias(pins_out[5]),
+        .rst_int(pins_out[4]),
+        .intg(pins_out[3]),
+        .hold(pins_out[2]),
+        .ref_window(pins_out[1]),
+        .done(pins_out[0])
+    );
+
+endmodule
