@@ -7,9 +7,12 @@
 * STEP, with the drift of each window (residual_mv is the step here, and no row reads it)
 .include benches/window_measures.inc
 
-* POWER over the measurement, supply and bias current together
+* POWER over the measurement and while idle. The bench's bias current is drawn from VDD, so
+* the supply current holds both.
 .meas tran isupply avg i(vsupply) from={tsig} to={tsample2}
-.meas tran power_mw param='(10u - isupply)*vdd*1000'
+.meas tran power_mw param='-isupply*vdd*1000'
+.meas tran isupply_idle avg i(vsupply) from={tstart - 1u} to={tstart}
+.meas tran idle_power_mw param='-isupply_idle*vdd*1000'
 
 * SEQUENCE CHECK: hold high at both samples, integration starting where the bursts do
 .meas tran hold_at_sample1 find v(hold) at={tsample1}

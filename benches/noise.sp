@@ -2,6 +2,9 @@
 .include benches/loads.inc
 * The sparse solver, since KLU gives wrong .noise results
 .options sparse
+* ngspice's 1 pS gmin across every junction would outweigh the pseudo-resistors and set the held
+* nodes' operating point, which the init switches set in the channel.
+.options gmin=1e-15
 vecho vin_src 0 dc 0 ac 1
 rsrc vin_src vin 1k
 xvcm vdd 0 ibn_vcm vref vsplit vcm_rst vcm_rst vcm

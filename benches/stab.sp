@@ -4,6 +4,9 @@
 * node that it drives, and the loop gain is -v(amp)/v(driven node).
 * The vcm_rst buffer is seen in reset, with the integrating capacitor on it.
 .options sparse
+* ngspice's 1 pS gmin across every junction would outweigh the pseudo-resistors and set the held
+* nodes' operating point, which the init switches set in the channel.
+.options gmin=1e-15
 vecho vin_src 0 dc 0
 rsrc vin_src vin 1k
 xvcm vdd 0 ibn_vcm vref vsplit vcm_rst vcm_fb vcm
@@ -16,6 +19,12 @@ xfollow vdd 0 vint ibn_out buf_amp vout follower_loop
 vinj_buf vout buf_amp dc 0 ac 0
 
 .control
+* OPERATING POINT: each stage output at its DC level
+op
+let op_inv_offset_mv = (v(vneg) - v(vsplit))*1000
+let op_noninv_offset_mv = (v(vpos) - v(vsplit))*1000
+let op_buf_offset_mv = (v(vout) - v(vint))*1000
+print op_inv_offset_mv op_noninv_offset_mv op_buf_offset_mv
 
 * INVERTING STAGE
 alter @vinj_inv[acmag] = 1

@@ -11,9 +11,9 @@ xcf out sum sky130_fd_pr__cap_mim_m3_1 W=31.6 L=31.6 MF=1 m=1
 * init switch, minimum lvt devices for little charge on the summing node
 xsn sum init out vss sky130_fd_pr__nfet_01v8_lvt L=0.35 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 mult=1 m=1
 xsp sum init_b out vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 mult=1 m=1
-* pseudo-resistor across Cf, standard-Vt PMOS held off for a corner under 10 Hz at 85 C
-xpr1 sum sum mid_pr mid_pr sky130_fd_pr__pfet_01v8 L=4 W=0.42 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 sa=0 sb=0 sd=0 mult=1 m=1
-xpr2 out out mid_pr mid_pr sky130_fd_pr__pfet_01v8 L=4 W=0.42 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 sa=0 sb=0 sd=0 mult=1 m=1
+* pseudo-resistor across Cf, lvt PMOS held off: about 7 Gohm at 85 C, 10 Hz with 2 pF
+xpr1 sum sum mid_pr mid_pr sky130_fd_pr__pfet_01v8_lvt L=8 W=0.42 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 sa=0 sb=0 sd=0 mult=1 m=1
+xpr2 out out mid_pr mid_pr sky130_fd_pr__pfet_01v8_lvt L=8 W=0.42 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 sa=0 sb=0 sd=0 mult=1 m=1
 * wire loads
 cw_sum sum vss 10f
 cw_out out vss 20f
@@ -26,8 +26,8 @@ xota vdd vss hi out amp ibias ota
 xcin vin hi sky130_fd_pr__cap_mim_m3_1 W=31.6 L=31.6 MF=1 m=1
 xsn hi init vsplit vss sky130_fd_pr__nfet_01v8_lvt L=0.35 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 mult=1 m=1
 xsp hi init_b vsplit vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 mult=1 m=1
-xpr1 hi hi mid_pr mid_pr sky130_fd_pr__pfet_01v8 L=4 W=0.42 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 sa=0 sb=0 sd=0 mult=1 m=1
-xpr2 vsplit vsplit mid_pr mid_pr sky130_fd_pr__pfet_01v8 L=4 W=0.42 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 sa=0 sb=0 sd=0 mult=1 m=1
+xpr1 hi hi mid_pr mid_pr sky130_fd_pr__pfet_01v8_lvt L=8 W=0.42 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 sa=0 sb=0 sd=0 mult=1 m=1
+xpr2 vsplit vsplit mid_pr mid_pr sky130_fd_pr__pfet_01v8_lvt L=8 W=0.42 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 sa=0 sb=0 sd=0 mult=1 m=1
 cw_hi hi vss 10f
 cw_out out vss 20f
 .ends split_noninv

@@ -21,16 +21,16 @@ C {sky130_fd_pr/res_high_po_0p35.sym} 100 -250 0 0 {name=R2 L=200 model=res_high
 C {devices/lab_pin.sym} 100 -280 0 1 {name=l4 lab=top}
 C {devices/lab_pin.sym} 100 -220 0 1 {name=l5 lab=tapref}
 C {devices/lab_pin.sym} 80 -250 0 0 {name=l6 lab=vss}
-C {sky130_fd_pr/res_high_po_0p35.sym} 100 -150 0 0 {name=R3 L=200 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 100 -150 0 0 {name=R3 L=176 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 100 -180 0 1 {name=l7 lab=tapref}
 C {devices/lab_pin.sym} 100 -120 0 1 {name=l8 lab=tapsplit}
 C {devices/lab_pin.sym} 80 -150 0 0 {name=l9 lab=vss}
 T {keep R3 + R4 at 400 um} 40 -225 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 100 -50 0 0 {name=R4 L=200 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 100 -50 0 0 {name=R4 L=224 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 100 -80 0 1 {name=l10 lab=tapsplit}
 C {devices/lab_pin.sym} 100 -20 0 1 {name=l11 lab=vss}
 C {devices/lab_pin.sym} 80 -50 0 0 {name=l12 lab=vss}
-T {vsplit = VDD * R4 / 800 um} 40 -125 0 0 0.2 0.2 {}
+T {vsplit = VDD * R4 / 800 um = 0.28 VDD, centre of the splitter OTA window at every corner} 40 -125 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 350 -300 0 0 {name=R5 L=200 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 350 -330 0 1 {name=l13 lab=tapref}
 C {devices/lab_pin.sym} 350 -270 0 1 {name=l14 lab=vref}
