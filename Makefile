@@ -2,7 +2,7 @@ XSCHEM_CELLS := ota ota_out bias vcm sqr rep integ
 NETLISTS := $(patsubst %,build/xschem/%.spice,$(XSCHEM_CELLS))
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RTL := rtl/sequencer.sv rtl/sequencer_cosim.sv
-CORNER_DECKS := benches/core_op.sp benches/ota_range.sp
+CORNER_DECKS := benches/core_kc.sp benches/core_op.sp benches/ota_range.sp
 
 .PHONY: all netlists rtl chan signoff test margins clean
 
@@ -40,7 +40,7 @@ test: all
 	python3 -m pytest -q tests
 	$(MAKE) signoff
 
-# Operating margins of the core and the OTAs at tt and the three 1.62 V corners (recorded in doc/)
+# Core coupling gain and operating margins of the core and the OTAs at tt and the three 1.62 V corners (recorded in doc/)
 margins: all
 	python3 python/corner_runs.py $(CORNER_DECKS) >build/margins.txt
 	cat build/margins.txt

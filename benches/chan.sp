@@ -1,7 +1,7 @@
 * kenit chan: whole channel, 150 mV bursts in the signal window, idle reference window
 .include benches/channel.inc
-.options method=gear reltol=1e-4
-.save v(vout) v(xdut.vint) v(xdut.vcm_rst) v(hold) v(xdut.intg) v(xdut.rst_int) i(vsupply)
+.options method=gear reltol=1e-7
+.save v(vout) v(xdut.vint) v(xdut.vcm_rst) v(hold) v(xdut.intg) v(xdut.rst_int) i(vsupply) @m.xdut.xcore.xsqr.xm15.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xcore.xsqr.xm15.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xdut.xcore.xrep.xm13.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xcore.xrep.xm13.msky130_fd_pr__nfet_01v8[vdsat]
 .tran 2n {tstop} 0 5n
 
 * STEP, with the drift of each window (residual_mv is the step here, and no row reads it)
@@ -20,12 +20,6 @@
 .meas tran intg_rise when v(xdut.intg)={vdd/2} rise=1
 .meas tran sig_start_error_ns param='(intg_rise - tsig)*1e9'
 
-* RESET LEVELS at both releases (R4)
-.meas tran vcm_rst1 find v(xdut.vcm_rst) when v(xdut.rst_int)={vdd/2} fall=1
-.meas tran vcm_rst2 find v(xdut.vcm_rst) when v(xdut.rst_int)={vdd/2} fall=2
-.meas tran vcm_rst_diff_uv param='(vcm_rst1 - vcm_rst2)*1e6'
-
-* FOLLOWER ERROR at the end of SIG (R3)
-.meas tran vint_end find v(xdut.vint) at={tsample1}
-.meas tran follower_error_mv param='(vout_sig - vint_end)*1000'
+* DESIGN REVIEW FIGURES (R3, R4, R9)
+.include benches/review_measures.inc
 .end

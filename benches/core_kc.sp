@@ -4,7 +4,6 @@
 
 * SUPPLIES AND BIAS
 vdd vdd 0 {vdd}
-vsplit vsplit 0 0.45
 vcm vcm_rst 0 0.9
 vdump vdump 0 0.9
 vint vint 0 0.9
@@ -24,7 +23,7 @@ vinb intg_b 0 0
 vpos vpos 0 dc 0.45 sin(0.45 10m 4meg 2u)
 vneg vneg 0 0.45
 
-xcore vdd 0 vpos vneg vsplit init_bias init_bias_b intg intg_b rst_int rst_int_b vcm_rst vdump
+xcore vdd 0 vpos vneg init_bias init_bias_b intg intg_b rst_int rst_int_b vcm_rst vdump
 + ibp_rep ibp_ncas ibn_pcas vint core
 
 .options reltol=1e-5 abstol=1e-14 chgtol=1e-17

@@ -6,7 +6,6 @@
 vdd vdd 0 {vdd}
 vpos vpos 0 0.45
 vneg vneg 0 0.45
-vsplit vsplit 0 0.45
 vcm vcm_rst 0 {vdd/2}
 vdump vdump 0 1.33
 vint vint 0 1.33
@@ -28,7 +27,7 @@ vgn xcore.xsqr.gn ibp_rep dc 0
 vgs1 xcore.xrep.gs1 ibp_rep dc 0
 vgs2 xcore.xrep.gs2 ibp_rep dc 0
 
-xcore vdd 0 vpos vneg vsplit init_bias init_bias_b intg intg_b rst_int rst_int_b vcm_rst vdump
+xcore vdd 0 vpos vneg init_bias init_bias_b intg intg_b rst_int rst_int_b vcm_rst vdump
 + ibp_rep ibp_ncas ibn_pcas vint core
 
 .control

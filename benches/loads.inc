@@ -12,5 +12,5 @@ vrst_b rst_b 0 {(1-ctl_rst)*vdd}
 vintg intg 0 {ctl_intg*vdd}
 vintg_b intg_b 0 {(1-ctl_intg)*vdd}
 xbias vdd 0 ibias ibn_inv ibn_noninv ibn_out ibn_vcm ibp_rep ibp_ncas ibn_pcas bias
-xcore vdd 0 vpos vneg vsplit init init_b intg intg_b rst rst_b vcm_rst vout ibp_rep ibp_ncas ibn_pcas vint core
+xcore vdd 0 vpos vneg init init_b intg intg_b rst rst_b vcm_rst vout ibp_rep ibp_ncas ibn_pcas vint core
 xadc vout 0 sky130_fd_pr__cap_mim_m3_1 W=31.6 L=31.6 MF=1 m=1

@@ -12,12 +12,18 @@ from pathlib import Path
 ROOT = Path.cwd()
 SEQUENCER = "build/rtl/sequencer.vvp"
 
-# Instants that freeze a ripple error: the RST1 and RST2 releases and the two ADC samples
-# (the timeline of benches/channel.inc)
-TARGETS = {"rst1": 5.2055e-6, "rst2": 39.2055e-6, "sample1": 37.1532e-6, "sample2": 71.1532e-6}
+# Instants that freeze a ripple error: the RST1 and RST2 releases (the starts of the windows) and
+# the two ADC samples, read from the benches' own timeline
+TIMELINE = {name: float(value) * 1e-6 for name, value in
+            re.findall(r"(?m)^\.param (tsig|trst2|tsample1|tsample2)=([0-9.]+)u$",
+                       (ROOT / "benches" / "channel.inc").read_text())}
+TARGETS = {"rst1": TIMELINE["tsig"], "rst2": TIMELINE["trst2"],
+           "sample1": TIMELINE["tsample1"], "sample2": TIMELINE["tsample2"]}
 RIPPLE_PP = 0.03
 EDGE_LEAD = 10e-9
+# the channel bench's accuracy, which the pair's floating gates need
 MEASURES = """
+.options method=gear reltol=1e-7
 .tran 2n {tstop} 0 5n
 .meas tran vout_sig find v(vout) at={tsample1}
 .meas tran vout_ref find v(vout) at={tsample2}

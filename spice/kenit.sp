@@ -34,7 +34,7 @@ xbuf_done seq_done vss vss vdd vdd done sky130_fd_sc_hd__buf_2
 xbias vdd vss ibias ibn_inv ibn_noninv ibn_out ibn_vcm ibp_rep ibp_ncas ibn_pcas bias
 xvcm vdd vss ibn_vcm vref vsplit vcm_rst vcm_rst vcm
 xsplit vdd vss vin vsplit init_split init_split_b ibn_inv ibn_noninv vpos vneg splitter
-xcore vdd vss vpos vneg vsplit init_bias init_bias_b intg intg_b rst_int rst_int_b vcm_rst vout ibp_rep ibp_ncas ibn_pcas vint core
+xcore vdd vss vpos vneg init_bias init_bias_b intg intg_b rst_int rst_int_b vcm_rst vout ibp_rep ibp_ncas ibn_pcas vint core
 xfollow vdd vss vint ibn_out vout follower
 
 * wire loads of the control lines

@@ -7,14 +7,18 @@ from pathlib import Path
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
-TIMELINE = {"tsig": 5.2052e-6, "trst2": 39.2052e-6, "tsample1": 37.1532e-6, "tsample2": 71.1532e-6}
+# the channel benches' own timeline, read from the file that they include
+TIMELINE = {name: float(value) * 1e-6 for name, value in
+            re.findall(r"(?m)^\.param (tsig|trst2|tsample1|tsample2|tstop)=([0-9.]+)u$",
+                       (ROOT / "benches" / "channel.inc").read_text())}
+assert len(TIMELINE) == 5, "the timeline of benches/channel.inc was not read"
 
 
 def held_output(sig_start, sig_end, ref_start, ref_end):
     """A PWL VOUT that holds each level around the instants that the measures sample."""
     t = TIMELINE
     points = [(0, sig_start), (t["tsig"], sig_start), (t["tsample1"] - 1e-6, sig_end), (t["trst2"] - 1e-6, sig_end),
-              (t["trst2"] - 0.5e-6, ref_start), (t["trst2"], ref_start), (t["tsample2"] - 1e-6, ref_end), (72e-6, ref_end)]
+              (t["trst2"] - 0.5e-6, ref_start), (t["trst2"], ref_start), (t["tsample2"] - 1e-6, ref_end), (t["tstop"], ref_end)]
     return " ".join(f"{time:.6e} {volts}" for time, volts in points)
 
 
@@ -22,7 +26,7 @@ def measure(tmp_path, source):
     params = " ".join(f"{name}={value}" for name, value in TIMELINE.items())
     deck = tmp_path / "deck.sp"
     deck.write_text(f"* window measures\n.param {params}\n{source}\n"
-                    f".include {ROOT}/benches/window_measures.inc\n.tran 10n 72u\n.end\n")
+                    f".include {ROOT}/benches/window_measures.inc\n.tran 10n {TIMELINE['tstop']}\n.end\n")
     (tmp_path / ".spiceinit").write_text("set num_threads=1\n")
     done = subprocess.run(["ngspice", "-b", deck.name], cwd=tmp_path, capture_output=True, text=True, timeout=120)
     found = {}

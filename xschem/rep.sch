@@ -6,7 +6,8 @@ S {}
 E {}
 C {devices/iopin.sym} -600 -600 0 0 {name=p1 lab=vdd}
 C {devices/iopin.sym} -600 -580 0 0 {name=p2 lab=vss}
-C {devices/ipin.sym} -600 -560 0 0 {name=p3 lab=vsplit}
+C {devices/ipin.sym} -600 -560 0 0 {name=p3 lab=vpos}
+C {devices/ipin.sym} -600 -360 0 0 {name=p13 lab=vneg}
 C {devices/ipin.sym} -600 -540 0 0 {name=p4 lab=init_bias}
 C {devices/ipin.sym} -600 -520 0 0 {name=p5 lab=init_bias_b}
 C {devices/ipin.sym} -600 -500 0 0 {name=p6 lab=intg}
@@ -17,10 +18,14 @@ C {devices/iopin.sym} -600 -420 0 0 {name=p10 lab=ibn_pcas}
 C {devices/iopin.sym} -600 -400 0 0 {name=p11 lab=vint}
 C {devices/iopin.sym} -600 -380 0 0 {name=p12 lab=vdump}
 T {SINK GATE BIAS AND COUPLING} 0 -700 0 0 0.3 0.3 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 -600 0 0 {name=C1 model=cap_mim_m3_1 W=30.6 L=30.6 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 -600 0 0 {name=C1 model=cap_mim_m3_1 W=21.6 L=21.6 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 -630 0 1 {name=l1 sig_type=std_logic lab=gs1}
-C {devices/lab_pin.sym} 0 -570 0 1 {name=l2 sig_type=std_logic lab=vsplit}
-T {Cc, 5.7 x Cgate, kc 0.85 sets K} 60 -620 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 0 -570 0 1 {name=l2 sig_type=std_logic lab=vpos}
+T {half of Cc to each splitter output: the sink gate follows their common mode, so any common-mode drift of the splitter reaches pair and sink alike} 60 -620 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -200 -600 0 0 {name=C3 model=cap_mim_m3_1 W=21.6 L=21.6 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} -200 -630 0 1 {name=l105 sig_type=std_logic lab=gs1}
+C {devices/lab_pin.sym} -200 -570 0 1 {name=l106 sig_type=std_logic lab=vneg}
+T {other half of Cc} -140 -620 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 -600 0 0 {name=M1 L=4 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 320 -570 0 1 {name=l3 sig_type=std_logic lab=gs1_pr}
 C {devices/lab_pin.sym} 280 -600 0 0 {name=l4 sig_type=std_logic lab=gs1_pr}
@@ -48,10 +53,14 @@ T {lvt half, conducts near VB at 1.62 V} 660 -470 0 0 0.2 0.2 {}
 C {devices/capa.sym} 850 -600 0 0 {name=Cw1 m=1 value=10f}
 C {devices/lab_pin.sym} 850 -630 0 1 {name=l19 sig_type=std_logic lab=gs1}
 C {devices/lab_pin.sym} 850 -570 0 1 {name=l20 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 -250 0 0 {name=C2 model=cap_mim_m3_1 W=30.6 L=30.6 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 -250 0 0 {name=C2 model=cap_mim_m3_1 W=21.6 L=21.6 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 -280 0 1 {name=l21 sig_type=std_logic lab=gs2}
-C {devices/lab_pin.sym} 0 -220 0 1 {name=l22 sig_type=std_logic lab=vsplit}
-T {Cc, matched} 60 -270 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 0 -220 0 1 {name=l22 sig_type=std_logic lab=vpos}
+T {half of Cc, matched} 60 -270 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -200 -250 0 0 {name=C4 model=cap_mim_m3_1 W=21.6 L=21.6 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} -200 -280 0 1 {name=l107 sig_type=std_logic lab=gs2}
+C {devices/lab_pin.sym} -200 -220 0 1 {name=l108 sig_type=std_logic lab=vneg}
+T {other half of Cc} -140 -270 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 -250 0 0 {name=M5 L=4 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 320 -220 0 1 {name=l23 sig_type=std_logic lab=gs2_pr}
 C {devices/lab_pin.sym} 280 -250 0 0 {name=l24 sig_type=std_logic lab=gs2_pr}
@@ -176,6 +185,9 @@ C {devices/lab_pin.sym} 2100 30 0 1 {name=l100 sig_type=std_logic lab=vss}
 C {devices/capa.sym} 2250 0 0 0 {name=Cw9 m=1 value=20f}
 C {devices/lab_pin.sym} 2250 -30 0 1 {name=l101 sig_type=std_logic lab=vdump}
 C {devices/lab_pin.sym} 2250 30 0 1 {name=l102 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 2400 0 0 0 {name=Cw10 m=1 value=20f}
-C {devices/lab_pin.sym} 2400 -30 0 1 {name=l103 sig_type=std_logic lab=vsplit}
+C {devices/capa.sym} 2400 0 0 0 {name=Cw10 m=1 value=10f}
+C {devices/lab_pin.sym} 2400 -30 0 1 {name=l103 sig_type=std_logic lab=vpos}
 C {devices/lab_pin.sym} 2400 30 0 1 {name=l104 sig_type=std_logic lab=vss}
+C {devices/capa.sym} 2550 0 0 0 {name=Cw11 m=1 value=10f}
+C {devices/lab_pin.sym} 2550 -30 0 1 {name=l109 sig_type=std_logic lab=vneg}
+C {devices/lab_pin.sym} 2550 30 0 1 {name=l110 sig_type=std_logic lab=vss}

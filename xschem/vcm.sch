@@ -12,26 +12,26 @@ C {devices/opin.sym} -200 -320 0 0 {name=p5 lab=vsplit}
 C {devices/opin.sym} -200 -300 0 0 {name=p6 lab=vcm_rst}
 C {devices/ipin.sym} -200 -280 0 0 {name=p7 lab=vcm_fb}
 T {DIVIDER} 0 -500 0 0 0.4 0.4 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 100 -350 0 0 {name=R1 L=200 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 100 -350 0 0 {name=R1 L=50 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 100 -380 0 1 {name=l1 lab=vdd}
 C {devices/lab_pin.sym} 100 -320 0 1 {name=l2 lab=top}
 C {devices/lab_pin.sym} 80 -350 0 0 {name=l3 lab=vss}
-T {200 um each, 2.2 uA at 1.8 V} 40 -425 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 100 -250 0 0 {name=R2 L=200 model=res_high_po_0p35 spiceprefix=X mult=1}
+T {50 um each, 8.8 uA at 1.8 V, low in impedance so that a kick is gone within a few microseconds} 40 -425 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 100 -250 0 0 {name=R2 L=50 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 100 -280 0 1 {name=l4 lab=top}
 C {devices/lab_pin.sym} 100 -220 0 1 {name=l5 lab=tapref}
 C {devices/lab_pin.sym} 80 -250 0 0 {name=l6 lab=vss}
-C {sky130_fd_pr/res_high_po_0p35.sym} 100 -150 0 0 {name=R3 L=176 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 100 -150 0 0 {name=R3 L=44 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 100 -180 0 1 {name=l7 lab=tapref}
 C {devices/lab_pin.sym} 100 -120 0 1 {name=l8 lab=tapsplit}
 C {devices/lab_pin.sym} 80 -150 0 0 {name=l9 lab=vss}
-T {keep R3 + R4 at 400 um} 40 -225 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 100 -50 0 0 {name=R4 L=224 model=res_high_po_0p35 spiceprefix=X mult=1}
+T {keep R3 + R4 at 100 um} 40 -225 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 100 -50 0 0 {name=R4 L=56 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 100 -80 0 1 {name=l10 lab=tapsplit}
 C {devices/lab_pin.sym} 100 -20 0 1 {name=l11 lab=vss}
 C {devices/lab_pin.sym} 80 -50 0 0 {name=l12 lab=vss}
-T {vsplit = VDD * R4 / 800 um = 0.28 VDD, centre of the splitter OTA window at every corner} 40 -125 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 350 -300 0 0 {name=R5 L=200 model=res_high_po_0p35 spiceprefix=X mult=1}
+T {vsplit = VDD * R4 / 200 um = 0.28 VDD, centre of the splitter OTA window at every corner} 40 -125 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 350 -300 0 0 {name=R5 L=50 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 350 -330 0 1 {name=l13 lab=tapref}
 C {devices/lab_pin.sym} 350 -270 0 1 {name=l14 lab=vref}
 C {devices/lab_pin.sym} 330 -300 0 0 {name=l15 lab=vss}
@@ -39,23 +39,23 @@ T {no DC current} 290 -375 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 550 -300 0 0 {name=C1 model=cap_mim_m3_1 W=70 L=70 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 550 -330 0 1 {name=l16 lab=vref}
 C {devices/lab_pin.sym} 550 -270 0 1 {name=l17 lab=vss}
-T {10 pF, tau 4 us} 490 -375 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 350 -50 0 0 {name=R6 L=100 model=res_high_po_0p35 spiceprefix=X mult=1}
+T {10 pF, tau 1.0 us} 490 -375 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 350 -50 0 0 {name=R6 L=60 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 350 -80 0 1 {name=l18 lab=tapsplit}
 C {devices/lab_pin.sym} 350 -20 0 1 {name=l19 lab=vsplit}
 C {devices/lab_pin.sym} 330 -50 0 0 {name=l20 lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 550 -50 0 0 {name=C2 model=cap_mim_m3_1 W=70 L=70 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 550 -80 0 1 {name=l21 lab=vsplit}
 C {devices/lab_pin.sym} 550 -20 0 1 {name=l22 lab=vss}
-T {10 pF, tau 2.5 us} 490 -125 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 350 200 0 0 {name=R7 L=200 model=res_high_po_0p35 spiceprefix=X mult=1}
+T {10 pF, tau 1.0 us} 490 -125 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 350 200 0 0 {name=R7 L=10 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 350 170 0 1 {name=l23 lab=tapref}
 C {devices/lab_pin.sym} 350 230 0 1 {name=l24 lab=vbuf}
 C {devices/lab_pin.sym} 330 200 0 0 {name=l25 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 550 200 0 0 {name=C5 model=cap_mim_m3_1 W=70 L=70 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 550 200 0 0 {name=C5 model=cap_mim_m3_1 W=49.5 L=49.5 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 550 170 0 1 {name=l26 lab=vbuf}
 C {devices/lab_pin.sym} 550 230 0 1 {name=l27 lab=vss}
-T {10 pF, tau 4 us} 490 125 0 0 0.2 0.2 {}
+T {5 pF, tau 0.3 us: the kick of each reset decays below 10 uV within the 2 us reset} 490 125 0 0 0.2 0.2 {}
 T {The buffer takes vref from its own filter, so the kick of its input pair at a reset} 250 320 0 0 0.2 0.2 {}
 T {stays off the vref port.} 250 340 0 0 0.2 0.2 {}
 T {TAIL BIAS} 800 -500 0 0 0.4 0.4 {}
