@@ -4,12 +4,12 @@
 * TIMELINE
 * START rises at tstart. Its synchroniser and RST1 put the signal window at tsig (10 MHz clock),
 * and the ADC samples 50 ns before each hold ends.
-.param tstart=5u
-.param tsig=7.2052u
-.param trst2=41.2052u
-.param tsample1=39.1532u
-.param tsample2=73.1532u
-.param tstop=73.3u
+.param tstart=10u
+.param tsig=12.2052u
+.param trst2=46.2052u
+.param tsample1=44.1532u
+.param tsample2=78.1532u
+.param tstop=78.3u
 
 * SUPPLY, with optional ripple: 30 mV pp square wave at 3.3 MHz with 1 ns edges, one edge at tedge
 .param rip=0 tedge=0

@@ -9,4 +9,4 @@ At the operating point the gates of the pair and the sink float wherever the lea
 ## Fix
 - The divider is four times lower in resistance (8.8 uA, 16 uW) and each RC filter is set to 1.0 us, so a kick decays within a few microseconds.
 - The sink's coupling capacitors no longer go to vsplit (see the note on the splitter's common mode), so the first bias init no longer kicks it.
-- The benches start the measurement at 5 us, 4.5 us after reset, which leaves every filter more than four time constants to settle from the operating point.
+- The benches start the measurement at 10 us, 9.5 us after reset. The operating point has the sequencer's outputs low while IDLE holds them high, so reset still kicks vref, vsplit and vcm_rst by a few millivolts, and the divider with its three filters settles with a slowest time constant near 2.7 us. With START at 5 us, vcm_rst was still 69 uV high at the RST1 release, which alone broke the 50 uV allowed between the two releases (R4).
