@@ -42,8 +42,9 @@ test: all
 
 # Core coupling gain and operating margins of the core and the OTAs at tt and the three 1.62 V corners (recorded in doc/)
 margins: all
-	python3 python/corner_runs.py $(CORNER_DECKS) >build/margins.txt
-	cat build/margins.txt
+	python3 python/corner_runs.py $(CORNER_DECKS) >build/margins.md
+	cp build/margins.md doc/margins.md
+	cat doc/margins.md
 
 clean:
 	rm -rf build

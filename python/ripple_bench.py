@@ -19,6 +19,7 @@ TIMELINE = {name: float(value) * 1e-6 for name, value in
                        (ROOT / "benches" / "channel.inc").read_text())}
 TARGETS = {"rst1": TIMELINE["tsig"], "rst2": TIMELINE["trst2"],
            "sample1": TIMELINE["tsample1"], "sample2": TIMELINE["tsample2"]}
+SHIM_REVERSAL = re.compile(r"(?m)^Error: time reversal \(([-+.\de]+)->([-+.\de]+)\) in Icarus Shim VPI!\n")
 RIPPLE_PP = 0.03
 EDGE_LEAD = 10e-9
 # the channel bench's accuracy, which the pair's floating gates need
@@ -51,6 +52,22 @@ def step_change_pct(clean, rippled):
     return max(abs(step - clean) / abs(clean) * 100 for step in rippled)
 
 
+def without_shim_reversals(name, log):
+    """The log without the Icarus shim's time-reversal reports, which fail the run only when long.
+
+    The shim reports a rejected ngspice step that it had already simulated past, then waits for
+    ngspice to catch up. The sequencer's inputs pass a 2 ns inertial delay, so a reversal shorter
+    than 1 ns changes nothing.
+    """
+    reversals = [float(ahead) - float(back) for ahead, back in SHIM_REVERSAL.findall(log)]
+    if any(reversal > 1e-9 for reversal in reversals):
+        raise RuntimeError(f"ripple run {name} went back {max(reversals):.3g} s behind the sequencer")
+    if reversals:
+        print(f"note: ripple run {name} had {len(reversals)} shim time reversal(s), the longest "
+              f"{max(reversals) * 1e12:.3g} ps", file=sys.stderr)
+    return SHIM_REVERSAL.sub("", log)
+
+
 def run(folder, name, header, netlist, ripple, edge):
     deck = folder / f"{name}.sp"
     deck.write_text(f"* kenit ripple run {name}\n.include {header}\n.include {netlist}\n{flatten('benches/channel.inc')}\n"
@@ -59,6 +76,8 @@ def run(folder, name, header, netlist, ripple, edge):
     log = done.stdout + done.stderr
     (folder / f"{name}.log").write_text(log)
     values = dict(re.findall(r"(?m)^(vout_sig|vout_ref)\s*=\s*(\S+)", log))
+
+    log = without_shim_reversals(name, log)
     if done.returncode or re.search(r"(?im)^\s*error|simulation\(s\) aborted|timestep too small", log) or len(values) != 2:
         raise RuntimeError(f"ripple run {name} failed; see {folder / (name + '.log')}")
     return float(values["vout_sig"]) - float(values["vout_ref"])

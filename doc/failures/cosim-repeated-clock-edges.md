@@ -8,3 +8,6 @@ A debug module that printed every rising clock edge seen by Icarus showed pairs 
 
 ## Fix
 The d_cosim wrapper (rtl/sequencer_cosim.sv) passes clk, rst_n and start through a 2 ns inertial delay, which swallows any pulse shorter than that. The synthesisable sequencer is unchanged. With the delay, the window starts at 5.2052 us and lasts 30.000 us for `.tran 10n`, `.tran 2n ... 0 5n` and `.tran 1n ... 0 1n` alike. The benches' timeline (benches/channel.inc) includes the 2 ns.
+
+## A related report
+A rippled run at tt printed `Error: time reversal (1.12037e-05->1.120366821e-05) in Icarus Shim VPI!` and finished with sensible figures. The Icarus shim of ngspice prints this when ngspice rejects a step that Icarus has already simulated past, here by 32 ps, and then waits until ngspice catches up. Because the sequencer's inputs pass the 2 ns inertial delay, a reversal this short cannot change what the sequencer sees. The ripple bench takes such reports out of its logs and notes them on stderr, and fails a run on any reversal longer than 1 ns.
