@@ -3,6 +3,7 @@
 ngspice can't restart the Icarus co-simulation within one deck, so each run is a deck of its own.
 """
 
+import concurrent.futures
 import os
 import re
 import subprocess
@@ -69,6 +70,12 @@ def without_shim_reversals(name, log):
 
 
 def run(folder, name, header, netlist, ripple, edge):
+    """One channel run in a folder of its own, returning the step in volts."""
+    folder = folder / name
+    folder.mkdir(exist_ok=True)
+    link = folder / "sequencer.vvp"
+    link.unlink(missing_ok=True)
+    link.symlink_to(ROOT / SEQUENCER)
     deck = folder / f"{name}.sp"
     deck.write_text(f"* kenit ripple run {name}\n.include {header}\n.include {netlist}\n{flatten('benches/channel.inc')}\n"
                     f".param rip={ripple} tedge={edge}\n{MEASURES}\n.end\n")
@@ -85,18 +92,19 @@ def run(folder, name, header, netlist, ripple, edge):
 
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
-    link = folder / "sequencer.vvp"
-    link.unlink(missing_ok=True)
-    link.symlink_to(ROOT / SEQUENCER)
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
 
-    clean = run(folder, "clean", header, netlist, 0, 0)
-    rippled = {}
-    for name, instant in TARGETS.items():
-        rippled[name] = run(folder, name, header, netlist, RIPPLE_PP, instant - EDGE_LEAD)
-        print(f"ripple_{name}_pct = {abs(rippled[name] - clean) / abs(clean) * 100:.6g}")
+    # the five runs are independent, so they go side by side, one ngspice thread each
+    runs = {"clean": (0, 0), **{name: (RIPPLE_PP, instant - EDGE_LEAD) for name, instant in TARGETS.items()}}
+    with concurrent.futures.ThreadPoolExecutor(max_workers=len(runs)) as pool:
+        futures = {name: pool.submit(run, folder, name, header, netlist, *setting) for name, setting in runs.items()}
+        steps = {name: future.result() for name, future in futures.items()}
+
+    clean = steps.pop("clean")
+    for name, step in steps.items():
+        print(f"ripple_{name}_pct = {abs(step - clean) / abs(clean) * 100:.6g}")
     print(f"step_clean_mv = {clean * 1000:.6g}")
-    print(f"ripple_pct = {step_change_pct(clean, list(rippled.values())):.6g}")
+    print(f"ripple_pct = {step_change_pct(clean, list(steps.values())):.6g}")
 
 
 if __name__ == "__main__":
