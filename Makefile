@@ -4,7 +4,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RTL := rtl/sequencer.sv rtl/sequencer_cosim.sv
 CORNER_DECKS := benches/core_kc.sp benches/core_op.sp benches/ota_range.sp
 
-.PHONY: all netlists rtl chan signoff test margins clean
+.PHONY: all netlists rtl chan signoff test margins plots clean
 
 all: netlists rtl
 
@@ -45,6 +45,10 @@ margins: all
 	python3 python/corner_runs.py $(CORNER_DECKS) >build/margins.md
 	cp build/margins.md doc/margins.md
 	cat doc/margins.md
+
+# Datasheet plot: one measurement at tt (doc/plots/chan_tt.png, generated, committed)
+plots: all
+	python3 python/plot_chan.py
 
 clean:
 	rm -rf build

@@ -60,7 +60,7 @@ Run the tests (the measure tests, then `signoff run` on each configuration in si
 make test
 ```
 
-`make margins` runs the core's coupling gain and operating margins and each OTA's closed-loop range at tt and the three 1.62 V corners; its last results are in doc/margins.md.
+`make plots` redraws doc/plots/chan_tt.png, one measurement at tt. `make margins` runs the core's coupling gain and operating margins and each OTA's closed-loop range at tt and the three 1.62 V corners; its last results are in doc/margins.md.
 
 Layout
 ------
@@ -73,4 +73,4 @@ Layout
 | benches/ | ngspice decks: chan, zero, noise, stab, headroom and the block runs |
 | python/ | the ripple bench and the corner runner |
 | signoff/ | configuration, locked limits and the pending list |
-| doc/ | design review, margins, run times, design failure notes |
+| doc/ | datasheet and its plot, design review, margins, run times, design failure notes |
