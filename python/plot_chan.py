@@ -51,7 +51,7 @@ def read_raw(path):
 
 def main():
     FOLDER.mkdir(parents=True, exist_ok=True)
-    (FOLDER / ".spiceinit").write_text(f"set num_threads=1\nset ngbehavior=hsa\nsetcs sourcepath = ( $sourcepath '{ROOT}' )\n")
+    (FOLDER / ".spiceinit").write_text(f"set num_threads=1\nset xtrtol=7\nset ngbehavior=hsa\nsetcs sourcepath = ( $sourcepath '{ROOT}' )\n")
     times = timeline()
     (FOLDER / "chan.sp").write_text(deck(times))
     done = subprocess.run(["ngspice", "-b", "chan.sp"], cwd=FOLDER, capture_output=True, text=True, timeout=3600)

@@ -19,4 +19,6 @@ With the splitter replaced by ideal antiphase sources the shift at reltol = 1e-4
 The shift shrinks with every tightening of the tolerances, so it is an error of the simulation and not of the circuit. ngspice accepts a Newton solution once the last update is within reltol·|V| + vntol, so the charge on a node that only capacitors and gates touch is kept only to that accuracy at each time step, and the error adds up over thousands of steps. The gates swing by 130 mV at 4 MHz and sit at 0.75 V, so their tolerance at the default accuracy is 75 uV a step. A common-mode gate error of 1 mV moves the pair current by about 16 nA, which is 50 mV at VOUT over a window.
 
 ## Fix
-The channel benches (chan, the ripple runs, headroom) run at reltol = 1e-7, where the remaining shift is about 0.1 mV over a window. zero has no signal on the gates and stays at 1e-4. One chan transient at tt now takes 225 s of CPU instead of 80 s, more than the 2 minutes set for it, and that time is recorded with the other run times in doc/.
+The channel benches (chan, the ripple runs, headroom) run at reltol = 1e-7, where the remaining shift is about 0.1 mV over a window. zero has no signal on the gates and stays at 1e-4.
+
+The tighter tolerance made one chan transient at tt take 225 s of CPU instead of 80 s. Part of that is won back by `set xtrtol=7` in the configuration's start-up lines: with an XSPICE device in the deck ngspice otherwise cuts trtol from 7 to 1, which only tightens the time-step control. The step moves by 0.3% at tt (298.5 to 297.7 mV) and by 1.1% at ff_hot (247.1 to 244.4 mV), and the ripple figure at ff_hot goes from 0.40% to 0.60%, all far inside their limits, while a rippled run at ff_hot takes 340 s instead of about 2600 s on a full machine. One chan transient still takes more than the 2 minutes set for it; the times are in the run-time note in doc/.
