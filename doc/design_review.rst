@@ -1,7 +1,7 @@
 Design review
 =============
 
-The channel plan was reviewed before design work by reviewers who had only the specification and the plan, and once more later from a reading of the same two documents. This table keeps every failing case that held for the plan, the fix, and the run that now covers it. Figures are from the schematic, in the whole ``signoff run signoff/kenit.toml`` of the commit that last changed this file, unless a row names another run. Cases found later in our own runs are at the end.
+The channel plan was reviewed before design work by reviewers who had only the specification and the plan, and once more later from a reading of the same two documents. This table keeps every failing case that held for the plan, the fix, and the run that now covers it. Figures are from the schematic, in the CI run (``signoff run signoff/kenit.toml``) of commit af2bbbe, unless a row names another run. Cases found later in our own runs are at the end.
 
 First review
 ------------
@@ -39,12 +39,12 @@ First review
      - Per-window resets sample kT/C and VDD ripple.
      - high
      - Splitter and gate bias are initialised once, in RST1, splitter first; only the integrator resets in RST2.
-     - ripple (RIPPLE_ROW). The datasheet estimate of the sampled noise is not made yet (listed).
+     - ripple: the step changes by at most 0.72% (ff_cold) with a ripple edge 10 ns before any release or sample. The datasheet estimate of the sampled noise is not made yet (listed).
    * - R6
      - The locked corners hid the gain extremes.
      - high
      - ff_cold and ss_hot are locked corners, and the typical step is centred.
-     - chan at all five corners: step from 206 mV (ss_hot) to 425 mV (ff_cold), 299 mV at tt.
+     - chan at all five corners: step from 202 mV (ss_hot) to 414 mV (ff_cold), 298 mV at tt.
    * - R7
      - The model had no coupling gain and could not show the nonlinear terms.
      - high
@@ -54,12 +54,12 @@ First review
      - The ripple budget aimed at a term that cancels.
      - medium
      - ota_out and vcm_rst settle a 30 mV, 1 ns VDD edge; the ripple bench places edges before sampled instants.
-     - ripple (RIPPLE_ROW). The recorded phase sweep is not built yet (listed).
+     - ripple: at most 0.72% over the corners against 3%. The recorded phase sweep is not built yet (listed).
    * - R9
      - The integrating node's range left out drift.
      - medium
      - Node range is the step plus systematic drift, with 50 mV of saturation margin on every device on the node.
-     - chan prints the least margin on the node at the end of SIG: 213 mV at tt, 27 mV at ff_cold with a 425 mV step. Open, listed.
+     - chan prints the least margin on the node at the end of SIG: 212 mV at tt, 18 mV at ff_cold with a 414 mV step. Open, listed.
 
 Second review
 -------------
@@ -82,7 +82,7 @@ Second review
      - The ripple bench tested one phase, with an edge only before the HOLD1 sample, and missed edges just before the reset releases.
      - medium
      - The ripple bench runs a clean channel and four rippled ones, with an edge 10 ns before the RST1 release, the RST2 release, the HOLD1 sample and the HOLD2 sample, and reports the largest magnitude of the step change.
-     - ripple (RIPPLE_ROW); tests/test_ripple_change.py.
+     - ripple: 0.22% (ss_cold) to 0.72% (ff_cold), with the edge before the RST2 release the worst at every corner, an instant that the former bench never tested; tests/test_ripple_change.py.
    * - C3
      - Signed figures let negative residual, ripple and agreement errors pass a lone maximum.
      - medium
@@ -110,9 +110,9 @@ Found in our own runs
      - A common-mode drift of the splitter outputs moved the pair's gates but not the sink's.
      - high
      - Each sink gate has half of Cc to vpos and half to vneg, so it follows their common mode.
-     - chan drift in the idle window 11 mV at tt; note in doc/failures.
+     - chan drift in the idle window 13 mV at tt; note in doc/failures.
    * - D3
      - At ngspice's usual accuracy the pair's floating gates gain charge with every burst, a fault of the simulation and not of the circuit, which halved the step.
      - high (for the benches)
-     - chan, ripple and headroom run at reltol = 1e-7, which costs CPU time (doc/run_times.md).
+     - chan, ripple and headroom run at reltol = 1e-7 (with xtrtol 7), which costs CPU time (doc/run_times.md).
      - note in doc/failures, with the accuracy sweep.

@@ -18,17 +18,17 @@ CLK, START, RST_N --> sequencer --> init_split, init_bias, rst_int, intg, HOLD, 
 Results
 -------
 
-Every figure below comes from the schematic (xschem leaf cells with junction areas and estimated wire loads, SPICE levels above them), none yet from an extracted layout or the model. Each row names the bench of `signoff run signoff/kenit.toml` that made it. The run was made on 2026-12-23 on commit c1be605 (the ripple row in a `signoff sim signoff/kenit.toml ripple` run of commit 2d3a4e0), and nothing that these benches simulate has changed since.
+Every figure below comes from the schematic (xschem leaf cells with junction areas and estimated wire loads, SPICE levels above them), none yet from an extracted layout or the model. Each row names the bench of `signoff run signoff/kenit.toml` that made it. The run is the CI run (`.ci/run` in a fresh clone) of commit af2bbbe on 2026-12-24, and nothing that these benches simulate has changed since.
 
 | Row | Limit | tt | ss_cold | ff_hot | ff_cold | ss_hot | Bench |
 |---|---|---|---|---|---|---|---|
-| step_tt | 285 to 315 mV | 298.5 | | | | | chan |
-| step | 180 to 480 mV | 298.5 | 356.6 | 247.1 | 425.1 | 205.6 | chan |
+| step_tt | 285 to 315 mV | 297.7 | | | | | chan |
+| step | 180 to 480 mV | 297.7 | 356.1 | 244.4 | 413.5 | 202.3 | chan |
 | residual | at most 4 mV | 0.028 | 0.031 | 0.048 | 0.026 | 0.021 | zero |
 | residual_mc | at most 4 mV, 20 samples | 0.084 (worst) | | | | | zero |
 | drift | at most 200 mV | 6.4 | 2.5 | 18.0 | 4.4 | 2.8 | zero |
 | drift_mc | at most 200 mV, 20 samples | 113 (worst) | | | | | zero |
-| ripple | at most 3 % | RIPPLE_TT | RIPPLE_SS_COLD | RIPPLE_FF_HOT | RIPPLE_FF_COLD | RIPPLE_SS_HOT | ripple |
+| ripple | at most 3 % | 0.37 | 0.22 | 0.60 | 0.72 | 0.52 | ripple |
 | noise | at most 200 uV rms | 74.9 | 62.3 | 89.6 | 66.5 | 84.6 | noise (.noise estimate) |
 | power | at most 6.5 mW | 1.64 | | | | | chan |
 | pm_inv | at least 60 deg | 101.0 | 104.1 | 97.7 | 100.7 | 100.6 | stab |
@@ -39,7 +39,7 @@ Every figure below comes from the schematic (xschem leaf cells with junction are
 | linearity, agreement | | not built | | | | | model |
 | seq_bench, seq_reset, flow rows | | not built | | | | | |
 
-Step, residual, drift and noise are in mV, mV, mV and uV rms, the phase margins in degrees. The idle power at tt is 1.65 mW, and one chan transient takes about 4 to 7 CPU minutes (doc/run_times.md).
+Step, residual and drift are in mV, ripple in %, noise in uV rms and the phase margins in degrees. The idle power at tt is 1.65 mW, and one chan transient takes 3.5 to 5 CPU minutes (doc/run_times.md).
 
 Rows that are not met, and the parts of the specification that are not built yet, are listed with their figures and reasons in signoff/pending. The design review findings and the runs that cover them are in doc/design_review.rst, and each design failure met so far has a note in doc/failures/.
 

@@ -11,7 +11,7 @@ All times are CPU seconds of one single-threaded ngspice run as ngspice reports 
 | the same | reltol 1e-7, trtol 1 | 78.3 us | five | 298 s |
 | whole `signoff run`, first CI run | reltol 1e-7, trtol 1 | 78.3 us | seven or more | 316 to 476 s over the corners |
 | `signoff sim signoff/kenit.toml chan --corner tt` | reltol 1e-7, xtrtol 7 | 78.3 us | seven | 208 s |
-| whole `signoff run`, last CI run | reltol 1e-7, xtrtol 7 | 78.3 us | seven or more | CHAN_CI |
+| whole `signoff run`, last CI run | reltol 1e-7, xtrtol 7 | 78.3 us | seven or more | 216 to 284 s over the corners, 284 s at tt |
 
 The 2 CPU minutes set for one chan transient at tt are not met. At reltol 1e-4 the run takes 80 s, but its figures are wrong, because the floating gates of the pair gain charge at that accuracy (see the design failure note on floating-gate charge in ngspice). The benches use reltol 1e-7 with xtrtol 7, and the miss is listed in signoff/pending as chan_cpu.
 
@@ -31,6 +31,6 @@ Each corner runs a clean channel and four rippled ones side by side. The 1 ns ed
 | Run | Settings | Wall time | Verdict |
 |---|---|---|---|
 | first, commit 7198654 | trtol 1 | 55 min (spec group 3283 s) | SIGNOFF FAIL, because residual_mv below 0.1 mV looked to signoff like a figure in the wrong unit (fixed with as_printed) |
-| last | xtrtol 7 | CI_TIME | CI_VERDICT |
+| last, commit af2bbbe | xtrtol 7 | 35 min (spec group 2104 s) | SIGNOFF OPEN, exit 0 |
 
-The whole run is not yet near the 30 minutes aimed at; the ripple bench's twenty rippled runs at reltol 1e-7 are most of it.
+The whole run takes 35 minutes against the 30 aimed at; the ripple bench's twenty rippled runs at reltol 1e-7 are most of it.

@@ -21,4 +21,4 @@ The shift shrinks with every tightening of the tolerances, so it is an error of 
 ## Fix
 The channel benches (chan, the ripple runs, headroom) run at reltol = 1e-7, where the remaining shift is about 0.1 mV over a window. zero has no signal on the gates and stays at 1e-4.
 
-The tighter tolerance made one chan transient at tt take 225 s of CPU instead of 80 s. Part of that is won back by `set xtrtol=7` in the configuration's start-up lines: with an XSPICE device in the deck ngspice otherwise cuts trtol from 7 to 1, which only tightens the time-step control. The step moves by 0.3% at tt (298.5 to 297.7 mV) and by 1.1% at ff_hot (247.1 to 244.4 mV), and the ripple figure at ff_hot goes from 0.40% to 0.60%, all far inside their limits, while a rippled run at ff_hot takes 340 s instead of about 2600 s on a full machine. One chan transient still takes more than the 2 minutes set for it; the times are in the run-time note in doc/.
+The tighter tolerance made one chan transient at tt take 225 s of CPU instead of 80 s. Part of that is won back by `set xtrtol=7` in the configuration's start-up lines: with an XSPICE device in the deck ngspice otherwise cuts trtol from 7 to 1, which only tightens the time-step control. The step moves by 0.3% at tt (298.5 to 297.7 mV), 1.1% at ff_hot (247.1 to 244.4 mV) and 2.7% at ff_cold (425.1 to 413.5 mV), and the ripple figure at ff_hot goes from 0.40% to 0.60%, all inside their limits, while a rippled run at ff_hot takes 340 s instead of about 2600 s on a full machine. One chan transient still takes more than the 2 minutes set for it; the times are in the run-time note in doc/.
