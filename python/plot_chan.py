@@ -6,6 +6,7 @@ import struct
 import subprocess
 from pathlib import Path
 
+import channel_timeline
 import matplotlib
 
 matplotlib.use("Agg")
@@ -16,11 +17,6 @@ PDK = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A"
 FOLDER = ROOT / "build" / "plots"
 CELLS = ["ota", "ota_out", "bias", "vcm"]
 SIGNALS = ["v(vout)", "v(xdut.vint)", "v(vin)", "v(hold)", "v(ref)"]
-
-
-def timeline():
-    text = (ROOT / "benches" / "channel.inc").read_text()
-    return {name: float(value) * 1e-6 for name, value in re.findall(r"(?m)^\.param (\w+)=([0-9.]+)u$", text)}
 
 
 def deck(times):
@@ -52,7 +48,7 @@ def read_raw(path):
 def main():
     FOLDER.mkdir(parents=True, exist_ok=True)
     (FOLDER / ".spiceinit").write_text(f"set num_threads=1\nset xtrtol=7\nset ngbehavior=hsa\nsetcs sourcepath = ( $sourcepath '{ROOT}' )\n")
-    times = timeline()
+    times = channel_timeline.read()
     (FOLDER / "chan.sp").write_text(deck(times))
     done = subprocess.run(["ngspice", "-b", "chan.sp"], cwd=FOLDER, capture_output=True, text=True, timeout=3600)
     (FOLDER / "chan.log").write_text(done.stdout + done.stderr)

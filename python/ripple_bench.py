@@ -10,14 +10,14 @@ import subprocess
 import sys
 from pathlib import Path
 
+import channel_timeline
+
 ROOT = Path.cwd()
 SEQUENCER = "build/rtl/sequencer.vvp"
 
 # Instants that freeze a ripple error: the RST1 and RST2 releases (the starts of the windows) and
 # the two ADC samples, read from the benches' own timeline
-TIMELINE = {name: float(value) * 1e-6 for name, value in
-            re.findall(r"(?m)^\.param (tsig|trst2|tsample1|tsample2)=([0-9.]+)u$",
-                       (ROOT / "benches" / "channel.inc").read_text())}
+TIMELINE = channel_timeline.read()
 TARGETS = {"rst1": TIMELINE["tsig"], "rst2": TIMELINE["trst2"],
            "sample1": TIMELINE["tsample1"], "sample2": TIMELINE["tsample2"]}
 SHIM_REVERSAL = re.compile(r"(?m)^Error: time reversal \(([-+.\de]+)->([-+.\de]+)\) in Icarus Shim VPI!\n")

@@ -2,16 +2,17 @@
 
 import re
 import subprocess
+import sys
 from pathlib import Path
 
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "python"))
+import channel_timeline  # noqa: E402
+
 # the channel benches' own timeline, read from the file that they include
-TIMELINE = {name: float(value) * 1e-6 for name, value in
-            re.findall(r"(?m)^\.param (tsig|trst2|tsample1|tsample2|tstop)=([0-9.]+)u$",
-                       (ROOT / "benches" / "channel.inc").read_text())}
-assert len(TIMELINE) == 5, "the timeline of benches/channel.inc was not read"
+TIMELINE = channel_timeline.read()
 
 
 def held_output(sig_start, sig_end, ref_start, ref_end):
