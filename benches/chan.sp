@@ -1,7 +1,7 @@
 * kenit chan: whole channel, 150 mV bursts in the signal window, idle reference window
 .include benches/channel.inc
 .options method=gear reltol=1e-7
-.save v(vout) v(xdut.vint) v(xdut.vcm_rst) v(hold) v(xdut.intg) v(xdut.rst_int) i(vsupply) @m.xdut.xcore.xsqr.xm15.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xcore.xsqr.xm15.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xdut.xcore.xrep.xm13.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xcore.xrep.xm13.msky130_fd_pr__nfet_01v8[vdsat]
+.save v(vout) v(hold) v(xdut.intg) i(vsupply)
 .tran 2n {tstop} 0 5n
 
 * STEP, with the drift of each window (residual_mv is the step here, and no row reads it)

@@ -1,4 +1,6 @@
 * Design review figures of the channel benches
+.save v(xdut.vint) v(xdut.vcm_rst) v(xdut.rst_int)
+.save @m.xdut.xcore.xsqr.xm15.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xcore.xsqr.xm15.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xdut.xcore.xrep.xm13.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xcore.xrep.xm13.msky130_fd_pr__nfet_01v8[vdsat]
 
 * RESET LEVELS at both releases (R4)
 .meas tran vcm_rst1 find v(xdut.vcm_rst) when v(xdut.rst_int)={vdd/2} fall=1
