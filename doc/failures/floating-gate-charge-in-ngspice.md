@@ -1,9 +1,9 @@
 # Floating gates gained charge in ngspice at the default accuracy
 
 ## What was seen
-At reltol = 1e-4 the pair's gates rose by about 0.27 mV with every burst and kept the gain after the bursts had ended, although no conducting path into them carried more than 0.15 pA. The reference window then integrated the shifted pair current, and chan at tt gave a 147 mV step with 291 mV of drift in the idle window.
+At reltol = 1e-4 the pair's gates rose by about 0.27 mV with every burst and kept the gain after the bursts had ended, although no conducting path into them carried more than 0.15 pA. The reference window then integrated the shifted pair current, and `signoff sim signoff/kenit.toml chan --corner tt` gave a 147 mV step with 291 mV of drift in the idle window.
 
-Runs of 20 us of the channel at tt (schematic), with the gate shift between the same phase of the first and fourth burst:
+Runs of the first 20 us of that chan deck at tt (schematic), made by hand from the run folder of `signoff sim` with only the options and the end time changed, and not kept; the gate shift is taken between the same phase of the first and fourth burst:
 
 | reltol | maximum step | gate shift, gp | CPU for 20 us |
 |---|---|---|---|
@@ -13,7 +13,7 @@ Runs of 20 us of the channel at tt (schematic), with the gate shift between the 
 | 1e-6 | 1 ns | 77 uV | 77 s |
 | 1e-7 | 5 ns | 22 uV | 99 s |
 
-With the splitter replaced by ideal antiphase sources the shift at reltol = 1e-4 fell to 108 uV, and the core alone driven by ideal sources showed about 30 uV over all ten bursts.
+In the same hand-made runs, the splitter replaced by ideal antiphase sources brought the shift at reltol = 1e-4 down to 108 uV, and the core alone driven by ideal sources showed about 30 uV over all ten bursts.
 
 ## Cause
 The shift shrinks with every tightening of the tolerances, so it is an error of the simulation and not of the circuit. ngspice accepts a Newton solution once the last update is within reltol·|V| + vntol, so the charge on a node that only capacitors and gates touch is kept only to that accuracy at each time step, and the error adds up over thousands of steps. The gates swing by 130 mV at 4 MHz and sit at 0.75 V, so their tolerance at the default accuracy is 75 uV a step. A common-mode gate error of 1 mV moves the pair current by about 16 nA, which is 50 mV at VOUT over a window.

@@ -1,7 +1,7 @@
 # Splitter common-mode drift reached the pair but not the sink
 
 ## What was seen
-With vsplit settled, chan at tt still showed 291 mV of drift in the idle reference window. The DC level of vneg rose by about 1.3 mV during the ten bursts and stayed there, and both pair gates followed it through Cc. The sink's gates, coupled to the quiet vsplit, did not, so the pair ran 2.4% above the sink for the whole reference window.
+With vsplit settled, `signoff sim signoff/kenit.toml chan --corner tt` still showed 291 mV of drift in the idle reference window. In a copy of that run that saved more nodes, the DC level of vneg rose by about 1.3 mV during the ten bursts and stayed there, and both pair gates followed it through Cc. The sink's gates, coupled to the quiet vsplit, did not, so the pair ran 2.4% above the sink for the whole reference window.
 
 ## Cause
 A common-mode shift of the pair's gates changes the pair current by 2·β·VOD per volt on each gate, about 16 nA per millivolt here. The sink only cancels that term when its own gates see the same shift. Coupling the sink to vsplit protected it from every disturbance of the splitter outputs, the wanted one and the unwanted ones alike.
