@@ -18,7 +18,7 @@ CLK, START, RST_N --> sequencer --> init_split, init_bias, rst_int, intg, HOLD, 
 Results
 -------
 
-Every figure below comes from the schematic (xschem leaf cells with junction areas and estimated wire loads, SPICE levels above them), none yet from an extracted layout or the model. Each row names the bench of `signoff run signoff/kenit.toml` that made it. The run is the CI run (`.ci/run` in a fresh clone) of commit af2bbbe on 2026-12-24, and nothing that these benches simulate has changed since.
+Every figure below comes from the schematic (xschem leaf cells with junction areas and estimated wire loads, SPICE levels above them), none yet from an extracted layout or the model. Each row names the bench of `signoff run signoff/kenit.toml` that made it. The run is the CI run (`.ci/run` in a fresh clone) of commit af2bbbe on 2026-12-24; the CI run of commit 0866670 the same day gave the same figures, and nothing that these benches simulate has changed since.
 
 | Row | Limit | tt | ss_cold | ff_hot | ff_cold | ss_hot | Bench |
 |---|---|---|---|---|---|---|---|

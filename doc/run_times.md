@@ -31,6 +31,7 @@ Each corner runs a clean channel and four rippled ones side by side. The 1 ns ed
 | Run | Settings | Wall time | Verdict |
 |---|---|---|---|
 | first, commit 7198654 | trtol 1 | 55 min (spec group 3283 s) | SIGNOFF FAIL, because residual_mv below 0.1 mV looked to signoff like a figure in the wrong unit (fixed with as_printed) |
-| last, commit af2bbbe | xtrtol 7 | 35 min (spec group 2104 s) | SIGNOFF OPEN, exit 0 |
+| commit af2bbbe | xtrtol 7 | 35 min (spec group 2104 s) | SIGNOFF OPEN, exit 0 |
+| last, commit 0866670 | xtrtol 7 | 33 min (spec group 1990 s) | SIGNOFF OPEN, exit 0, the same figures |
 
-The whole run takes 35 minutes against the 30 aimed at; the ripple bench's twenty rippled runs at reltol 1e-7 are most of it.
+The whole run takes 33 to 35 minutes against the 30 aimed at; the ripple bench's twenty rippled runs at reltol 1e-7 are most of it.
