@@ -10,11 +10,11 @@ all: netlists rtl
 
 netlists: $(NETLISTS)
 
-# xschem comments out the top cell's .subckt and .ends, so they are restored for plain ngspice runs
+# xschem comments out the top cell's .subckt line, its continuation and .ends, so they are restored for plain ngspice runs
 build/xschem/%.spice: xschem/%.sch xschem/xschemrc
 	@mkdir -p build/xschem/$* $(HOME)/.xschem
 	xschem --rcfile xschem/xschemrc -n -s -q -x -o build/xschem/$* $< >build/xschem/$*.log 2>&1
-	sed -e 's/^\*\*\.subckt/.subckt/' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' build/xschem/$*/$*.spice >$@
+	sed -e 's/^\*\*\.subckt/.subckt/' -e 's/^\*+ /+ /' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' build/xschem/$*/$*.spice >$@
 
 # Sequencer for d_cosim: 10 MHz for the channel benches, 50 MHz for the fastest-clock run
 rtl: build/rtl/sequencer.vvp build/rtl/sequencer_50mhz.vvp

@@ -1,8 +1,8 @@
 * kenit chan: whole channel, 150 mV bursts in the signal window, idle reference window
 .include benches/channel.inc
-.options method=gear reltol=1e-7
+.include benches/accuracy.inc
 .save v(vout) v(hold) v(xdut.intg) i(vsupply)
-.tran 2n {tstop} 0 5n
+.tran 2n {tstop} 0 {tmax}
 
 * STEP, with the drift of each window (residual_mv is the step here, and no row reads it)
 .include benches/window_measures.inc

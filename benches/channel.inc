@@ -2,14 +2,15 @@
 .include spice/kenit.sp
 
 * TIMELINE
-* START rises at tstart. Its synchroniser and RST1 put the signal window at tsig (10 MHz clock),
-* and the ADC samples 50 ns before each hold ends.
-.param tstart=10u
-.param tsig=12.2052u
-.param trst2=46.2052u
-.param tsample1=44.1532u
-.param tsample2=78.1532u
-.param tstop=78.3u
+* RST_N is released at 0.5 us and DONE rises 10 us later, so START at tstart is the first one that
+* the sequencer takes. Its synchroniser and RST1 put the signal window at tsig (10 MHz clock), and
+* the ADC samples 50 ns before each hold ends.
+.param tstart=11u
+.param tsig=13.2052u
+.param trst2=47.2052u
+.param tsample1=45.1532u
+.param tsample2=79.1532u
+.param tstop=79.3u
 
 * SUPPLY, with optional ripple: 30 mV pp square wave at 3.3 MHz with 1 ns edges, one edge at tedge
 .param rip=0 tedge=0

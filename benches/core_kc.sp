@@ -18,12 +18,16 @@ vr rst_int 0 0
 vrb rst_int_b 0 {vdd}
 vin intg 0 {vdd}
 vinb intg_b 0 0
+vdmp dump 0 0
+vdmpb dump_b 0 {vdd}
+vnul null_sink 0 0
+vnulb null_sink_b 0 {vdd}
 
 * 10 mV at 4 MHz on vpos only, after the gates are released
 vpos vpos 0 dc 0.45 sin(0.45 10m 4meg 2u)
 vneg vneg 0 0.45
 
-xcore vdd 0 vpos vneg init_bias init_bias_b intg intg_b rst_int rst_int_b vcm_rst vdump
+xcore vdd 0 vpos vneg init_bias init_bias_b intg intg_b dump dump_b null_sink null_sink_b rst_int rst_int_b vcm_rst vdump
 + ibp_rep ibp_ncas ibn_pcas vint core
 
 .options reltol=1e-5 abstol=1e-14 chgtol=1e-17

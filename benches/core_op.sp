@@ -20,6 +20,10 @@ vr rst_int 0 0
 vrb rst_int_b 0 {vdd}
 vin intg 0 {vdd}
 vinb intg_b 0 0
+vdmp dump 0 0
+vdmpb dump_b 0 {vdd}
+vnul null_sink 0 0
+vnulb null_sink_b 0 {vdd}
 
 * Gate DC is forced on the internal gate nodes, offset from VB by the gate peak kc*150 mV.
 vgp xcore.xsqr.gp ibp_rep dc 0
@@ -27,7 +31,7 @@ vgn xcore.xsqr.gn ibp_rep dc 0
 vgs1 xcore.xrep.gs1 ibp_rep dc 0
 vgs2 xcore.xrep.gs2 ibp_rep dc 0
 
-xcore vdd 0 vpos vneg init_bias init_bias_b intg intg_b rst_int rst_int_b vcm_rst vdump
+xcore vdd 0 vpos vneg init_bias init_bias_b intg intg_b dump dump_b null_sink null_sink_b rst_int rst_int_b vcm_rst vdump
 + ibp_rep ibp_ncas ibn_pcas vint core
 
 .control

@@ -1,9 +1,9 @@
 * kenit zero: whole channel with no echo, both windows idle
 .include benches/channel.inc
 .param amp=0
-.options method=gear reltol=1e-4
+.include benches/accuracy.inc
 .save v(vout)
-.tran 2n {tstop} 0 5n
+.tran 2n {tstop} 0 {tmax}
 
 * RESIDUAL AND DRIFT
 .include benches/window_measures.inc

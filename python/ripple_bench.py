@@ -20,13 +20,10 @@ SEQUENCER = "build/rtl/sequencer.vvp"
 TIMELINE = channel_timeline.read()
 TARGETS = {"rst1": TIMELINE["tsig"], "rst2": TIMELINE["trst2"],
            "sample1": TIMELINE["tsample1"], "sample2": TIMELINE["tsample2"]}
-SHIM_REVERSAL = re.compile(r"(?m)^Error: time reversal \(([-+.\de]+)->([-+.\de]+)\) in Icarus Shim VPI!\n")
 RIPPLE_PP = 0.03
 EDGE_LEAD = 10e-9
-# the channel bench's accuracy, which the pair's floating gates need
 MEASURES = """
-.options method=gear reltol=1e-7
-.tran 2n {tstop} 0 5n
+.tran 2n {tstop} 0 {tmax}
 .meas tran vout_sig find v(vout) at={tsample1}
 .meas tran vout_ref find v(vout) at={tsample2}
 """
@@ -53,22 +50,6 @@ def step_change_pct(clean, rippled):
     return max(abs(step - clean) / abs(clean) * 100 for step in rippled)
 
 
-def without_shim_reversals(name, log):
-    """The log without the Icarus shim's time-reversal reports, which fail the run only when long.
-
-    The shim reports a rejected ngspice step that it had already simulated past, then waits for
-    ngspice to catch up. The sequencer's inputs pass a 2 ns inertial delay, so a reversal shorter
-    than 1 ns changes nothing.
-    """
-    reversals = [float(ahead) - float(back) for ahead, back in SHIM_REVERSAL.findall(log)]
-    if any(reversal > 1e-9 for reversal in reversals):
-        raise RuntimeError(f"ripple run {name} went back {max(reversals):.3g} s behind the sequencer")
-    if reversals:
-        print(f"note: ripple run {name} had {len(reversals)} shim time reversal(s), the longest "
-              f"{max(reversals) * 1e12:.3g} ps", file=sys.stderr)
-    return SHIM_REVERSAL.sub("", log)
-
-
 def run(folder, name, header, netlist, ripple, edge):
     """One channel run in a folder of its own, returning the step in volts."""
     folder = folder / name
@@ -78,13 +59,12 @@ def run(folder, name, header, netlist, ripple, edge):
     link.symlink_to(ROOT / SEQUENCER)
     deck = folder / f"{name}.sp"
     deck.write_text(f"* kenit ripple run {name}\n.include {header}\n.include {netlist}\n{flatten('benches/channel.inc')}\n"
-                    f".param rip={ripple} tedge={edge}\n{MEASURES}\n.end\n")
+                    f".param rip={ripple} tedge={edge}\n{flatten('benches/accuracy.inc')}\n{MEASURES}\n.end\n")
     done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True, timeout=3600)
     log = done.stdout + done.stderr
     (folder / f"{name}.log").write_text(log)
     values = dict(re.findall(r"(?m)^(vout_sig|vout_ref)\s*=\s*(\S+)", log))
 
-    log = without_shim_reversals(name, log)
     if done.returncode or re.search(r"(?im)^\s*error|simulation\(s\) aborted|timestep too small", log) or len(values) != 2:
         raise RuntimeError(f"ripple run {name} failed; see {folder / (name + '.log')}")
     return float(values["vout_sig"]) - float(values["vout_ref"])

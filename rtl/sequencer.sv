@@ -1,18 +1,24 @@
-// Measurement sequencer of the kenit channel: reset, signal window, hold, reset, reference window, hold, done.
-`timescale 1ns / 1ps
+// Measurement sequencer of the kenit channel: reset with current null, signal window, hold, reset, reference window, hold, done.
+`timescale 1ns / 1ns
 module sequencer #(
-    parameter longint CLK_HZ    = 10_000_000,
-    parameter longint RESET_NS  = 2_000,   // RST1 and RST2
-    parameter longint WINDOW_NS = 30_000,  // SIG and REF, 99 periods of 3.3 MHz
-    parameter longint HOLD_NS   = 2_000,   // HOLD1 and HOLD2
-    parameter longint SPLIT_NS  = 1_000,   // init_split within RST1
-    parameter longint BIAS_NS   = 1_100    // init_bias within RST1
+    parameter longint CLK_HZ        = 10_000_000,
+    parameter longint WAKE_NS       = 10_000,  // after the RST_N release, before DONE rises
+    parameter longint RESET_NS      = 2_000,   // RST1 and RST2
+    parameter longint WINDOW_NS     = 30_000,  // SIG and REF, 99 periods of 3.3 MHz
+    parameter longint HOLD_NS       = 2_000,   // HOLD1 and HOLD2
+    parameter longint SPLIT_NS      = 1_000,   // init_split within RST1
+    parameter longint BIAS_NS       = 1_100,   // init_bias within RST1, and the dump path opens
+    parameter longint NULL_START_NS = 1_200,
+    parameter longint NULL_END_NS   = 1_800,
+    parameter longint DUMP_CLOSE_NS = 1_900
 ) (
     input  logic clk,
     input  logic rst_n,
     input  logic start,
     output logic init_split,
     output logic init_bias,
+    output logic dump,
+    output logic null_sink,
     output logic rst_int,
     output logic intg,
     output logic hold,
@@ -25,13 +31,27 @@ module sequencer #(
         return (ns * CLK_HZ + 64'd999_999_999) / 64'd1_000_000_000;
     endfunction
 
-    localparam longint RESET_CYCLES  = cycles(RESET_NS);
-    localparam longint WINDOW_CYCLES = cycles(WINDOW_NS);
-    localparam longint HOLD_CYCLES   = cycles(HOLD_NS);
-    localparam longint SPLIT_CYCLES  = cycles(SPLIT_NS);
-    localparam longint BIAS_CYCLES   = cycles(BIAS_NS);
-    localparam int COUNT_BITS = $clog2(WINDOW_CYCLES + 1);
+    localparam longint WAKE_CYCLES       = cycles(WAKE_NS);
+    localparam longint RESET_CYCLES      = cycles(RESET_NS);
+    localparam longint WINDOW_CYCLES     = cycles(WINDOW_NS);
+    localparam longint HOLD_CYCLES       = cycles(HOLD_NS);
+    localparam longint SPLIT_CYCLES      = cycles(SPLIT_NS);
+    localparam longint BIAS_CYCLES       = cycles(BIAS_NS);
+    localparam longint NULL_START_CYCLES = cycles(NULL_START_NS);
+    localparam longint NULL_END_CYCLES   = cycles(NULL_END_NS);
+    localparam longint DUMP_CLOSE_CYCLES = cycles(DUMP_CLOSE_NS);
+    localparam longint LONGEST_CYCLES    = WINDOW_CYCLES > WAKE_CYCLES ? WINDOW_CYCLES : WAKE_CYCLES;
+    localparam int COUNT_BITS = $clog2(LONGEST_CYCLES + 1);
 
+    // The dump, null and integrate paths must never be closed together, so each of them opens at
+    // least one clock before the next one closes.
+    initial begin
+        assert (BIAS_CYCLES < NULL_START_CYCLES && NULL_START_CYCLES < NULL_END_CYCLES
+                && NULL_END_CYCLES < DUMP_CLOSE_CYCLES && DUMP_CLOSE_CYCLES < RESET_CYCLES)
+            else $fatal(1, "sequencer: RST1 sub-phases out of order at %0d Hz", CLK_HZ);
+    end
+
+    // IDLE is the wait after the RST_N release, in which START is ignored.
     typedef enum logic [2:0] {IDLE, RST1, SIG, HOLD1, RST2, REF, HOLD2, DONE} phase_t;
 
     phase_t phase, phase_next;
@@ -49,6 +69,7 @@ module sequencer #(
     // NEXT PHASE
     always_comb begin
         case (phase)
+            IDLE:       count_last = COUNT_BITS'(WAKE_CYCLES - 1);
             RST1, RST2: count_last = COUNT_BITS'(RESET_CYCLES - 1);
             SIG, REF:   count_last = COUNT_BITS'(WINDOW_CYCLES - 1);
             default:    count_last = COUNT_BITS'(HOLD_CYCLES - 1);
@@ -56,10 +77,11 @@ module sequencer #(
 
         phase_next = phase;
         count_next = '0;
-        if (phase == IDLE || phase == DONE) begin
+        if (phase == DONE) begin
             if (start_rise) phase_next = RST1;
         end else if (count == count_last) begin
             phase_next = phase_t'(phase + 3'd1);
+            if (phase == IDLE) phase_next = DONE;
         end else begin
             count_next = count + 1'b1;
         end
@@ -76,22 +98,31 @@ module sequencer #(
 
     // OUTPUTS
     // Registered from the next phase, so every switch edge follows one clock edge and never glitches.
+    logic resting, in_rst1;
+    assign resting = phase_next == IDLE || phase_next == DONE;
+    assign in_rst1 = phase_next == RST1;
+
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) begin
             init_split <= 1'b1;
             init_bias  <= 1'b1;
+            dump       <= 1'b1;
+            null_sink  <= 1'b0;
             rst_int    <= 1'b1;
             intg       <= 1'b0;
             hold       <= 1'b0;
             ref_window <= 1'b0;
             done       <= 1'b0;
         end else begin
-            init_split <= (phase_next == IDLE || phase_next == DONE) || phase_next == RST1 && count_next < SPLIT_CYCLES;
-            init_bias  <= (phase_next == IDLE || phase_next == DONE) || phase_next == RST1 && count_next < BIAS_CYCLES;
-            rst_int    <= (phase_next == IDLE || phase_next == RST1 || phase_next == RST2 || phase_next == DONE);
-            intg       <= (phase_next == SIG || phase_next == REF);
-            hold       <= (phase_next == HOLD1 || phase_next == HOLD2);
-            ref_window <= (phase_next == RST2 || phase_next == REF || phase_next == HOLD2);
+            init_split <= resting || in_rst1 && count_next < SPLIT_CYCLES;
+            init_bias  <= resting || in_rst1 && count_next < BIAS_CYCLES;
+            dump       <= resting || phase_next == HOLD1 || phase_next == RST2 || phase_next == HOLD2
+                          || in_rst1 && (count_next < BIAS_CYCLES || count_next >= DUMP_CLOSE_CYCLES);
+            null_sink  <= in_rst1 && count_next >= NULL_START_CYCLES && count_next < NULL_END_CYCLES;
+            rst_int    <= resting || in_rst1 || phase_next == RST2;
+            intg       <= phase_next == SIG || phase_next == REF;
+            hold       <= phase_next == HOLD1 || phase_next == HOLD2;
+            ref_window <= phase_next == RST2 || phase_next == REF || phase_next == HOLD2;
             done       <= phase_next == DONE;
         end
 

@@ -1,8 +1,10 @@
 // Wrapper of the sequencer for ngspice d_cosim, with one input vector and one output vector.
-`timescale 1ns / 1ps
+// The 1 ns precision is wider than the time reversals of tens of ps that the Icarus shim reports
+// near control edges, which would void the run at a finer precision.
+`timescale 1ns / 1ns
 module sequencer_cosim (
     input  wire [2:0] pins_in,   // clk, rst_n, start
-    output wire [6:0] pins_out   // init_split, init_bias, rst_int, intg, hold, ref, done
+    output wire [8:0] pins_out   // init_split, init_bias, dump, null, rst_int, intg, hold, ref, done
 );
 
     // ngspice can reject a time step after Icarus has taken an input edge from it, and then sends
@@ -15,8 +17,10 @@ module sequencer_cosim (
         .clk(clk),
         .rst_n(rst_n),
         .start(start),
-        .init_split(pins_out[6]),
-        .init_bias(pins_out[5]),
+        .init_split(pins_out[8]),
+        .init_bias(pins_out[7]),
+        .dump(pins_out[6]),
+        .null_sink(pins_out[5]),
         .rst_int(pins_out[4]),
         .intg(pins_out[3]),
         .hold(pins_out[2]),

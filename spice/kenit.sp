@@ -5,12 +5,13 @@
 * SEQUENCER
 * The RTL runs in Icarus through d_cosim. Its outputs reach the switches only through kit
 * standard cells, so every control edge is a real one.
-.subckt sequencer_logic vdd vss clk rst_n start init_split init_bias rst_int intg hold ref done
+.subckt sequencer_logic vdd vss clk rst_n start init_split init_bias dump null_sink rst_int intg hold ref done
 aadc [clk rst_n start] [d_clk d_rst_n d_start] seq_in
 .model seq_in adc_bridge in_low={0.35*vdd} in_high={0.65*vdd}
-aseq [d_clk d_rst_n d_start] [d_init_split d_init_bias d_rst_int d_intg d_hold d_ref d_done] seq_rtl
+aseq [d_clk d_rst_n d_start] [d_init_split d_init_bias d_dump d_null d_rst_int d_intg d_hold d_ref d_done] seq_rtl
 .model seq_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/sequencer.vvp"]
-adac [d_init_split d_init_bias d_rst_int d_intg d_hold d_ref d_done] [init_split init_bias rst_int intg hold ref done] seq_out
+adac [d_init_split d_init_bias d_dump d_null d_rst_int d_intg d_hold d_ref d_done]
++ [init_split init_bias dump null_sink rst_int intg hold ref done] seq_out
 .model seq_out dac_bridge out_low=0 out_high={vdd} t_rise=1n t_fall=1n
 .ends sequencer_logic
 
@@ -22,9 +23,12 @@ xinv in vss vss vdd vdd out_b sky130_fd_sc_hd__inv_2
 
 * CHANNEL
 .subckt kenit vdd vss ibias vin vout clk rst_n start hold ref done
-xseq vdd vss clk rst_n start seq_init_split seq_init_bias seq_rst_int seq_intg seq_hold seq_ref seq_done sequencer_logic
+xseq vdd vss clk rst_n start seq_init_split seq_init_bias seq_dump seq_null seq_rst_int seq_intg seq_hold seq_ref seq_done
++ sequencer_logic
 xdrv_split vdd vss seq_init_split init_split init_split_b driver
 xdrv_bias vdd vss seq_init_bias init_bias init_bias_b driver
+xdrv_dump vdd vss seq_dump dump dump_b driver
+xdrv_null vdd vss seq_null null_sink null_sink_b driver
 xdrv_rst vdd vss seq_rst_int rst_int rst_int_b driver
 xdrv_intg vdd vss seq_intg intg intg_b driver
 xbuf_hold seq_hold vss vss vdd vdd hold sky130_fd_sc_hd__buf_2
@@ -34,8 +38,13 @@ xbuf_done seq_done vss vss vdd vdd done sky130_fd_sc_hd__buf_2
 xbias vdd vss ibias ibn_inv ibn_noninv ibn_out ibn_vcm ibp_rep ibp_ncas ibn_pcas bias
 xvcm vdd vss ibn_vcm vref vsplit vcm_rst vcm_rst vcm
 xsplit vdd vss vin vsplit init_split init_split_b ibn_inv ibn_noninv vpos vneg splitter
-xcore vdd vss vpos vneg init_bias init_bias_b intg intg_b rst_int rst_int_b vcm_rst vout ibp_rep ibp_ncas ibn_pcas vint core
+xcore vdd vss vpos vneg init_bias init_bias_b intg intg_b dump dump_b null_sink null_sink_b rst_int rst_int_b vcm_rst vdump
++ ibp_rep ibp_ncas ibn_pcas vint core
 xfollow vdd vss vint ibn_out vout follower
+
+* The dump node is the follower output. The meter reads the mirror minus sink current that the dump
+* path carries, the figure that the null sets to zero.
+vdump_meter vout vdump 0
 
 * wire loads of the control lines
 cw_split init_split vss 20f
@@ -46,4 +55,8 @@ cw_rst rst_int vss 20f
 cw_rst_b rst_int_b vss 20f
 cw_intg intg vss 20f
 cw_intg_b intg_b vss 20f
+cw_dump dump vss 20f
+cw_dump_b dump_b vss 20f
+cw_null null_sink vss 20f
+cw_null_b null_sink_b vss 20f
 .ends kenit

@@ -30,23 +30,3 @@ def test_negative_clean_step_keeps_the_scale():
 def test_missing_or_empty_input_fails(clean, rippled):
     with pytest.raises(ValueError):
         step_change_pct(clean, rippled)
-
-
-SHORT_REVERSAL = "Error: time reversal (1.12037e-05->1.120366821e-05) in Icarus Shim VPI!\n"
-LONG_REVERSAL = "Error: time reversal (1.12037e-05->1.12e-05) in Icarus Shim VPI!\n"
-
-
-def test_short_shim_reversal_is_taken_out_of_the_log():
-    from ripple_bench import without_shim_reversals
-    assert without_shim_reversals("test", "before\n" + SHORT_REVERSAL + "after\n") == "before\nafter\n"
-
-
-def test_long_shim_reversal_fails():
-    from ripple_bench import without_shim_reversals
-    with pytest.raises(RuntimeError):
-        without_shim_reversals("test", SHORT_REVERSAL + LONG_REVERSAL)
-
-
-def test_other_errors_stay_in_the_log():
-    from ripple_bench import without_shim_reversals
-    assert "Error: no such vector" in without_shim_reversals("test", "Error: no such vector\n")

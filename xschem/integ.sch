@@ -56,9 +56,3 @@ C {devices/lab_pin.sym} 1280 -300 0 0 {name=l22 sig_type=std_logic lab=rst_int_b
 C {devices/lab_pin.sym} 1320 -330 0 1 {name=l23 sig_type=std_logic lab=vcm_rst}
 C {devices/lab_pin.sym} 1320 -300 0 1 {name=l24 sig_type=std_logic lab=vdd}
 T {reset, lvt half for 0.81 V at 1.62 V} 1360 -320 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1700 -500 0 0 {name=Cw1 m=1 value=20f}
-C {devices/lab_pin.sym} 1700 -530 0 1 {name=l25 sig_type=std_logic lab=vint}
-C {devices/lab_pin.sym} 1700 -470 0 1 {name=l26 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 1850 -500 0 0 {name=Cw2 m=1 value=20f}
-C {devices/lab_pin.sym} 1850 -530 0 1 {name=l27 sig_type=std_logic lab=vcm_rst}
-C {devices/lab_pin.sym} 1850 -470 0 1 {name=l28 sig_type=std_logic lab=vss}
