@@ -24,7 +24,10 @@ vclk clk_src 0 pulse(0 {vdd} 0 1n 1n 49n 100n)
 rclk clk_src clk 50
 vrst rst_src 0 pwl(0 0 500n 0 501n {vdd})
 rrst rst_src rst_n 50
-vstart start_src 0 pwl(0 0 {tstart} 0 {tstart+1n} {vdd} {tstart+500n} {vdd} {tstart+501n} 0)
+* early=1 adds a START 2 us after the RST_N release, which the sequencer must ignore
+.param early=0
+vstart start_src 0 pwl(0 0 2.5u 0 2.501u {early*vdd} 3u {early*vdd} 3.001u 0
++ {tstart} 0 {tstart+1n} {vdd} {tstart+500n} {vdd} {tstart+501n} 0)
 rstart start_src start 50
 
 * ECHO: ten bursts of A*exp(-alpha*tau)*sin(2*pi*f*tau), tau restarting every 3 us, through 1 kohm

@@ -22,6 +22,8 @@ C {devices/ipin.sym} -600 -320 0 0 {name=p15 lab=dump_b}
 C {devices/ipin.sym} -600 -300 0 0 {name=p16 lab=null_sink}
 C {devices/ipin.sym} -600 -280 0 0 {name=p17 lab=null_sink_b}
 C {devices/iopin.sym} -600 -260 0 0 {name=p18 lab=isink}
+C {devices/iopin.sym} -600 -240 0 0 {name=p19 lab=ds}
+T {sink drain brought out for the benches' margin probe} -560 -245 0 0 0.2 0.2 {}
 T {SINK GATE BIAS AND COUPLING} 0 -700 0 0 0.3 0.3 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 -600 0 0 {name=C1 model=cap_mim_m3_1 W=21.6 L=21.6 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 -630 0 1 {name=l1 sig_type=std_logic lab=gs1}
