@@ -4,7 +4,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RTL := rtl/sequencer.sv rtl/sequencer_cosim.sv
 CORNER_DECKS := benches/core_kc.sp benches/core_op.sp benches/ota_range.sp
 
-.PHONY: all netlists rtl chan signoff test margins plots clean
+.PHONY: all netlists rtl chan signoff test margins plots cases clean
 
 all: netlists rtl
 
@@ -49,6 +49,16 @@ margins: all
 # Datasheet plot: one measurement at tt (doc/plots/chan_tt.png, generated, committed)
 plots: all
 	python3 python/plot_chan.py
+
+# Review cases outside CI: an early START at tt and ss_cold, overload then a normal measurement at tt
+cases: all
+	@mkdir -p build/cases
+	for corner in tt ss_cold; do \
+		signoff sim tests/cases/cases.toml early_start --corner $$corner --samples 0 --out build/cases/early_start_$$corner \
+			| tee build/cases/early_start_$$corner.log || exit 1; \
+	done
+	signoff sim tests/cases/cases.toml overload --corner tt --samples 0 --at amp=0.15,1 --out build/cases/overload_tt \
+		| tee build/cases/overload_tt.log
 
 clean:
 	rm -rf build
