@@ -3,8 +3,12 @@ NETLISTS := $(patsubst %,build/xschem/%.spice,$(XSCHEM_CELLS))
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RTL := rtl/sequencer.sv rtl/sequencer_cosim.sv
 CORNER_DECKS := benches/core_kc.sp benches/core_op.sp benches/ota_range.sp
+CROSSINGS := crossings/kenit_crossings.toml
+CROSSING_CORNERS = $(shell sed -n '/^\[\[corner\]\]/{n;s/^name = "\(.*\)"/\1/p;}' $(CROSSINGS))
+CROSSING_BENCHES := chan zero stab noise
+CROSSINGS_OUT ?= build/crossings
 
-.PHONY: all netlists rtl chan signoff test margins plots clean
+.PHONY: all netlists rtl chan signoff test margins crossings plots clean
 
 all: netlists rtl
 
@@ -45,6 +49,15 @@ margins: all
 	python3 python/corner_runs.py $(CORNER_DECKS) >build/margins.md
 	cp build/margins.md doc/margins.md
 	cat doc/margins.md
+
+# Shortest bench of each block at the crossings outside the locked corners, three runs at a time, each in
+# its own folder (recorded in doc/crossings.md). The longest benches are queued first.
+crossings: all
+	@mkdir -p $(CROSSINGS_OUT)
+	for bench in $(CROSSING_BENCHES); do for corner in $(CROSSING_CORNERS); do echo $$corner $$bench; done; done | \
+	xargs -P 3 -n 2 sh -c 'signoff sim $(CROSSINGS) $$1 --corner $$0 --samples 0 --out $(CROSSINGS_OUT)/$$0_$$1 \
+	>$(CROSSINGS_OUT)/$$0_$$1.log 2>&1; status=$$?; echo "$$0 $$1 exit $$status"; exit $$status'; \
+	status=$$?; grep -h '^row ' $(CROSSINGS_OUT)/*.log; exit $$status
 
 # Datasheet plot: one measurement at tt (doc/plots/chan_tt.png, generated, committed)
 plots: all
