@@ -15,6 +15,11 @@ xinv vdd 0 vin vsplit init init_b ibn_inv inv_amp vneg split_inv
 vinj_inv vneg inv_amp dc 0 ac 0
 xnoninv vdd 0 vin vsplit init init_b ibn_noninv noninv_amp vpos split_noninv
 vinj_noninv vpos noninv_amp dc 0 ac 0
+* In the channel the init switches set each stage's output to vsplit, and the pseudo-resistors
+* hold it there for the measurement. Held off at ss_cold they leak less than the switch junctions,
+* so the DC point is set here by 10 Gohm across Cf and from the non-inverting stage input to vsplit.
+rdc_inv xinv.sum vneg 10g noisy=0
+rdc_noninv xnoninv.hi vsplit 10g noisy=0
 xfollow vdd 0 vint ibn_out buf_amp vout follower_loop
 vinj_buf vout buf_amp dc 0 ac 0
 
