@@ -4,7 +4,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RTL := rtl/sequencer.sv rtl/sequencer_cosim.sv
 CORNER_DECKS := benches/core_kc.sp benches/core_op.sp benches/ota_range.sp
 
-.PHONY: all netlists rtl chan signoff test margins plots clean
+.PHONY: all netlists rtl chan signoff test margins plots convergence transfer clean
 
 all: netlists rtl
 
@@ -45,6 +45,17 @@ margins: all
 	python3 python/corner_runs.py $(CORNER_DECKS) >build/margins.md
 	cp build/margins.md doc/margins.md
 	cat doc/margins.md
+
+# Convergence sweep of chan at tt and ff_cold (doc/convergence.md, generated); run folders in KENIT_RUNS, by default /work/runs/conv
+convergence: all
+	python3 python/convergence.py
+	cp build/convergence.md doc/convergence.md
+
+# Step against burst amplitude at tt and ff_cold at the setting that doc/convergence.md chose, fitted through the origin
+# (doc/transfer.md, generated)
+transfer: all
+	python3 python/transfer.py
+	cp build/transfer.md doc/transfer.md
 
 # Datasheet plot: one measurement at tt (doc/plots/chan_tt.png, generated, committed)
 plots: all

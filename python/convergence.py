@@ -1,0 +1,414 @@
+"""Convergence sweep of the chan bench over vntol, reltol and the maximum step, at tt and ff_cold."""
+
+import concurrent.futures
+import os
+import re
+import shutil
+import subprocess
+import threading
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+RUNS = Path(os.environ.get("KENIT_RUNS", "/work/runs/conv"))
+CORNERS = ("tt", "ff_cold")
+PROCESSES = 3
+TOLERANCE_PCT = 0.1
+SEARCH_LIMIT = 8  # combinations that may be tried after the one-knob sweep
+
+# each knob from loosest to tightest
+LADDERS = {
+    "vntol": ("1e-8", "1e-9", "1e-10", "1e-11", "1e-12", "1e-13", "1e-14"),
+    "reltol": ("1e-4", "1e-5", "1e-6", "1e-7", "1e-8"),
+    "tmax": ("5n", "2n", "1n", "0.5n", "0.25n", "0.125n"),
+}
+# values looser and tighter than the present one in the one-knob sweep
+SPAN = {"vntol": (1, 2), "reltol": (1, 1), "tmax": (1, 2)}
+FIGURES = ("step_mv", "drift_mv", "vint_margin_mv")
+FAILURE = re.compile(r"(?im)^.*(\berror\b\s*:|^\s*error\b|^\s*fatal\b|simulation\(s\) aborted"
+                     r"|timestep too small|time reversal).*$")
+OPTIONS_LINE = re.compile(r"(?m)^\.options method=gear .*$")
+
+slots = threading.Semaphore(PROCESSES)
+
+
+def key(setting):
+    return tuple(setting[knob] for knob in LADDERS)
+
+
+def label(setting, base):
+    changed = [f"{knob} {setting[knob]}" for knob in LADDERS if setting[knob] != base[knob]]
+    return ", ".join(changed) or "present setting"
+
+
+def folder_name(corner, setting, base, amp=None):
+    changed = [f"{knob}{setting[knob]}" for knob in LADDERS if setting[knob] != base[knob]]
+    if amp is not None:
+        changed.append(f"amp{amp}")
+    return "-".join([corner, *changed]) if changed else f"{corner}-base"
+
+
+def tighter(setting, knob):
+    """The setting with one knob a step tighter, or None at the end of its ladder."""
+    ladder = LADDERS[knob]
+    position = ladder.index(setting[knob])
+    if position + 1 == len(ladder):
+        return None
+    return {**setting, knob: ladder[position + 1]}
+
+
+# RUN FOLDERS
+
+def ngspice_count():
+    """Number of ngspice processes on the machine, this sweep's own included."""
+    count = 0
+    for entry in Path("/proc").iterdir():
+        if entry.name.isdigit():
+            try:
+                if (entry / "comm").read_text().strip() == "ngspice":
+                    count += 1
+            except OSError:
+                pass
+    return count
+
+
+def read_log(text):
+    figures = {}
+    for name, value in re.findall(r"(?m)^(\w+)\s+=\s+(\S+)", text):
+        try:
+            figures[name] = float(value)
+        except ValueError:
+            pass
+    cpu = re.search(r"Total analysis time \(seconds\) = ([0-9.]+)", text)
+    return {
+        "figures": figures,
+        "cpu": float(cpu[1]) if cpu else None,
+        "errors": sorted({match.group(0).strip() for match in FAILURE.finditer(text)}),
+    }
+
+
+def watch(process):
+    """Wait for a process, returning the most ngspice runs seen on the machine while it ran."""
+    most = ngspice_count()
+    while True:
+        try:
+            process.wait(timeout=10)
+            return most
+        except subprocess.TimeoutExpired:
+            most = max(most, ngspice_count())
+
+
+def generate(corner):
+    """signoff's own run folder of chan at a corner, which is also the run of the present setting."""
+    out = RUNS / f"signoff-{corner}"
+    with slots:
+        log = (RUNS / f"signoff-{corner}.log").open("w")
+        process = subprocess.Popen(["signoff", "sim", "signoff/kenit.toml", "chan", "--corner", corner, "--samples", "0",
+                                    "-j", "1", "--out", str(out)], cwd=ROOT, stdout=log, stderr=subprocess.STDOUT)
+        shared = watch(process)
+        log.close()
+    folder = out / "spec" / "chan" / corner
+    if not (folder / "run.log").exists():
+        raise RuntimeError(f"signoff sim of chan at {corner} left no run; see {RUNS / f'signoff-{corner}.log'}")
+    result = read_log((folder / "run.log").read_text())
+    result.update(folder=folder, shared=shared, init=out / "spice" / ".spiceinit")
+    return result
+
+
+def present_setting(deck):
+    options = OPTIONS_LINE.findall(deck)
+    tmax = re.findall(r"(?m)^\.param tmax=(\S+)$", deck)
+    if len(options) != 1 or len(tmax) != 1:
+        raise RuntimeError("the run deck has no single .options line and .param tmax of benches/accuracy.inc")
+    values = dict(re.findall(r"(\w+)=(\S+)", options[0]))
+    setting = {"vntol": values["vntol"], "reltol": values["reltol"], "tmax": tmax[0]}
+    for knob, value in setting.items():
+        if value not in LADDERS[knob]:
+            raise RuntimeError(f"{knob} {value} of benches/accuracy.inc is not on the sweep's ladder")
+    return setting
+
+
+def edit(deck, setting, amp=None):
+    """The deck with only the tolerances, the maximum step and the burst amplitude changed."""
+    def options(match):
+        line = match.group(0)
+        for knob in ("vntol", "reltol"):
+            line = re.sub(rf"\b{knob}=\S+", f"{knob}={setting[knob]}", line)
+        return line
+
+    deck, found = OPTIONS_LINE.subn(options, deck)
+    deck, found_tmax = re.subn(r"(?m)^\.param tmax=\S+$", f".param tmax={setting['tmax']}", deck)
+    found_amp = 1
+    if amp is not None:
+        deck, found_amp = re.subn(r"(?m)^\.param amp=\S+$", f".param amp={amp}", deck)
+    if (found, found_tmax, found_amp) != (1, 1, 1):
+        raise RuntimeError("the run deck's .options, tmax or amp line is missing or repeated")
+    return deck
+
+
+def simulate(base_run, name, setting, amp=None):
+    """One chan run in a copy of signoff's run folder, with ngspice's own start-up file."""
+    folder = RUNS / name
+    shutil.rmtree(folder, ignore_errors=True)
+    source = base_run["folder"]
+    folder.mkdir(parents=True)
+    for entry in source.iterdir():
+        if entry.is_symlink():
+            (folder / entry.name).symlink_to(os.readlink(entry))
+        elif entry.name == "cells.spice":
+            shutil.copyfile(entry, folder / entry.name)
+    shutil.copyfile(base_run["init"], folder / ".spiceinit")
+    (folder / "run.sp").write_text(edit((source / "run.sp").read_text(), setting, amp))
+
+    environment = {**os.environ, "SPICE_USERINIT_DIR": str(folder)}
+    with slots:
+        with (folder / "run.log").open("w") as log:
+            process = subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=folder, env=environment, stdout=log,
+                                       stderr=subprocess.STDOUT)
+            shared = watch(process)
+    result = read_log((folder / "run.log").read_text())
+    if process.returncode and not result["errors"]:
+        result["errors"] = [f"ngspice exit status {process.returncode}"]
+    result.update(folder=folder, shared=shared)
+    return result
+
+
+def usable(result):
+    return result is not None and not result["errors"] and all(name in result["figures"] for name in FIGURES)
+
+
+# SWEEP AND JUDGEMENT
+
+class Sweep:
+    def __init__(self):
+        self.runs = {}
+        self.pool = concurrent.futures.ThreadPoolExecutor(max_workers=8)
+        self.generated = {corner: self.pool.submit(generate, corner) for corner in CORNERS}
+        self.base = None
+        self.candidates = []
+
+    def start(self):
+        first = self.generated[CORNERS[0]].result()
+        self.base = present_setting((first["folder"] / "run.sp").read_text())
+        return self.base
+
+    def run(self, settings):
+        """Run every setting not yet run, at both corners, and wait for them."""
+        futures = {}
+        for setting in settings:
+            for corner in CORNERS:
+                if (corner, key(setting)) in self.runs or (corner, key(setting)) in futures:
+                    continue
+                futures[corner, key(setting)] = self.pool.submit(self.one, corner, setting)
+        for entry, future in futures.items():
+            self.runs[entry] = future.result()
+
+    def one(self, corner, setting):
+        base_run = self.generated[corner].result()
+        if key(setting) == key(self.base):
+            return base_run
+        return simulate(base_run, folder_name(corner, setting, self.base), setting)
+
+    def step(self, corner, setting):
+        result = self.runs.get((corner, key(setting)))
+        return result["figures"]["step_mv"] if usable(result) else None
+
+    def change_pct(self, corner, setting, knob):
+        """Change of the step against the next tighter value of one knob, in percent."""
+        neighbour = tighter(setting, knob)
+        if neighbour is None:
+            return None
+        step, reference = self.step(corner, setting), self.step(corner, neighbour)
+        if step is None or reference is None:
+            return None
+        return (step - reference) / reference * 100
+
+    def worst_change(self, setting, knob):
+        """Largest change of the step over the corners when one knob is tightened, or None if a run failed."""
+        changes = [self.change_pct(corner, setting, knob) for corner in CORNERS]
+        return None if None in changes else max(abs(change) for change in changes)
+
+    def holds(self, setting):
+        return all(self.worst_change(setting, knob) is not None and self.worst_change(setting, knob) < TOLERANCE_PCT
+                   for knob in LADDERS)
+
+    def grid(self):
+        """Values of each knob in the one-knob sweep."""
+        values = {}
+        for knob, (looser, further) in SPAN.items():
+            position = LADDERS[knob].index(self.base[knob])
+            values[knob] = LADDERS[knob][max(position - looser, 0):position + further + 1]
+        return values
+
+    def one_knob(self):
+        self.run([{**self.base, knob: value} for knob, values in self.grid().items() for value in values])
+
+    def choose(self):
+        """From the present setting, tighten the knob that moves the step most until the setting holds."""
+        candidate = self.base
+        for _ in range(SEARCH_LIMIT):
+            neighbours = [tighter(candidate, knob) for knob in LADDERS]
+            if None in neighbours:
+                return None
+            self.run([candidate, *neighbours])
+            self.candidates.append(candidate)
+            if self.holds(candidate):
+                return candidate
+            changes = {knob: self.worst_change(candidate, knob) for knob in LADDERS}
+            if None in changes.values():
+                return None
+            candidate = tighter(candidate, max(changes, key=changes.get))
+        return None
+
+
+# RECORD
+
+def number(value, digits=4):
+    return "" if value is None else f"{value:.{digits}g}"
+
+
+def cells(result):
+    figures = result["figures"]
+    return [number(figures.get("step_mv"), 7), number(figures.get("drift_mv")), number(figures.get("vint_margin_mv")),
+            number(result["cpu"], 3), str(max(result["shared"] - 1, 0))]
+
+
+def change_cell(sweep, corner, setting, knob, result):
+    change = sweep.change_pct(corner, setting, knob)
+    text = f"{change:+.3f}" if change is not None else ""
+    if result["errors"]:
+        text += " error: " + "; ".join(result["errors"])
+    return text
+
+
+def table(sweep, corner):
+    base = sweep.base
+    lines = ["| knob | value | step_mv | drift_mv | vint_margin_mv | CPU s | other ngspice runs "
+             "| change against the next tighter value, % |", "|---|---|---|---|---|---|---|---|"]
+    for knob, ladder in LADDERS.items():
+        for value in ladder:
+            setting = {**base, knob: value}
+            result = sweep.runs.get((corner, key(setting)))
+            if result is None:
+                continue
+            marker = " (present)" if value == base[knob] else ""
+            lines.append("| " + " | ".join([knob, value + marker, *cells(result),
+                                             change_cell(sweep, corner, setting, knob, result)]) + " |")
+    return "\n".join(lines)
+
+
+def one_knob_keys(sweep):
+    return {key({**sweep.base, knob: value}) for knob, ladder in LADDERS.items() for value in ladder}
+
+
+def combination_table(sweep):
+    extra = [entry for entry in dict.fromkeys(entry for _, entry in sweep.runs) if entry not in one_knob_keys(sweep)]
+    lines = ["| setting | corner | step_mv | drift_mv | vint_margin_mv | CPU s | other ngspice runs |",
+             "|---|---|---|---|---|---|---|"]
+    for entry in extra:
+        for corner in CORNERS:
+            setting = dict(zip(LADDERS, entry))
+            lines.append(f"| {label(setting, sweep.base)} | {corner} | " + " | ".join(cells(sweep.runs[corner, entry])) + " |")
+    return "\n".join(lines) if extra else ""
+
+
+def judgement_table(sweep):
+    lines = ["| candidate | corner | " + " | ".join(f"{knob} one value tighter, %" for knob in LADDERS) + " |",
+             "|---|---|" + "---|" * len(LADDERS)]
+    for candidate in sweep.candidates:
+        for corner in CORNERS:
+            changes = [sweep.change_pct(corner, candidate, knob) for knob in LADDERS]
+            lines.append(f"| {label(candidate, sweep.base)} | {corner} | "
+                         + " | ".join(f"{change:+.3f}" if change is not None else "" for change in changes) + " |")
+    return "\n".join(lines)
+
+
+def joined(words):
+    return " and ".join(words) if len(words) < 3 else ", ".join(words[:-1]) + " and " + words[-1]
+
+
+def describe(setting):
+    return f"vntol {setting['vntol']}, reltol {setting['reltol']} and a maximum step of {setting['tmax'][:-1]} ns"
+
+
+def fails(sweep, setting, knob):
+    change = sweep.worst_change(setting, knob)
+    return change is None or change >= TOLERANCE_PCT
+
+
+def report(sweep, chosen):
+    base = sweep.base
+    errors = sorted({line for result in sweep.runs.values() for line in result["errors"]})
+    out = ["# Convergence of the channel benches", "",
+           "The pair and sink gates of the core are held only by capacitors and gates, so ngspice keeps their charge "
+           "to reltol·|V| + vntol at every time step, and the held step of the channel depends on the simulator's "
+           "tolerances. We take a transient figure of chan, zero or ripple only at a setting that the runs below "
+           f"show to hold the step within {TOLERANCE_PCT}% at tt and at ff_cold. A setting holds when tightening any "
+           f"one of vntol, reltol and the maximum step by one value moves the step by less than {TOLERANCE_PCT}%.",
+           "", "## Result", ""]
+    if chosen is None:
+        out += [f"No setting that was run holds the step within {TOLERANCE_PCT}% at both corners, so no transient "
+                "figure of the channel benches stands on these runs yet.", ""]
+    else:
+        tt = sweep.runs["tt", key(chosen)]
+        failing = [knob for knob in LADDERS if fails(sweep, base, knob)]
+        if key(chosen) == key(base):
+            note = "This is the present setting of benches/accuracy.inc."
+        else:
+            note = (f"The present setting of benches/accuracy.inc ({describe(base)}) fails on {joined(failing)}, so "
+                    "it must be changed to the chosen one before a transient figure of the channel benches counts.")
+        out += [f"The chosen setting is {describe(chosen)}. It is the first setting of the search below that holds. "
+                f"{note}", "",
+                f"One chan run at tt at this setting took {tt['cpu']:.0f} s of CPU ({tt['folder']}), with at most "
+                f"{max(tt['shared'] - 1, 0)} other ngspice runs on the machine.", ""]
+
+    out += ["## One-knob sweep", "",
+            f"The sweep starts from the setting of benches/accuracy.inc, with its other options unchanged, and moves "
+            "one knob at a time over "
+            + joined([f"{knob} {values[0]} to {values[-1]}" for knob, values in sweep.grid().items()])
+            + ". Rows beyond those values were run by the search. Each row is one chan run on the schematic with "
+            "150 mV bursts. The run of the present setting is `signoff sim signoff/kenit.toml chan --corner C "
+            f"--samples 0 -j 1 --out {RUNS}/signoff-C`, and every other run reruns a copy of its folder (run.sp, "
+            "cells.spice and the sequencer link) with `ngspice -b run.sp`, in which only the .options line or "
+            f".param tmax differs. The copies are in {RUNS}, named by the corner and the changed knobs.", "",
+            "CPU is ngspice's total analysis time of the run. The machine was shared, and CPU time grows on a full "
+            "machine, so the most other ngspice runs seen on it during each run are given (this sweep's own "
+            "included). The drift of chan is that of the signal window, which holds the step itself. The last "
+            "column is the change of the step against the step with the same knob one value tighter.", ""]
+    for corner in CORNERS:
+        out += [f"### {corner}", "", table(sweep, corner), ""]
+
+    out += ["## Search", "",
+            "The knobs do not act alone, because the charge lost on the held gates depends on both the Newton "
+            "tolerance and the number of time steps. The search therefore starts at the present setting, tightens "
+            "each knob by one value from it, and moves on to the setting with the knob that moved the step most (at "
+            "the worse corner) tightened by one value. It stops at the first setting that holds, or after "
+            f"{SEARCH_LIMIT} settings.", "", judgement_table(sweep), ""]
+    extra = combination_table(sweep)
+    if extra:
+        out += ["The search ran these settings beyond the one-knob sweep, in the same way:", "", extra, ""]
+
+    out += ["## ngspice messages", ""]
+    if errors:
+        out += ["These runs printed an ngspice error, and their figures do not count:", ""]
+        out += [f"- {line}" for line in errors] + [""]
+    else:
+        out += ["No run printed an ngspice error, and none printed 'time reversal'.", ""]
+    out += ["This note is generated by `make convergence` (python/convergence.py).", ""]
+    return "\n".join(out)
+
+
+def main():
+    RUNS.mkdir(parents=True, exist_ok=True)
+    sweep = Sweep()
+    sweep.start()
+    sweep.one_knob()
+    chosen = sweep.choose()
+    text = report(sweep, chosen)
+    (ROOT / "build").mkdir(exist_ok=True)
+    (ROOT / "build" / "convergence.md").write_text(text)
+    print(text)
+    sweep.pool.shutdown()
+
+
+if __name__ == "__main__":
+    main()
