@@ -8,7 +8,7 @@ CROSSING_CORNERS = $(shell sed -n '/^\[\[corner\]\]/{n;s/^name = "\(.*\)"/\1/p;}
 CROSSING_BENCHES := chan zero stab noise
 CROSSINGS_OUT ?= build/crossings
 
-.PHONY: all netlists rtl chan signoff test margins crossings plots cases clean
+.PHONY: all netlists rtl chan signoff test margins crossings convergence transfer plots cases clean
 
 all: netlists rtl
 
@@ -58,6 +58,17 @@ crossings: all
 	xargs -P 3 -n 2 sh -c 'signoff sim $(CROSSINGS) $$1 --corner $$0 --samples 0 --out $(CROSSINGS_OUT)/$$0_$$1 \
 	>$(CROSSINGS_OUT)/$$0_$$1.log 2>&1; status=$$?; echo "$$0 $$1 exit $$status"; exit $$status'; \
 	status=$$?; grep -h '^row ' $(CROSSINGS_OUT)/*.log; exit $$status
+
+# Convergence sweep of chan at tt and ff_cold (doc/convergence.md, generated); run folders in KENIT_RUNS, by default build/runs
+convergence: all
+	python3 python/convergence.py
+	cp build/convergence.md doc/convergence.md
+
+# Step against burst amplitude at tt and ff_cold at the setting that doc/convergence.md chose, fitted through the origin
+# (doc/transfer.md, generated)
+transfer: all
+	python3 python/transfer.py
+	cp build/transfer.md doc/transfer.md
 
 # Datasheet plot: one measurement at tt (doc/plots/chan_tt.png, generated, committed)
 plots: all
