@@ -1,0 +1,433 @@
+# SIZES
+# Widths and lengths in um. fingers is per device, so the finger width is w/fingers.
+set size {
+    pair     {w 4.6   l 13.1 fingers 2}
+    ncas     {w 8     l 1    fingers 1}
+    ncas_low {w 10    l 1    fingers 1}
+    mirror   {w 112   l 4.5  fingers 8}
+    pcas     {w 40    l 1    fingers 4}
+    pcas_ref {w 5.5   l 2    fingers 1}
+    pseudo   {w 0.42  l 4    fingers 1}
+    nbias    {w 0.42  l 0.15 fingers 1}
+    pbias    {w 0.42  l 0.35 fingers 1}
+    nout     {w 2     l 0.15 fingers 1}
+    pout     {w 4     l 0.35 fingers 1}
+    nrst     {w 4     l 0.15 fingers 1}
+    prst     {w 8     l 0.35 fingers 1}
+}
+set cc_pair 30.6   ;# one side, split in two equal units
+set cc_sink 21.6
+set cout    24.45  ;# eight units
+
+# Subcells are saved into cells/ and read back, the top cell goes next to them.
+file mkdir build/layout/cells
+cd build/layout/cells
+set kit sky130::sky130_fd_pr__
+
+# DRAWING PRIMITIVES
+proc grid {value} {expr {round($value * 200) / 200.0}}
+
+proc rect {layer x0 y0 x1 y1} {
+    box values [grid $x0]um [grid $y0]um [grid $x1]um [grid $y1]um
+    paint $layer
+}
+
+proc via1 {x y} {
+    rect m1 [- $x 0.13] [- $y 0.19] [+ $x 0.13] [+ $y 0.19]
+    rect m2 [- $x 0.13] [- $y 0.19] [+ $x 0.13] [+ $y 0.19]
+    rect via1 [- $x 0.13] [- $y 0.13] [+ $x 0.13] [+ $y 0.13]
+}
+
+proc via2 {x y} {
+    rect m2 [- $x 0.14] [- $y 0.2] [+ $x 0.14] [+ $y 0.2]
+    rect m3 [- $x 0.2] [- $y 0.2] [+ $x 0.2] [+ $y 0.2]
+    rect via2 [- $x 0.14] [- $y 0.14] [+ $x 0.14] [+ $y 0.14]
+}
+
+# m4 down to m2, the via2 offset by 0.6 um towards dir
+proc stack42 {x y dir} {
+    set y2 [+ $y [* 0.6 $dir]]
+    rect m4 [- $x 0.25] [- $y 0.25] [+ $x 0.25] [+ $y 0.25]
+    rect m3 [- $x 0.25] [- [min $y $y2] 0.25] [+ $x 0.25] [+ [max $y $y2] 0.25]
+    rect via3 [- $x 0.16] [- $y 0.16] [+ $x 0.16] [+ $y 0.16]
+    via2 $x $y2
+    return $y2
+}
+
+namespace path {::tcl::mathop ::tcl::mathfunc}
+
+# GENERATED CELLS
+# Each device is drawn by the kit's generator into its own cell, which is saved and read back to find
+# the contacts that it drew, because the generator returns no geometry.
+proc shapes {cell} {
+    set layers {}
+    set layer ""
+    set handle [open $cell.mag]
+    foreach line [split [read $handle] \n] {
+        if {[regexp {^<< (\S+) >>} $line -> layer]} continue
+        if {[regexp {^rect (\S+) (\S+) (\S+) (\S+)} $line -> x0 y0 x1 y1]} {
+            dict lappend layers $layer [list [* $x0 0.005] [* $y0 0.005] [* $x1 0.005] [* $y1 0.005]]
+        }
+        if {[regexp {FIXED_BBOX (\S+) (\S+)} $line -> x0 y0]} {
+            dict set layers fixed [list [* $x0 0.005] [* $y0 0.005]]
+        }
+    }
+    close $handle
+    return $layers
+}
+
+proc generate {cell device parameters} {
+    global kit
+    cellname create $cell
+    load $cell
+    ${kit}${device}_draw [dict merge [${kit}${device}_defaults] $parameters]
+    save $cell
+    set layers [shapes $cell]
+    set bounds {1e9 1e9 -1e9 -1e9}
+    dict for {layer list} $layers {
+        if {$layer in {checkpaint fixed}} continue
+        foreach r $list {
+            set bounds [list [min [lindex $bounds 0] [lindex $r 0]] [min [lindex $bounds 1] [lindex $r 1]] \
+                            [max [lindex $bounds 2] [lindex $r 2]] [max [lindex $bounds 3] [lindex $r 3]]]
+        }
+    }
+    dict set layers bounds $bounds
+    return $layers
+}
+
+proc place {cell layers x y} {
+    load core
+    lassign [dict get $layers fixed] fx fy
+    box values [grid [+ $x $fx]]um [grid [+ $y $fy]]um [grid [+ $x $fx]]um [grid [+ $y $fy]]um
+    getcell $cell
+}
+
+proc overlaps {a b} {
+    expr {[lindex $a 0] < [lindex $b 2] && [lindex $b 0] < [lindex $a 2] &&
+          [lindex $a 1] < [lindex $b 3] && [lindex $b 1] < [lindex $a 3]}
+}
+
+# TERMINALS
+# A terminal is a via at (x, y) whose m2 stub runs to the net's track in a channel.
+set terminals {}
+proc terminal {x y net channel {via via1}} {
+    global terminals
+    lappend terminals [list [grid $x] [grid $y] $net $channel $via]
+}
+
+# MOS ROWS
+# Each entry is {cell device kind strips gates}: one net per source or drain strip from the left,
+# and one net per gate finger, or a single net for all fingers, which an m1 bar then joins. Source
+# and drain stubs run towards sd, gate stubs towards gd.
+proc mos_row {name y devices sd gd} {
+    global size x_start
+    set x $x_start
+    set top $y
+    foreach entry $devices {
+        lassign $entry cell device kind strips gates
+        set w [dict get $size $kind w]
+        set l [dict get $size $kind l]
+        set fingers [dict get $size $kind fingers]
+        set nf [- [llength $strips] 1]
+        set layers [generate $cell $device [list w [/ $w $fingers] l $l nf $nf topc [expr {$gd > 0}] botc [expr {$gd < 0}]]]
+        lassign [dict get $layers bounds] bx0 by0 bx1 by1
+        set ox [- $x $bx0]
+        set oy [- $y $by0]
+        place $cell $layers $ox $oy
+        set top [max $top [+ $oy $by1]]
+
+        set contacts {}
+        set gatecontacts {}
+        foreach r [dict get $layers viali] {
+            set poly 0
+            foreach p [dict get $layers polycont] {if {[overlaps $r $p]} {set poly 1}}
+            if {$poly} {lappend gatecontacts $r} else {lappend contacts $r}
+        }
+        set contacts [lsort -real -index 0 $contacts]
+        set gatecontacts [lsort -real -index 0 $gatecontacts]
+
+        # sources and drains, via at the strip end
+        foreach r $contacts net $strips {
+            lassign $r x0 y0 x1 y1
+            set cx [+ $ox [/ [+ $x0 $x1] 2.0]]
+            if {$sd > 0} {set cy [+ $oy $y1 -0.13]} else {set cy [+ $oy $y0 0.13]}
+            via1 $cx $cy
+            terminal $cx $cy $net $name$sd
+        }
+
+        # gates, via pushed off the contact away from the strips
+        if {[llength $gates] == 1 && [llength $gatecontacts] > 1} {
+            lassign [lindex $gatecontacts 0] x0 y0
+            lassign [lindex $gatecontacts end] - - x1 y1
+            rect m1 [+ $ox $x0 -0.06] [+ $oy $y0 -0.03] [+ $ox $x1 0.06] [+ $oy $y1 0.03]
+            set gatecontacts [lrange $gatecontacts 0 0]
+        }
+        foreach r $gatecontacts net $gates {
+            lassign $r x0 y0 x1 y1
+            set cx [+ $ox [/ [+ $x0 $x1] 2.0]]
+            set cy [+ $oy [/ [+ $y0 $y1] 2.0] [* 0.075 $gd]]
+            via1 $cx $cy
+            terminal $cx $cy $net $name$gd
+        }
+
+        # guard ring tie, on the left side
+        if {[dict exists $layers nsubdiffcont]} {
+            set tie vdd
+            set ring [dict get $layers nsubdiffcont]
+        } else {
+            set tie vss
+            set ring [dict get $layers psubdiffcont]
+        }
+        lassign [lindex [lsort -real -index 0 $ring] 0] x0 y0 x1 y1
+        set cx [+ $ox [/ [+ $x0 $x1] 2.0]]
+        set cy [+ $oy [/ [+ $y0 $y1] 2.0]]
+        via1 $cx $cy
+        rect mcon [- $cx 0.085] [- $cy 0.085] [+ $cx 0.085] [+ $cy 0.085]
+        terminal $cx $cy $tie $name$sd
+
+        set x [+ $x [- $bx1 $bx0] 1.5]
+    }
+    return $top
+}
+
+# MIM UNITS
+# Returns the unit's capm box after placing it with the capm centred on (cx, cy).
+proc mim {cell side cx cy} {
+    global generated
+    if {![info exists generated($cell)]} {
+        set generated($cell) [generate $cell cap_mim_m3_1 [list w $side l $side]]
+    }
+    set layers $generated($cell)
+    set capm {1e9 1e9 -1e9 -1e9}
+    foreach r [concat [dict get $layers mimcap] [dict get $layers mimcapcontact]] {
+        set capm [list [min [lindex $capm 0] [lindex $r 0]] [min [lindex $capm 1] [lindex $r 1]] \
+                      [max [lindex $capm 2] [lindex $r 2]] [max [lindex $capm 3] [lindex $r 3]]]
+    }
+    lassign $capm x0 y0 x1 y1
+    set ox [- $cx [/ [+ $x0 $x1] 2.0]]
+    set oy [- $cy [/ [+ $y0 $y1] 2.0]]
+    place $cell $layers $ox $oy
+    load core
+    return [list [+ $ox $x0] [+ $oy $y0] [+ $ox $x1] [+ $oy $y1]]
+}
+
+# Coupling unit with its top plate led out towards dir by an m4 tab and its bottom plate by a via2 on
+# the east extension of the m3 plate. The stack is kept 1.34 um clear of the capm (capm.11).
+proc cc_unit {cell side cx cy top bottom channel dir} {
+    lassign [mim $cell $side $cx $cy] x0 y0 x1 y1
+    if {$dir < 0} {set edge $y0} else {set edge $y1}
+    set ys [+ $edge [* 1.8 $dir]]
+    rect m4 [- $cx 0.5] [min $cy $ys] [+ $cx 0.5] [max $cy $ys]
+    set y2 [stack42 $cx $ys $dir]
+    terminal $cx $y2 $top $channel via2
+    set xb [+ $x1 0.54]
+    set yb [- $edge [* 0.5 $dir]]
+    via2 $xb $yb
+    terminal $xb $yb $bottom $channel via2
+}
+
+# BUILD
+cellname create core
+load core
+set nfet nfet_01v8
+set nlvt nfet_01v8_lvt
+set plvt pfet_01v8_lvt
+
+# Squarer pair, diode replica and sink pair in two rows of eight fingers, dummies at both ends.
+# Every pair has its centroid at the middle of the array.
+set array_low [list \
+    [list pair_low $nfet pair {vss vss dp vss ibp_rep vss ds vss vss} {vss gp gn ibp_rep ibp_rep gs1 gs2 vss}]]
+set array_high [list \
+    [list pair_high $nfet pair {vss vss ds vss ibp_rep vss dp vss vss} {vss gs2 gs1 ibp_rep ibp_rep gn gp vss}]]
+
+set nmos [list \
+    [list ncas_sqr $nfet ncas {x dp} ibp_ncas] \
+    [list ncas_rep $nfet ncas {isink ds} ibp_ncas] \
+    [list ncas_ref $nfet ncas {ibp_ncas ncas_low} ibp_ncas] \
+    [list ncas_low $nlvt ncas_low {ncas_low vss} ncas_low] \
+    [list init_gp $nfet nbias {ibp_rep gp} init_bias] \
+    [list init_gn $nfet nbias {ibp_rep gn} init_bias] \
+    [list init_gs1 $nfet nbias {ibp_rep gs1} init_bias] \
+    [list init_gs2 $nfet nbias {ibp_rep gs2} init_bias] \
+    [list null_gs1 $nfet nbias {isink gs1} null_sink] \
+    [list null_gs2 $nfet nbias {isink gs2} null_sink] \
+    [list intg_sqr $nfet nout {iout vint} intg] \
+    [list dump_sqr $nfet nout {iout vdump} dump] \
+    [list null_sqr $nfet nout {iout isink} null_sink] \
+    [list intg_rep $nfet nout {isink vint} intg] \
+    [list dump_rep $nfet nout {isink vdump} dump] \
+    [list reset_n $nfet nrst {vint vcm_rst} rst_int]]
+
+set pmos [list \
+    [list mirror $plvt mirror {vdd a1 vdd a2 vdd a2 vdd a1 vdd a1 vdd a2 vdd a2 vdd a1 vdd} x] \
+    [list pcas_x $plvt pcas {a1 x a1 x a1} ibn_pcas] \
+    [list pcas_out $plvt pcas {a2 iout a2 iout a2} ibn_pcas] \
+    [list pcas_ref $plvt pcas_ref {ibn_pcas vdd} ibn_pcas] \
+    [list pseudo_gp $plvt pseudo {gp_pr gp} gp_pr] \
+    [list pseudo_gpb $plvt pseudo {gp_pr ibp_rep} gp_pr] \
+    [list pseudo_gn $plvt pseudo {gn_pr gn} gn_pr] \
+    [list pseudo_gnb $plvt pseudo {gn_pr ibp_rep} gn_pr] \
+    [list init_gp_p $plvt pbias {ibp_rep gp} init_bias_b] \
+    [list init_gn_p $plvt pbias {ibp_rep gn} init_bias_b] \
+    [list init_gs1_p $plvt pbias {ibp_rep gs1} init_bias_b] \
+    [list init_gs2_p $plvt pbias {ibp_rep gs2} init_bias_b] \
+    [list null_gs1_p $plvt pbias {isink gs1} null_sink_b] \
+    [list null_gs2_p $plvt pbias {isink gs2} null_sink_b] \
+    [list intg_sqr_p $plvt pout {iout vint} intg_b] \
+    [list dump_sqr_p $plvt pout {iout vdump} dump_b] \
+    [list null_sqr_p $plvt pout {iout isink} null_sink_b] \
+    [list intg_rep_p $plvt pout {isink vint} intg_b] \
+    [list dump_rep_p $plvt pout {isink vdump} dump_b] \
+    [list reset_p $plvt prst {vint vcm_rst} rst_int_b]]
+
+# Coupling array: {top bottom} per unit, lower row then upper row. The pair's capacitors are two
+# units each, and every gate's units share the centroid of the array.
+set cc_low  {{gp vpos} {gs1 vpos} {gs2 vpos} {gn vneg}}
+set cc_high {{gn vneg} {gs2 vneg} {gs1 vneg} {gp vpos}}
+
+set ports {vdd vss vpos vneg init_bias init_bias_b intg intg_b dump dump_b null_sink null_sink_b
+           rst_int rst_int_b vcm_rst vdump ibp_rep ibp_ncas ibn_pcas vint}
+
+# CHANNEL NETS
+# Known before placement so that each channel can be sized.
+proc row_nets {devices} {
+    set sd {}
+    set gate {}
+    foreach entry $devices {
+        lassign $entry cell device kind strips gates
+        lappend sd {*}$strips [expr {[string match pfet* $device] ? "vdd" : "vss"}]
+        lappend gate {*}$gates
+    }
+    return [list [lsort -unique $sd] [lsort -unique $gate]]
+}
+set channel_nets(low-1)  [lsort -unique [concat {*}[row_nets $array_low]]]
+set channel_nets(high1)  [lsort -unique [concat {*}[row_nets $array_high]]]
+lassign [row_nets $nmos] channel_nets(nmos-1) channel_nets(nmos1)
+lassign [row_nets $pmos] channel_nets(pmos-1) channel_nets(pmos1)
+set channel_nets(cc_low-1) [lsort -unique [concat {*}$cc_low]]
+set channel_nets(cc_high1) [lsort -unique [concat {*}$cc_high]]
+set channel_nets(cout-1) {vint vss}
+
+set nets $ports
+foreach name [array names channel_nets] {lappend nets {*}$channel_nets($name)}
+set nets [lsort -unique $nets]
+set pitch 1.0
+set x_start [+ [* [llength $nets] $pitch] 3]
+foreach net $nets {set spine($net) [+ 0.5 [* $pitch [lsearch $nets $net]]]}
+
+proc channel {name y} {
+    global channel_nets track pitch
+    set k 0
+    foreach net $channel_nets($name) {
+        set track($name,$net) [+ $y 1.0 [* $pitch $k]]
+        incr k
+    }
+    return [+ $y 1.0 [* $pitch [max 0 [- $k 1]]] 1.2]
+}
+
+# FLOORPLAN
+# Bottom to top: the matched nfet array, the other nfets, the pfets, the coupling array and Cout,
+# each row with its own channel on either side. Spines on the west join the channels.
+set y [channel low-1 0]
+set y [+ [mos_row low $y $array_low -1 -1] 0.5]
+set y [channel high1 [+ [mos_row high $y $array_high 1 1] 0.5]]
+set y [channel nmos-1 [+ $y 0.5]]
+set y [channel nmos1 [+ [mos_row nmos $y $nmos -1 1] 0.5]]
+set y [channel pmos-1 [+ $y 0.5]]
+set y [channel pmos1 [+ [mos_row pmos $y $pmos -1 1] 0.5]]
+set y [channel cc_low-1 [+ $y 0.5]]
+
+# COUPLING ARRAY
+set cc_unit [grid [sqrt [/ [* $cc_pair $cc_pair] 2]]]
+set cc_side [max $cc_unit $cc_sink]
+set low_y [+ $y 3.1 [/ $cc_side 2]]
+set high_y [+ $low_y $cc_side 2.0]
+foreach row {low high} units [list $cc_low $cc_high] cy [list $low_y $high_y] dir {-1 1} {
+    set k 0
+    foreach unit $units {
+        lassign $unit top bottom
+        set side [expr {$top in {gp gn} ? $cc_unit : $cc_sink}]
+        set cell [expr {$top in {gp gn} ? "cc_pair" : "cc_sink"}]
+        set cx [+ $x_start [/ $cc_side 2] [* $k [+ $cc_side 3.4]]]
+        cc_unit $cell $side $cx $cy $top $bottom cc_$row$dir $dir
+        incr k
+    }
+}
+set y [channel cc_high1 [+ $high_y [/ $cc_side 2] 2.2]]
+set y [channel cout-1 [+ $y 0.5]]
+
+# OUTPUT CAPACITOR
+# Eight units in the middle of a 6 x 4 grid, ringed by dummies. One m3 sheet is every bottom plate
+# (vss), each dummy's top plate is strapped to its own bottom plate, and the active top plates meet
+# on an m4 bus between the two middle rows.
+set sheet_x0 [+ $x_start 3.0]
+set sheet_y0 [+ $y 0.5]
+set step_x [+ $cout 2.2]
+set step_y [+ $cout 2.4]
+set first_x [+ $sheet_x0 1.2 [/ $cout 2]]
+set first_y [+ $sheet_y0 1.2 [/ $cout 2]]
+set bus_y [+ $first_y [* 1.5 $step_y]]
+for {set row 0} {$row < 4} {incr row} {
+    for {set col 0} {$col < 6} {incr col} {
+        set cx [+ $first_x [* $col $step_x]]
+        set cy [+ $first_y [* $row $step_y]]
+        lassign [mim cout_unit $cout $cx $cy] x0 y0 x1 y1
+        if {$row in {1 2} && $col in {1 2 3 4}} {
+            rect m4 [- $cx 0.5] [min $cy $bus_y] [+ $cx 0.5] [max $cy $bus_y]
+        } else {
+            rect m4 [- $x1 1.0] [- $cy 0.5] [+ $x1 1.5] [+ $cy 0.5]
+        }
+    }
+}
+set sheet_x1 [+ $x1 1.66 1.0]
+set sheet_y1 [+ $y1 1.2]
+rect m3 $sheet_x0 $sheet_y0 $sheet_x1 $sheet_y1
+via2 [+ $sheet_x0 0.6] [+ $sheet_y0 0.6]
+terminal [+ $sheet_x0 0.6] [+ $sheet_y0 0.6] vss cout-1 via2
+set exit_x [- $sheet_x0 2.5]
+rect m4 [- $exit_x 0.25] [- $bus_y 0.5] [+ $first_x [* 4 $step_x] 0.5] [+ $bus_y 0.5]
+terminal $exit_x [stack42 $exit_x $bus_y -1] vint cout-1 via2
+
+# WIRING
+# Stubs in m2 from each terminal to its net's m3 track, tracks west to the net's m2 spine. Paint
+# over a contact can replace it, so every via is drawn after the metal around it.
+foreach t $terminals {
+    lassign $t x - net name
+    if {![info exists reach($name,$net)] || $reach($name,$net) < $x} {set reach($name,$net) $x}
+}
+foreach key [array names reach] {
+    lappend spine_y([lindex [split $key ,] 1]) $track($key)
+}
+foreach net [array names spine_y] {
+    set ys [lsort -real $spine_y($net)]
+    rect m2 [- $spine($net) 0.2] [- [lindex $ys 0] 0.2] [+ $spine($net) 0.2] [+ [lindex $ys end] 0.2]
+}
+foreach key [array names reach] {
+    set xs $spine([lindex [split $key ,] 1])
+    rect m3 [- $xs 0.2] [- $track($key) 0.2] [+ $reach($key) 0.2] [+ $track($key) 0.2]
+    via2 $xs $track($key)
+}
+foreach t $terminals {
+    lassign $t x y net name via
+    set yt $track($name,$net)
+    rect m2 [- $x 0.13] [min $y $yt] [+ $x 0.13] [max $y $yt]
+    $via $x $y
+    via2 $x $yt
+}
+
+# PORTS
+set index 1
+foreach net $ports {
+    set ys [lindex [lsort -real $spine_y($net)] 0]
+    box values [grid [- $spine($net) 0.2]]um [grid [- $ys 0.2]]um [grid [+ $spine($net) 0.2]]um [grid [+ $ys 0.2]]um
+    label $net c metal2
+    port make $index
+    incr index
+}
+
+select top cell
+puts "core bounds [box values]"
+cd ..
+save core
+gds write core.gds
+quit -noprompt
