@@ -4,7 +4,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RTL := rtl/sequencer.sv rtl/sequencer_cosim.sv
 CORNER_DECKS := benches/core_kc.sp benches/core_op.sp benches/ota_range.sp
 
-.PHONY: all netlists rtl chan signoff test margins plots clean
+.PHONY: all netlists rtl layout layout_plot chan signoff test margins plots clean
 
 all: netlists rtl
 
@@ -27,13 +27,27 @@ build/rtl/sequencer_50mhz.vvp: $(RTL)
 	@mkdir -p build/rtl
 	iverilog -g2012 -Wall -DKENIT_CLK_HZ=50000000 -o $@ $(RTL)
 
+# Core layout, drawn by the kit's device generators in Magic (build/layout/core.gds)
+PDK_ROOT ?= /opt/pdk
+layout: build/layout/core.gds
+
+build/layout/core.gds: layout/core.tcl
+	@mkdir -p build/layout
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/core.tcl >build/layout/magic.log 2>&1
+	@test -f $@ || { tail -20 build/layout/magic.log; exit 1; }
+
+# Picture of the core layout (doc/plots/core_layout.png, generated, committed)
+layout_plot: build/layout/core.gds
+	$(PYTHON_EXE) layout/plot_layout.py build/layout/core.gds doc/plots/core_layout.png
+
 # Channel at typical, printing the step
 chan: all
 	signoff sim signoff/kenit.toml chan --corner tt | tee build/chan_tt.log
 	@grep -E '^ *step_mv|step' build/chan_tt.log | head -5
 
 # The project's check: signoff run, whole, on each configuration
-signoff: all
+signoff: all layout
 	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done
 
 test: all

@@ -1,7 +1,7 @@
 # SIZES
 # Widths and lengths in um. fingers is per device, so the finger width is w/fingers.
 set size {
-    pair     {w 4.6   l 13.1 fingers 2}
+    pair     {w 4.6   l 13.1 fingers 1}
     ncas     {w 8     l 1    fingers 1}
     ncas_low {w 10    l 1    fingers 1}
     mirror   {w 112   l 4.5  fingers 8}
@@ -23,8 +23,11 @@ set cout    24.45  ;# eight units
 file mkdir build/layout/cells
 cd build/layout/cells
 set kit sky130::sky130_fd_pr__
+namespace path {::tcl::mathop ::tcl::mathfunc}
 
 # DRAWING PRIMITIVES
+# Every via is centred on the 5 nm grid before its edges are taken. Rounding each edge of an off-grid
+# via on its own can leave it 5 nm short of the size that gets a cut, with no DRC error.
 proc grid {value} {expr {round($value * 200) / 200.0}}
 
 proc rect {layer x0 y0 x1 y1} {
@@ -33,19 +36,25 @@ proc rect {layer x0 y0 x1 y1} {
 }
 
 proc via1 {x y} {
+    set x [grid $x]
+    set y [grid $y]
     rect m1 [- $x 0.13] [- $y 0.19] [+ $x 0.13] [+ $y 0.19]
     rect m2 [- $x 0.13] [- $y 0.19] [+ $x 0.13] [+ $y 0.19]
     rect via1 [- $x 0.13] [- $y 0.13] [+ $x 0.13] [+ $y 0.13]
 }
 
 proc via2 {x y} {
+    set x [grid $x]
+    set y [grid $y]
     rect m2 [- $x 0.14] [- $y 0.2] [+ $x 0.14] [+ $y 0.2]
     rect m3 [- $x 0.2] [- $y 0.2] [+ $x 0.2] [+ $y 0.2]
     rect via2 [- $x 0.14] [- $y 0.14] [+ $x 0.14] [+ $y 0.14]
 }
 
 # m4 down to m2, the via2 offset by 0.6 um towards dir
-proc stack42 {x y dir} {
+proc via_stack {x y dir} {
+    set x [grid $x]
+    set y [grid $y]
     set y2 [+ $y [* 0.6 $dir]]
     rect m4 [- $x 0.25] [- $y 0.25] [+ $x 0.25] [+ $y 0.25]
     rect m3 [- $x 0.25] [- [min $y $y2] 0.25] [+ $x 0.25] [+ [max $y $y2] 0.25]
@@ -53,8 +62,6 @@ proc stack42 {x y dir} {
     via2 $x $y2
     return $y2
 }
-
-namespace path {::tcl::mathop ::tcl::mathfunc}
 
 # GENERATED CELLS
 # Each device is drawn by the kit's generator into its own cell, which is saved and read back to find
@@ -86,10 +93,7 @@ proc generate {cell device parameters} {
     set bounds {1e9 1e9 -1e9 -1e9}
     dict for {layer list} $layers {
         if {$layer in {checkpaint fixed}} continue
-        foreach r $list {
-            set bounds [list [min [lindex $bounds 0] [lindex $r 0]] [min [lindex $bounds 1] [lindex $r 1]] \
-                            [max [lindex $bounds 2] [lindex $r 2]] [max [lindex $bounds 3] [lindex $r 3]]]
-        }
+        foreach r $list {set bounds [union $bounds $r]}
     }
     dict set layers bounds $bounds
     return $layers
@@ -100,6 +104,11 @@ proc place {cell layers x y} {
     lassign [dict get $layers fixed] fx fy
     box values [grid [+ $x $fx]]um [grid [+ $y $fy]]um [grid [+ $x $fx]]um [grid [+ $y $fy]]um
     getcell $cell
+}
+
+proc union {a b} {
+    list [min [lindex $a 0] [lindex $b 0]] [min [lindex $a 1] [lindex $b 1]] \
+         [max [lindex $a 2] [lindex $b 2]] [max [lindex $a 3] [lindex $b 3]]
 }
 
 proc overlaps {a b} {
@@ -118,23 +127,41 @@ proc terminal {x y net channel {via via1}} {
 # MOS ROWS
 # Each entry is {cell device kind strips gates}: one net per source or drain strip from the left,
 # and one net per gate finger, or a single net for all fingers, which an m1 bar then joins. Source
-# and drain stubs run towards sd, gate stubs towards gd.
-proc mos_row {name y devices sd gd} {
+# and drain stubs run towards strip_dir (-1 down, 1 up), gate stubs towards gate_dir.
+proc mos_row {name y devices strip_dir gate_dir {abut 0}} {
     global size x_start
     set x $x_start
     set top $y
+    set ring_top $y
     foreach entry $devices {
         lassign $entry cell device kind strips gates
         set w [dict get $size $kind w]
         set l [dict get $size $kind l]
         set fingers [dict get $size $kind fingers]
         set nf [- [llength $strips] 1]
-        set layers [generate $cell $device [list w [/ $w $fingers] l $l nf $nf topc [expr {$gd > 0}] botc [expr {$gd < 0}]]]
+        set layers [generate $cell $device [list w [/ $w $fingers] l $l nf $nf topc [expr {$gate_dir > 0}] botc [expr {$gate_dir < 0}]]]
+        if {[dict exists $layers nsubdiffcont]} {
+            set tie vdd
+            set ring [dict get $layers nsubdiffcont]
+        } else {
+            set tie vss
+            set ring [dict get $layers psubdiffcont]
+        }
+        set ring_box {1e9 1e9 -1e9 -1e9}
+        foreach r $ring {set ring_box [union $ring_box $r]}
+        lassign $ring_box rx0 ry0 rx1 ry1
         lassign [dict get $layers bounds] bx0 by0 bx1 by1
-        set ox [- $x $bx0]
-        set oy [- $y $by0]
+        if {$abut} {
+            # rings share their sides: left ring centre on x, bottom ring centre on y
+            set ox [grid [- $x $rx0 0.085]]
+            set oy [grid [- $y $ry0 0.085]]
+        } else {
+            set ox [grid [- $x $bx0]]
+            set oy [grid [- $y $by0]]
+        }
         place $cell $layers $ox $oy
         set top [max $top [+ $oy $by1]]
+        set ring_top [max $ring_top [+ $oy $ry1 -0.085]]
 
         set contacts {}
         set gatecontacts {}
@@ -150,9 +177,9 @@ proc mos_row {name y devices sd gd} {
         foreach r $contacts net $strips {
             lassign $r x0 y0 x1 y1
             set cx [+ $ox [/ [+ $x0 $x1] 2.0]]
-            if {$sd > 0} {set cy [+ $oy $y1 -0.13]} else {set cy [+ $oy $y0 0.13]}
+            if {$strip_dir > 0} {set cy [+ $oy $y1 -0.13]} else {set cy [+ $oy $y0 0.13]}
             via1 $cx $cy
-            terminal $cx $cy $net $name$sd
+            terminal $cx $cy $net $name$strip_dir
         }
 
         # gates, via pushed off the contact away from the strips
@@ -165,29 +192,26 @@ proc mos_row {name y devices sd gd} {
         foreach r $gatecontacts net $gates {
             lassign $r x0 y0 x1 y1
             set cx [+ $ox [/ [+ $x0 $x1] 2.0]]
-            set cy [+ $oy [/ [+ $y0 $y1] 2.0] [* 0.075 $gd]]
+            set cy [+ $oy [/ [+ $y0 $y1] 2.0] [* 0.075 $gate_dir]]
             via1 $cx $cy
-            terminal $cx $cy $net $name$gd
+            terminal $cx $cy $net $name$gate_dir
         }
 
         # guard ring tie, on the left side
-        if {[dict exists $layers nsubdiffcont]} {
-            set tie vdd
-            set ring [dict get $layers nsubdiffcont]
-        } else {
-            set tie vss
-            set ring [dict get $layers psubdiffcont]
-        }
         lassign [lindex [lsort -real -index 0 $ring] 0] x0 y0 x1 y1
         set cx [+ $ox [/ [+ $x0 $x1] 2.0]]
         set cy [+ $oy [/ [+ $y0 $y1] 2.0]]
         via1 $cx $cy
         rect mcon [- $cx 0.085] [- $cy 0.085] [+ $cx 0.085] [+ $cy 0.085]
-        terminal $cx $cy $tie $name$sd
+        terminal $cx $cy $tie $name$strip_dir
 
-        set x [+ $x [- $bx1 $bx0] 1.5]
+        if {$abut} {
+            set x [+ $ox $rx1 -0.085]
+        } else {
+            set x [+ $x [- $bx1 $bx0] 1.5]
+        }
     }
-    return $top
+    return [list $top $ring_top]
 }
 
 # MIM UNITS
@@ -199,13 +223,10 @@ proc mim {cell side cx cy} {
     }
     set layers $generated($cell)
     set capm {1e9 1e9 -1e9 -1e9}
-    foreach r [concat [dict get $layers mimcap] [dict get $layers mimcapcontact]] {
-        set capm [list [min [lindex $capm 0] [lindex $r 0]] [min [lindex $capm 1] [lindex $r 1]] \
-                      [max [lindex $capm 2] [lindex $r 2]] [max [lindex $capm 3] [lindex $r 3]]]
-    }
+    foreach r [concat [dict get $layers mimcap] [dict get $layers mimcapcontact]] {set capm [union $capm $r]}
     lassign $capm x0 y0 x1 y1
-    set ox [- $cx [/ [+ $x0 $x1] 2.0]]
-    set oy [- $cy [/ [+ $y0 $y1] 2.0]]
+    set ox [grid [- $cx [/ [+ $x0 $x1] 2.0]]]
+    set oy [grid [- $cy [/ [+ $y0 $y1] 2.0]]]
     place $cell $layers $ox $oy
     load core
     return [list [+ $ox $x0] [+ $oy $y0] [+ $ox $x1] [+ $oy $y1]]
@@ -218,7 +239,7 @@ proc cc_unit {cell side cx cy top bottom channel dir} {
     if {$dir < 0} {set edge $y0} else {set edge $y1}
     set ys [+ $edge [* 1.8 $dir]]
     rect m4 [- $cx 0.5] [min $cy $ys] [+ $cx 0.5] [max $cy $ys]
-    set y2 [stack42 $cx $ys $dir]
+    set y2 [via_stack $cx $ys $dir]
     terminal $cx $y2 $top $channel via2
     set xb [+ $x1 0.54]
     set yb [- $edge [* 0.5 $dir]]
@@ -233,24 +254,34 @@ set nfet nfet_01v8
 set nlvt nfet_01v8_lvt
 set plvt pfet_01v8_lvt
 
-# Squarer pair, diode replica and sink pair in two rows of eight fingers, dummies at both ends.
-# Every pair has its centroid at the middle of the array.
+# Squarer pair, diode replica and sink pair in two rows, dummies at both ends, every device in its
+# own ring. Each pair is point-symmetric about the middle of the array. The devices keep the
+# schematic's single finger, because a split finger falls into another model bin.
 set array_low [list \
-    [list pair_low $nfet pair {vss vss dp vss ibp_rep vss ds vss vss} {vss gp gn ibp_rep ibp_rep gs1 gs2 vss}]]
+    [list dummy_ll $nfet pair {vss vss} vss] \
+    [list pair_p $nfet pair {dp vss} gp] \
+    [list sink_1 $nfet pair {ds vss} gs1] \
+    [list replica_1 $nfet pair {ibp_rep vss} ibp_rep] \
+    [list dummy_lr $nfet pair {vss vss} vss]]
 set array_high [list \
-    [list pair_high $nfet pair {vss vss ds vss ibp_rep vss dp vss vss} {vss gs2 gs1 ibp_rep ibp_rep gn gp vss}]]
+    [list dummy_hl $nfet pair {vss vss} vss] \
+    [list replica_2 $nfet pair {ibp_rep vss} ibp_rep] \
+    [list sink_2 $nfet pair {ds vss} gs2] \
+    [list pair_n $nfet pair {dp vss} gn] \
+    [list dummy_hr $nfet pair {vss vss} vss]]
 
+# The devices on the gates come first in each row, nearest the spines, to keep the gate wiring short.
 set nmos [list \
-    [list ncas_sqr $nfet ncas {x dp} ibp_ncas] \
-    [list ncas_rep $nfet ncas {isink ds} ibp_ncas] \
-    [list ncas_ref $nfet ncas {ibp_ncas ncas_low} ibp_ncas] \
-    [list ncas_low $nlvt ncas_low {ncas_low vss} ncas_low] \
     [list init_gp $nfet nbias {ibp_rep gp} init_bias] \
     [list init_gn $nfet nbias {ibp_rep gn} init_bias] \
     [list init_gs1 $nfet nbias {ibp_rep gs1} init_bias] \
     [list init_gs2 $nfet nbias {ibp_rep gs2} init_bias] \
     [list null_gs1 $nfet nbias {isink gs1} null_sink] \
     [list null_gs2 $nfet nbias {isink gs2} null_sink] \
+    [list ncas_sqr $nfet ncas {x dp} ibp_ncas] \
+    [list ncas_rep $nfet ncas {isink ds} ibp_ncas] \
+    [list ncas_ref $nfet ncas {ibp_ncas ncas_low} ibp_ncas] \
+    [list ncas_low $nlvt ncas_low {ncas_low vss} ncas_low] \
     [list intg_sqr $nfet nout {iout vint} intg] \
     [list dump_sqr $nfet nout {iout vdump} dump] \
     [list null_sqr $nfet nout {iout isink} null_sink] \
@@ -259,10 +290,6 @@ set nmos [list \
     [list reset_n $nfet nrst {vint vcm_rst} rst_int]]
 
 set pmos [list \
-    [list mirror $plvt mirror {vdd a1 vdd a2 vdd a2 vdd a1 vdd a1 vdd a2 vdd a2 vdd a1 vdd} x] \
-    [list pcas_x $plvt pcas {a1 x a1 x a1} ibn_pcas] \
-    [list pcas_out $plvt pcas {a2 iout a2 iout a2} ibn_pcas] \
-    [list pcas_ref $plvt pcas_ref {ibn_pcas vdd} ibn_pcas] \
     [list pseudo_gp $plvt pseudo {gp_pr gp} gp_pr] \
     [list pseudo_gpb $plvt pseudo {gp_pr ibp_rep} gp_pr] \
     [list pseudo_gn $plvt pseudo {gn_pr gn} gn_pr] \
@@ -273,6 +300,10 @@ set pmos [list \
     [list init_gs2_p $plvt pbias {ibp_rep gs2} init_bias_b] \
     [list null_gs1_p $plvt pbias {isink gs1} null_sink_b] \
     [list null_gs2_p $plvt pbias {isink gs2} null_sink_b] \
+    [list mirror $plvt mirror {vdd a1 vdd a2 vdd a2 vdd a1 vdd a1 vdd a2 vdd a2 vdd a1 vdd} x] \
+    [list pcas_x $plvt pcas {a1 x a1 x a1} ibn_pcas] \
+    [list pcas_out $plvt pcas {a2 iout a2 iout a2} ibn_pcas] \
+    [list pcas_ref $plvt pcas_ref {ibn_pcas vdd} ibn_pcas] \
     [list intg_sqr_p $plvt pout {iout vint} intg_b] \
     [list dump_sqr_p $plvt pout {iout vdump} dump_b] \
     [list null_sqr_p $plvt pout {iout isink} null_sink_b] \
@@ -291,14 +322,14 @@ set ports {vdd vss vpos vneg init_bias init_bias_b intg intg_b dump dump_b null_
 # CHANNEL NETS
 # Known before placement so that each channel can be sized.
 proc row_nets {devices} {
-    set sd {}
-    set gate {}
+    set strip_nets {}
+    set gate_nets {}
     foreach entry $devices {
         lassign $entry cell device kind strips gates
-        lappend sd {*}$strips [expr {[string match pfet* $device] ? "vdd" : "vss"}]
-        lappend gate {*}$gates
+        lappend strip_nets {*}$strips [expr {[string match pfet* $device] ? "vdd" : "vss"}]
+        lappend gate_nets {*}$gates
     }
-    return [list [lsort -unique $sd] [lsort -unique $gate]]
+    return [list [lsort -unique $strip_nets] [lsort -unique $gate_nets]]
 }
 set channel_nets(low-1)  [lsort -unique [concat {*}[row_nets $array_low]]]
 set channel_nets(high1)  [lsort -unique [concat {*}[row_nets $array_high]]]
@@ -308,33 +339,63 @@ set channel_nets(cc_low-1) [lsort -unique [concat {*}$cc_low]]
 set channel_nets(cc_high1) [lsort -unique [concat {*}$cc_high]]
 set channel_nets(cout-1) {vint vss}
 
+# SPINES AND TRACKS
+# The gates of the pair and of the sink only hold charge, and a neighbour that moves during the window
+# shifts them. Their spines and tracks therefore have vss or their own input on either side, one free
+# pitch away to keep kc up.
+set guarded {gp gs1 gs2 gn}
 set nets $ports
 foreach name [array names channel_nets] {lappend nets {*}$channel_nets($name)}
-set nets [lsort -unique $nets]
+set others [lsearch -all -inline -not -regexp [lsort -unique $nets] {^(gp|gs1|gs2|gn|vpos|vneg|vss)$}]
 set pitch 1.0
-set x_start [+ [* [llength $nets] $pitch] 3]
-foreach net $nets {set spine($net) [+ 0.5 [* $pitch [lsearch $nets $net]]]}
+set k 0
+foreach net [concat $others {vss gp vpos gs1 vss gs2 vneg gn vss}] {
+    if {$net in $guarded} {incr k}
+    lappend spine($net) [+ 0.5 [* $pitch $k]]
+    incr k [expr {$net in $guarded ? 2 : 1}]
+}
+set x_start [+ [* $k $pitch] 3]
 
 proc channel {name y} {
-    global channel_nets track pitch
+    global channel_nets tracks pitch guarded
+    set nets $channel_nets($name)
+    set block {}
+    foreach net {gp vpos gs1 gs2 vneg gn} {
+        if {$net ni $nets} continue
+        if {$net in $guarded && [lindex $block end] in $guarded} {lappend block vss}
+        lappend block $net
+    }
+    if {$block ne ""} {
+        set block [concat vss $block vss]
+    } elseif {"vss" in $nets} {
+        set block vss
+    }
     set k 0
-    foreach net $channel_nets($name) {
-        set track($name,$net) [+ $y 1.0 [* $pitch $k]]
-        incr k
+    foreach net [concat [lsearch -all -inline -not -regexp $nets {^(gp|gs1|gs2|gn|vpos|vneg|vss)$}] $block] {
+        if {$net in $guarded} {incr k}
+        lappend tracks($name) [list $net [+ $y 1.0 [* $pitch $k]]]
+        incr k [expr {$net in $guarded ? 2 : 1}]
     }
     return [+ $y 1.0 [* $pitch [max 0 [- $k 1]]] 1.2]
+}
+
+proc track_y {name net} {
+    global tracks
+    foreach entry $tracks($name) {
+        if {[lindex $entry 0] eq $net} {return [lindex $entry 1]}
+    }
 }
 
 # FLOORPLAN
 # Bottom to top: the matched nfet array, the other nfets, the pfets, the coupling array and Cout,
 # each row with its own channel on either side. Spines on the west join the channels.
 set y [channel low-1 0]
-set y [+ [mos_row low $y $array_low -1 -1] 0.5]
-set y [channel high1 [+ [mos_row high $y $array_high 1 1] 0.5]]
+set ring_top [lindex [mos_row low [+ $y 0.5] $array_low -1 -1 1] 1]
+set y [channel high1 [+ [lindex [mos_row high $ring_top $array_high 1 1 1] 0] 0.5]]
 set y [channel nmos-1 [+ $y 0.5]]
-set y [channel nmos1 [+ [mos_row nmos $y $nmos -1 1] 0.5]]
+set y [channel nmos1 [+ [lindex [mos_row nmos $y $nmos -1 1] 0] 0.5]]
 set y [channel pmos-1 [+ $y 0.5]]
-set y [channel pmos1 [+ [mos_row pmos $y $pmos -1 1] 0.5]]
+set y [channel pmos1 [+ [lindex [mos_row pmos $y $pmos -1 1] 0] 0.5]]
 set y [channel cc_low-1 [+ $y 0.5]]
 
 # COUPLING ARRAY
@@ -386,30 +447,45 @@ via2 [+ $sheet_x0 0.6] [+ $sheet_y0 0.6]
 terminal [+ $sheet_x0 0.6] [+ $sheet_y0 0.6] vss cout-1 via2
 set exit_x [- $sheet_x0 2.5]
 rect m4 [- $exit_x 0.25] [- $bus_y 0.5] [+ $first_x [* 4 $step_x] 0.5] [+ $bus_y 0.5]
-terminal $exit_x [stack42 $exit_x $bus_y -1] vint cout-1 via2
+terminal $exit_x [via_stack $exit_x $bus_y -1] vint cout-1 via2
 
 # WIRING
-# Stubs in m2 from each terminal to its net's m3 track, tracks west to the net's m2 spine. Paint
-# over a contact can replace it, so every via is drawn after the metal around it.
+# Stubs in m2 from each terminal to its net's m3 track, tracks west to the net's m2 spines. vss tracks
+# run the channel's whole length as shields. Paint over a contact can replace it, so every via is
+# drawn after the metal around it.
 foreach t $terminals {
     lassign $t x - net name
-    if {![info exists reach($name,$net)] || $reach($name,$net) < $x} {set reach($name,$net) $x}
+    foreach key [list $name,$net $name] {
+        if {![info exists reach($key)] || $reach($key) < $x} {set reach($key) $x}
+    }
 }
-foreach key [array names reach] {
-    lappend spine_y([lindex [split $key ,] 1]) $track($key)
+foreach name [array names tracks] {
+    foreach entry $tracks($name) {
+        lassign $entry net y
+        if {$net eq "vss"} {set end $reach($name)} else {set end $reach($name,$net)}
+        lappend track_list [list $net $y [min {*}$spine($net)] $end]
+        lappend spine_y($net) $y
+    }
+}
+foreach net {vpos vneg} {
+    foreach guard $guarded {lappend spine_y($net) {*}$spine_y($guard)}
 }
 foreach net [array names spine_y] {
     set ys [lsort -real $spine_y($net)]
-    rect m2 [- $spine($net) 0.2] [- [lindex $ys 0] 0.2] [+ $spine($net) 0.2] [+ [lindex $ys end] 0.2]
+    foreach x $spine($net) {
+        rect m2 [- $x 0.2] [- [lindex $ys 0] 0.2] [+ $x 0.2] [+ [lindex $ys end] 0.2]
+    }
 }
-foreach key [array names reach] {
-    set xs $spine([lindex [split $key ,] 1])
-    rect m3 [- $xs 0.2] [- $track($key) 0.2] [+ $reach($key) 0.2] [+ $track($key) 0.2]
-    via2 $xs $track($key)
+foreach entry $track_list {
+    lassign $entry net y x0 x1
+    rect m3 [- $x0 0.2] [- $y 0.2] [+ $x1 0.2] [+ $y 0.2]
+    foreach x $spine($net) {
+        if {$x <= $x1} {via2 $x $y}
+    }
 }
 foreach t $terminals {
     lassign $t x y net name via
-    set yt $track($name,$net)
+    set yt [track_y $name $net]
     rect m2 [- $x 0.13] [min $y $yt] [+ $x 0.13] [max $y $yt]
     $via $x $y
     via2 $x $yt
@@ -419,7 +495,8 @@ foreach t $terminals {
 set index 1
 foreach net $ports {
     set ys [lindex [lsort -real $spine_y($net)] 0]
-    box values [grid [- $spine($net) 0.2]]um [grid [- $ys 0.2]]um [grid [+ $spine($net) 0.2]]um [grid [+ $ys 0.2]]um
+    set xs [lindex $spine($net) 0]
+    box values [grid [- $xs 0.2]]um [grid [- $ys 0.2]]um [grid [+ $xs 0.2]]um [grid [+ $ys 0.2]]um
     label $net c metal2
     port make $index
     incr index
