@@ -8,9 +8,9 @@ CROSSING_CORNERS = $(shell sed -n '/^\[\[corner\]\]/{n;s/^name = "\(.*\)"/\1/p;}
 CROSSING_BENCHES := chan zero stab noise
 CROSSINGS_OUT ?= build/crossings
 
-.PHONY: all netlists rtl chan signoff test margins crossings convergence transfer plots cases clean
+.PHONY: all netlists rtl layout layout_plot chan signoff test margins crossings convergence transfer plots cases clean
 
-all: netlists rtl
+all: netlists rtl layout
 
 netlists: $(NETLISTS)
 
@@ -30,6 +30,20 @@ build/rtl/sequencer.vvp: $(RTL)
 build/rtl/sequencer_50mhz.vvp: $(RTL)
 	@mkdir -p build/rtl
 	iverilog -g2012 -Wall -DKENIT_CLK_HZ=50000000 -o $@ $(RTL)
+
+# Core layout, drawn by the kit's device generators in Magic (build/layout/core.gds)
+PDK_ROOT ?= /opt/pdk
+layout: build/layout/core.gds
+
+build/layout/core.gds: layout/core.tcl
+	@mkdir -p build/layout
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/core.tcl >build/layout/magic.log 2>&1
+	@test -f $@ || { tail -20 build/layout/magic.log; exit 1; }
+
+# Picture of the core layout (doc/plots/core_layout.png, generated, committed)
+layout_plot: build/layout/core.gds
+	$(PYTHON_EXE) layout/plot_layout.py build/layout/core.gds doc/plots/core_layout.png
 
 # Channel at typical, printing the step
 chan: all
