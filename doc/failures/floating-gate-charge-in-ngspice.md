@@ -16,9 +16,9 @@ Runs of the first 20 us of that chan deck at tt (schematic), made by hand from t
 In the same hand-made runs, the splitter replaced by ideal antiphase sources brought the shift at reltol = 1e-4 down to 108 uV, and the core alone driven by ideal sources showed about 30 uV over all ten bursts.
 
 ## Cause
-The shift shrinks with every tightening of the tolerances, so it is an error of the simulation and not of the circuit. ngspice accepts a Newton solution once the last update is within reltol·|V| + vntol, so the charge on a node that only capacitors and gates touch is kept only to that accuracy at each time step, and the error adds up over thousands of steps. The gates swing by 130 mV at 4 MHz and sit at 0.75 V, so their tolerance at the default accuracy is 75 uV a step. A common-mode gate error of 1 mV moves the pair current by about 16 nA, which is 50 mV at VOUT over a window.
+The shift shrinks with every tightening of the tolerances, so it is an error of the simulation and not of the circuit. ngspice accepts a Newton solution once every node has moved by less than reltol·|V| + vntol, so the charge on a node that only capacitors and gates touch is kept only to that accuracy at each time step, and the error adds up over thousands of steps. A common-mode gate error of 1 mV moves the pair current by about 16 nA, which is 50 mV at VOUT over a window.
+
+We first read the table above as a reltol effect and ran the channel benches at reltol 1e-7. That was wrong. Below reltol 1e-6 the term reltol·|V| is under 1 uV on these nodes, and ngspice's default vntol of 1 uV sets the tolerance instead, so reltol 1e-7 bought CPU time and little accuracy. The first channel's steps were 1 to 4% low at that setting (ff_cold 413.5 mV against about 430 mV with vntol 1e-10), and two added .meas lines with par() moved the tt step by 0.95%, which is the sign of a result that depends on the step sequence.
 
 ## Fix
-The channel benches (chan, the ripple runs, headroom) run at reltol = 1e-7, where the remaining shift is about 0.1 mV over a window. zero has no signal on the gates and stays at 1e-4.
-
-The tighter tolerance made one chan transient at tt take 225 s of CPU instead of 80 s. Part of that is won back by `set xtrtol=7` in the configuration's start-up lines: with an XSPICE device in the deck ngspice otherwise cuts trtol from 7 to 1, which only tightens the time-step control. The step moves by 0.3% at tt (298.5 to 297.7 mV), 1.1% at ff_hot (247.1 to 244.4 mV) and 2.7% at ff_cold (425.1 to 413.5 mV), and the ripple figure at ff_hot goes from 0.40% to 0.60%, all inside their limits, while a rippled run at ff_hot takes 340 s instead of about 2600 s on a full machine. One chan transient still takes more than the 2 minutes set for it; the times are in the run-time note in doc/.
+The channel benches (chan, zero and the ripple runs) take their options from benches/accuracy.inc: gear, reltol 1e-6, vntol 1e-11, abstol 1e-14, gmin 1e-15 and a 2 ns maximum step. This is the setting that the convergence sweep chose (`make convergence`, recorded in the note on convergence of the channel benches), the first one at which tightening vntol, reltol or the maximum step by one value moves the tt and the ff_cold step by less than 0.1% (schematic). On the extracted core at tt, vntol 1e-12 moved the step by 0.010% and a 1 ns maximum step by 0.037%. One chan run at tt takes about 103 s of CPU on the schematic and 270 s on the extracted core on a full machine (run-time note). The `set xtrtol=7` of the configuration stays, because with an XSPICE device in the deck ngspice otherwise cuts trtol from 7 to 1, which only tightens the time-step control.
