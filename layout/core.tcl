@@ -129,7 +129,7 @@ proc terminal {x y net channel {via via1}} {
 # and one net per gate finger, or a single net for all fingers, which an m1 bar then joins. Source
 # and drain stubs run towards strip_dir (-1 down, 1 up), gate stubs towards gate_dir.
 proc mos_row {name y devices strip_dir gate_dir {abut 0}} {
-    global size x_start
+    global size x_start guarded
     set x $x_start
     set top $y
     set ring_top $y
@@ -174,12 +174,27 @@ proc mos_row {name y devices strip_dir gate_dir {abut 0}} {
         set gatecontacts [lsort -real -index 0 $gatecontacts]
 
         # sources and drains, via at the strip end
+        # A strip beside a gate net of the pair or the sink leaves in m1 under the ring and drops 1 um
+        # further out. Its stub would otherwise run 0.18 um from the gate's stub, and a few fF from
+        # a node that follows vint onto those gates is enough to change the step by several percent.
+        set side -1
         foreach r $contacts net $strips {
             lassign $r x0 y0 x1 y1
             set cx [+ $ox [/ [+ $x0 $x1] 2.0]]
             if {$strip_dir > 0} {set cy [+ $oy $y1 -0.13]} else {set cy [+ $oy $y0 0.13]}
             via1 $cx $cy
+            if {[llength $strips] == 2 && $net ni $guarded && [llength [lsearch -all -inline $strips $net]] == 1
+                && [lsearch -all -inline -regexp $strips "^([join $guarded |])$"] ne ""} {
+                if {$strip_dir > 0} {set jy [+ $oy $ry1 0.6]} else {set jy [+ $oy $ry0 -0.6]}
+                set jx [+ $cx $side]
+                rect m1 [- $cx 0.115] [min $cy $jy] [+ $cx 0.115] [max $cy $jy]
+                rect m1 [min $cx $jx] [- $jy 0.115] [max $cx $jx] [+ $jy 0.115]
+                via1 $jx $jy
+                set cx $jx
+                set cy $jy
+            }
             terminal $cx $cy $net $name$strip_dir
+            set side 1
         }
 
         # gates, via pushed off the contact away from the strips
