@@ -33,7 +33,7 @@ layout: build/layout/core.gds
 
 build/layout/core.gds: layout/core.tcl
 	@mkdir -p build/layout
-	rm -f $@
+	rm -rf $@ build/layout/cells
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/core.tcl >build/layout/magic.log 2>&1
 	@test -f $@ || { tail -20 build/layout/magic.log; exit 1; }
 

@@ -362,7 +362,7 @@ set guarded {gp gs1 gs2 gn}
 set nets $ports
 foreach name [array names channel_nets] {lappend nets {*}$channel_nets($name)}
 set others [lsearch -all -inline -not -regexp [lsort -unique $nets] {^(gp|gs1|gs2|gn|vpos|vneg|vss)$}]
-set pitch 1.0
+set pitch 0.7
 set k 0
 foreach net [concat $others {vss gp vpos gs1 vss gs2 vneg gn vss}] {
     if {$net in $guarded} {incr k}
@@ -517,8 +517,6 @@ foreach net $ports {
     incr index
 }
 
-select top cell
-puts "core bounds [box values]"
 cd ..
 save core
 gds write core.gds

@@ -20,7 +20,7 @@ The cell is built in rows, from the bottom:
 
 Every row has a routing channel of m3 tracks on the side where its stubs leave it, and a row that has stubs on both sides has two. Each device terminal is taken up to m2 by a via and runs straight to its net's track. The tracks run west to the spines, one m2 column per net on the west edge, which join the channels. The ports are labelled on their spines. Metal 1 stays inside the devices, m3 is also the MIM bottom plate and m4 the top plate.
 
-The gates of the pair and of the sink only hold charge, and any coupling from a node that follows vint (isink, iout, vdump) feeds the integration back into their currents. Their spines and tracks therefore have vss or their own input on either side, one free pitch away, and vss tracks run the full length of each channel as shields. The devices on these gates come first in their rows, next to the spines. Where a switch or pseudo-resistor has a gate net on one strip, its other strip leaves in m1 under the guard ring and drops to m2 1 um further out, so the two stubs do not run side by side. In the extracted netlist each of these gates couples by at most 2.1 fF to any net other than vss, vpos, vneg and the other gates, and by less than 1 fF to isink.
+The gates of the pair and of the sink only hold charge, and any coupling from a node that follows vint (isink, iout, vdump) feeds the integration back into their currents. Their spines and tracks therefore have vss or their own input on either side, one free pitch away, and vss tracks run the full length of each channel as shields. The devices on these gates come first in their rows, next to the spines. Where a switch or pseudo-resistor has a gate net on one strip, its other strip leaves in m1 under the guard ring and drops to m2 1 um further out, so the two stubs do not run side by side. In the extracted netlist each of these gates couples by at most 2.4 fF to any net other than vss, vpos and vneg, and by less than 1 fF to isink.
 
 ## Matching
 
@@ -46,15 +46,15 @@ From `signoff run signoff/core.toml` (run folder build/signoff/core). The bench 
 | DRC, Magic full rules | 0 errors |
 | LVS | match, 57 devices and 20 ports |
 | core_idle.balance_pct, limit -2 to 2 % | 0.215 % (tt), 0.015 % (ss_cold), 0.519 % (ff_hot) |
-| area | 222.7 x 346.1 um, 77070 um² |
+| area | 209.5 x 308.6 um, 64645 um² |
 
 ## Parasitics
 
-The extracted netlist carries the fringe of every MIM unit, about 0.53 fF per um of top-plate edge, which the PDK's area-only model does not hold. Cout's eight units add 508 fF from vint to vss this way (5.3% of Cout), and the pair's two Cc units add 93 to 95 fF from each gate to its input. Wiring adds 45 to 52 fF from each pair gate to vss.
+The extracted netlist carries the fringe of every MIM unit, about 0.53 fF per um of top-plate edge, which the PDK's area-only model does not hold. Cout's eight units add 513 fF from vint to vss this way (5.4% of Cout), and the pair's two Cc units add 96 to 98 fF from each gate to its input. Wiring adds 44 to 47 fF from each pair gate to vss.
 
-The pair's coupling gain kc at tt, from a 10 mV, 4 MHz input on vpos (benches/core_kc.sp without its operating point, run by `signoff sim` through a copy of core.toml that lists it), is 0.834 on the extracted layout and 0.849 on the schematic.
+The pair's coupling gain kc at tt, from a 10 mV, 4 MHz input on vpos (benches/core_kc.sp without its operating point, run by `signoff sim` through a copy of core.toml that lists it), is 0.835 on the extracted layout and 0.849 on the schematic.
 
-The channel step at tt from `signoff sim signoff/kenit.toml chan --corner tt --samples 0` is 298.2 mV on the schematic (run folder build/chan_schematic_tt). With the core's layout key added to a copy of kenit.toml it is 267.3 mV (run folder build/chan_layout_tt), below the 285 mV of step_tt. The kc loss (3.5% of the step) and the fringe on vint (5%) account for most of the 10% difference. The Cc and Cout sizes will need to absorb these parasitics before the core's layout key goes into kenit.toml.
+The channel step at tt from `signoff sim signoff/kenit.toml chan --corner tt --samples 0` is 298.2 mV on the schematic (run folder build/chan_schematic_tt). With the core's layout key added to a copy of kenit.toml it is 268.3 mV (run folder build/chan_layout_tt), below the 285 mV of step_tt. The kc loss (3.3% of the step) and the fringe on vint (5%) account for most of the 10% difference. The Cc and Cout sizes will need to absorb these parasitics before the core's layout key goes into kenit.toml.
 
 ## Resizing
 
