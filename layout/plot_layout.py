@@ -15,7 +15,7 @@ view.load_layer_props(str(layers))
 view.max_hier()
 view.zoom_fit()
 
-# Implants, wells and markers hide the devices at this scale, so only conductors are shown.
+# Implants and markers hide the devices at this scale, so only wells, diffusion and conductors are shown.
 shown = {(64, 20), (65, 20), (66, 20), (67, 20), (68, 20), (69, 20), (70, 20), (71, 20), (89, 44)}
 for layer in view.each_layer():
     layer.visible = (layer.source_layer, layer.source_datatype) in shown
