@@ -357,14 +357,15 @@ set channel_nets(cout-1) {vint vss}
 # SPINES AND TRACKS
 # The gates of the pair and of the sink only hold charge, and a neighbour that moves during the window
 # shifts them. Their spines and tracks therefore have vss or their own input on either side, one free
-# pitch away to keep kc up.
-set guarded {gp gs1 gs2 gn}
+# pitch away to keep kc up. The pseudo-resistors' midpoints are guarded too, because a control edge
+# coupled onto one drives the pseudo-resistor out of its high-resistance region and recharges the gate.
+set guarded {gp_pr gn_pr gp gs1 gs2 gn}
 set nets $ports
 foreach name [array names channel_nets] {lappend nets {*}$channel_nets($name)}
-set others [lsearch -all -inline -not -regexp [lsort -unique $nets] {^(gp|gs1|gs2|gn|vpos|vneg|vss)$}]
+set others [lsearch -all -inline -not -regexp [lsort -unique $nets] {^(gp_pr|gn_pr|gp|gs1|gs2|gn|vpos|vneg|vss)$}]
 set pitch 0.7
 set k 0
-foreach net [concat $others {vss gp vpos gs1 vss gs2 vneg gn vss}] {
+foreach net [concat $others {vss gp_pr vss gn_pr vss gp vpos gs1 vss gs2 vneg gn vss}] {
     if {$net in $guarded} {incr k}
     lappend spine($net) [+ 0.5 [* $pitch $k]]
     incr k [expr {$net in $guarded ? 2 : 1}]
@@ -375,7 +376,7 @@ proc channel {name y} {
     global channel_nets tracks pitch guarded
     set nets $channel_nets($name)
     set block {}
-    foreach net {gp vpos gs1 gs2 vneg gn} {
+    foreach net {gp_pr gn_pr gp vpos gs1 gs2 vneg gn} {
         if {$net ni $nets} continue
         if {$net in $guarded && [lindex $block end] in $guarded} {lappend block vss}
         lappend block $net
@@ -386,7 +387,7 @@ proc channel {name y} {
         set block vss
     }
     set k 0
-    foreach net [concat [lsearch -all -inline -not -regexp $nets {^(gp|gs1|gs2|gn|vpos|vneg|vss)$}] $block] {
+    foreach net [concat [lsearch -all -inline -not -regexp $nets {^(gp_pr|gn_pr|gp|gs1|gs2|gn|vpos|vneg|vss)$}] $block] {
         if {$net in $guarded} {incr k}
         lappend tracks($name) [list $net [+ $y 1.0 [* $pitch $k]]]
         incr k [expr {$net in $guarded ? 2 : 1}]
