@@ -17,7 +17,7 @@ set size {
 }
 set cc_pair 30.6   ;# one side, split in two equal units
 set cc_sink 21.6
-set cout    22.57  ;# eight units
+set cout    23.06  ;# eight units
 
 # Subcells are saved into cells/ and read back, the top cell goes next to them.
 file mkdir build/layout/cells

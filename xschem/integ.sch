@@ -11,35 +11,35 @@ C {devices/ipin.sym} -600 -540 0 0 {name=p4 lab=rst_int_b}
 C {devices/iopin.sym} -600 -520 0 0 {name=p5 lab=vcm_rst}
 C {devices/iopin.sym} -600 -500 0 0 {name=p6 lab=vint}
 T {INTEGRATING CAPACITOR} 0 -700 0 0 0.3 0.3 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 -500 0 0 {name=C1 model=cap_mim_m3_1 W=22.57 L=22.57 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 -500 0 0 {name=C1 model=cap_mim_m3_1 W=23.06 L=23.06 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 -530 0 1 {name=l1 sig_type=std_logic lab=vint}
 C {devices/lab_pin.sym} 0 -470 0 1 {name=l2 sig_type=std_logic lab=vss}
-T {Cout unit, 8 of them for 8.15 pF, and the drawn edges add 0.45 pF, which centres the extracted step} 60 -520 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 300 -500 0 0 {name=C2 model=cap_mim_m3_1 W=22.57 L=22.57 MF=1 spiceprefix=X}
+T {Cout unit, 8 of them for 8.5 pF, and the drawn edges add 0.46 pF, which centres the extracted step} 60 -520 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 300 -500 0 0 {name=C2 model=cap_mim_m3_1 W=23.06 L=23.06 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 300 -530 0 1 {name=l3 sig_type=std_logic lab=vint}
 C {devices/lab_pin.sym} 300 -470 0 1 {name=l4 sig_type=std_logic lab=vss}
 T {Cout unit} 360 -520 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 600 -500 0 0 {name=C3 model=cap_mim_m3_1 W=22.57 L=22.57 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 600 -500 0 0 {name=C3 model=cap_mim_m3_1 W=23.06 L=23.06 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 600 -530 0 1 {name=l5 sig_type=std_logic lab=vint}
 C {devices/lab_pin.sym} 600 -470 0 1 {name=l6 sig_type=std_logic lab=vss}
 T {Cout unit} 660 -520 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 900 -500 0 0 {name=C4 model=cap_mim_m3_1 W=22.57 L=22.57 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 900 -500 0 0 {name=C4 model=cap_mim_m3_1 W=23.06 L=23.06 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 900 -530 0 1 {name=l7 sig_type=std_logic lab=vint}
 C {devices/lab_pin.sym} 900 -470 0 1 {name=l8 sig_type=std_logic lab=vss}
 T {Cout unit} 960 -520 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 -250 0 0 {name=C5 model=cap_mim_m3_1 W=22.57 L=22.57 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 -250 0 0 {name=C5 model=cap_mim_m3_1 W=23.06 L=23.06 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 -280 0 1 {name=l9 sig_type=std_logic lab=vint}
 C {devices/lab_pin.sym} 0 -220 0 1 {name=l10 sig_type=std_logic lab=vss}
 T {Cout unit} 60 -270 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 300 -250 0 0 {name=C6 model=cap_mim_m3_1 W=22.57 L=22.57 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 300 -250 0 0 {name=C6 model=cap_mim_m3_1 W=23.06 L=23.06 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 300 -280 0 1 {name=l11 sig_type=std_logic lab=vint}
 C {devices/lab_pin.sym} 300 -220 0 1 {name=l12 sig_type=std_logic lab=vss}
 T {Cout unit} 360 -270 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 600 -250 0 0 {name=C7 model=cap_mim_m3_1 W=22.57 L=22.57 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 600 -250 0 0 {name=C7 model=cap_mim_m3_1 W=23.06 L=23.06 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 600 -280 0 1 {name=l13 sig_type=std_logic lab=vint}
 C {devices/lab_pin.sym} 600 -220 0 1 {name=l14 sig_type=std_logic lab=vss}
 T {Cout unit} 660 -270 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 900 -250 0 0 {name=C8 model=cap_mim_m3_1 W=22.57 L=22.57 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 900 -250 0 0 {name=C8 model=cap_mim_m3_1 W=23.06 L=23.06 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 900 -280 0 1 {name=l15 sig_type=std_logic lab=vint}
 C {devices/lab_pin.sym} 900 -220 0 1 {name=l16 sig_type=std_logic lab=vss}
 T {Cout unit} 960 -270 0 0 0.2 0.2 {}

@@ -20,7 +20,7 @@ The cell is built in rows, from the bottom:
 
 Every row has a routing channel of m3 tracks on the side where its stubs leave it, and a row that has stubs on both sides has two. Each device terminal is taken up to m2 by a via and runs straight to its net's track. The tracks run west to the spines, one m2 column per net on the west edge, which join the channels. The ports are labelled on their spines. Metal 1 stays inside the devices, m3 is also the MIM bottom plate and m4 the top plate.
 
-The gates of the pair and of the sink only hold charge, and any coupling from a node that follows vint (isink, iout, vdump) feeds the integration back into their currents. Their spines and tracks therefore have vss or their own input on either side, one free pitch away, and vss tracks run the full length of each channel as shields. The devices on these gates come first in their rows, next to the spines. Where a switch or pseudo-resistor has a gate net on one strip, its other strip leaves in m1 under the guard ring and drops to m2 1 um further out, so the two stubs do not run side by side. In the extracted netlist each of these gates couples by at most 2.4 fF to any net other than vss, vpos and vneg, and by less than 1 fF to isink.
+The gates of the pair and of the sink only hold charge, and any coupling from a node that follows vint (isink, iout, vdump) feeds the integration back into their currents. Their spines and tracks therefore have vss or their own input on either side, one free pitch away, and vss tracks run the full length of each channel as shields. The devices on these gates come first in their rows, next to the spines. Where a switch or pseudo-resistor has a gate net on one strip, its other strip leaves in m1 under the guard ring and drops to m2 1 um further out, so the two stubs do not run side by side. The midpoints of the pair gates' pseudo-resistors are guarded the same way, because a control edge coupled onto a midpoint drives the pseudo-resistor out of its high-resistance region (see the design failure note on pseudo-resistor midpoint coupling). In the extracted netlist each of these gates couples by at most 2.4 fF to any net other than vss, vpos and vneg, and by less than 1 fF to isink, and each midpoint by at most 0.33 fF to a control line.
 
 ## Matching
 
@@ -33,29 +33,27 @@ The gates of the pair and of the sink only hold charge, and any coupling from a 
 | upper | gn / vneg | gs2 / vneg | gs1 / vneg | gp / vpos |
 | lower | gp / vpos | gs1 / vpos | gs2 / vpos | gn / vneg |
 
-- Cout is eight units of 24.45 um in the middle of a 6 x 4 grid, ringed by sixteen dummies. One m3 sheet is every bottom plate (vss). Each dummy's top plate is strapped to its own bottom plate, and the active top plates meet on an m4 bus between the two middle rows.
+- Cout is eight units of 23.06 um in the middle of a 6 x 4 grid, ringed by sixteen dummies. One m3 sheet is every bottom plate (vss). Each dummy's top plate is strapped to its own bottom plate, and the active top plates meet on an m4 bus between the two middle rows.
 - Every active top plate (the m4 side, the first terminal of cap_mim_m3_1) goes to its gate or to vint.
 
 ## Results
 
-From `signoff run signoff/core.toml` (run folder build/signoff/core). The bench figure comes from the extracted layout.
+From `signoff run signoff/core.toml` at commit 678c241 (run folder build/signoff/core), on the extracted layout:
 
 | Check | Result |
 |---|---|
 | DRC, KLayout deck of the PDK | 0 errors |
 | DRC, Magic full rules | 0 errors |
 | LVS | match, 57 devices and 20 ports |
-| core_idle.balance_pct, limit -2 to 2 % | 0.215 % (tt), 0.015 % (ss_cold), 0.519 % (ff_hot) |
-| area | 209.5 x 308.6 um, 64645 um² |
+| core_idle.balance_pct, limit -2 to 2 % | 0.016 % to 0.520 % over tt, ss_cold and ff_hot (worst at ff_hot) |
+| wiring capacitance | 2419 fF |
+| area | 66279 um² |
+| layout fault (output cascode on the mirror gate) | caught by LVS |
 
 ## Parasitics
 
-The extracted netlist carries the fringe of every MIM unit, about 0.53 fF per um of top-plate edge, which the PDK's area-only model does not hold. Cout's eight units add 513 fF from vint to vss this way (5.4% of Cout), and the pair's two Cc units add 96 to 98 fF from each gate to its input. Wiring adds 44 to 47 fF from each pair gate to vss.
-
-The pair's coupling gain kc at tt, from a 10 mV, 4 MHz input on vpos (benches/core_kc.sp without its operating point, run by `signoff sim` through a copy of core.toml that lists it), is 0.835 on the extracted layout and 0.849 on the schematic.
-
-The channel step at tt from `signoff sim signoff/kenit.toml chan --corner tt --samples 0` is 298.2 mV on the schematic (run folder build/chan_schematic_tt). With the core's layout key added to a copy of kenit.toml it is 268.3 mV (run folder build/chan_layout_tt), below the 285 mV of step_tt. The kc loss (3.3% of the step) and the fringe on vint (5.4%) account for most of the 10% difference. The Cc and Cout sizes will need to absorb these parasitics before the core's layout key goes into kenit.toml.
+The extracted netlist carries the fringe of every MIM unit, about 0.53 fF per um of top-plate edge, which the PDK's area-only model does not hold. On Cout's eight units this adds 466 fF from vint to vss (5.5% of the drawn 8.51 pF), and each pair gate carries about 45 fF of wiring to vss, which lowered kc from 0.849 to 0.835 on the first drawn core (benches/core_kc.sp without its operating point, run by `signoff sim` through a copy of core.toml that listed it, a run not kept). Cout's units were made smaller to centre the extracted step (see the design failure note on the extracted step).
 
 ## Resizing
 
-The mirror was also built at twice its width, 224 um in 8 fingers of 28 um per device with 80 um cascodes. DRC was clean, and LVS matched a copy of the schematic netlist changed to the same sizes. Any size in the table can change the same way. A finger of the pair, the replica or the sink must stay in the schematic's model bin.
+The mirror was also built at twice its width in a scratch copy, 224 um in 8 fingers of 28 um per device with 80 um cascodes. DRC was clean, and LVS matched a copy of the schematic netlist changed to the same sizes. Any size in the table can change the same way. A finger of the pair, the replica or the sink must stay in the schematic's model bin.

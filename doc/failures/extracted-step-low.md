@@ -10,4 +10,4 @@ The extraction adds capacitance that the schematic did not carry, and the gain f
 - The splitter outputs carry about 260 fF more each, and the step fell by a further few percent that we did not split up further.
 
 ## Fix
-Cout's eight units went from 24.45 um to 22.57 um on a side, so the drawn capacitance with its fringe centres the extracted step near 300 mV at tt. The schematic alone now gives a higher step than the extracted core, and the datasheet gives both. The sizes sit once in xschem/integ.sch and once in the table of layout/core.tcl.
+Cout's eight units went from 24.45 um to 22.57 um on a side, which brought the extracted step at tt to 299.3 mV. The layout then kept the sink gates' routing off isink, which follows vint (2.6 fF of coupling cost about 3% of the step), and the step rose to 310.3 mV. The units are now 23.06 um, for 298.6 mV at tt on the extracted core (`signoff sim signoff/kenit.toml chan --corner tt --samples 0`). The schematic alone now gives a higher step than the extracted core, and the datasheet gives both. The size sits once in xschem/integ.sch and once in the table of layout/core.tcl.
