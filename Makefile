@@ -7,6 +7,7 @@ CROSSINGS := crossings/kenit_crossings.toml
 CROSSING_CORNERS = $(shell sed -n '/^\[\[corner\]\]/{n;s/^name = "\(.*\)"/\1/p;}' $(CROSSINGS))
 CROSSING_BENCHES := chan zero stab noise
 CROSSINGS_OUT ?= build/crossings
+CROSSINGS_JOBS ?= 3
 
 .PHONY: all netlists rtl layout layout_plot chan signoff test margins crossings convergence transfer plots cases clean
 
@@ -64,12 +65,12 @@ margins: all
 	cp build/margins.md doc/margins.md
 	cat doc/margins.md
 
-# Shortest bench of each block at the crossings outside the locked corners, three runs at a time, each in
+# Shortest bench of each block at the crossings outside the locked corners, CROSSINGS_JOBS runs at a time, each in
 # its own folder (recorded in doc/crossings.md). The longest benches are queued first.
 crossings: all
 	@mkdir -p $(CROSSINGS_OUT)
 	for bench in $(CROSSING_BENCHES); do for corner in $(CROSSING_CORNERS); do echo $$corner $$bench; done; done | \
-	xargs -P 3 -n 2 sh -c 'signoff sim $(CROSSINGS) $$1 --corner $$0 --samples 0 --out $(CROSSINGS_OUT)/$$0_$$1 \
+	xargs -P $(CROSSINGS_JOBS) -n 2 sh -c 'signoff sim $(CROSSINGS) $$1 --corner $$0 --samples 0 --out $(CROSSINGS_OUT)/$$0_$$1 \
 	>$(CROSSINGS_OUT)/$$0_$$1.log 2>&1; status=$$?; echo "$$0 $$1 exit $$status"; exit $$status'; \
 	status=$$?; grep -h '^row ' $(CROSSINGS_OUT)/*.log; exit $$status
 
@@ -84,8 +85,9 @@ transfer: all
 	python3 python/transfer.py
 	cp build/transfer.md doc/transfer.md
 
-# Datasheet plot: one measurement at tt (doc/plots/chan_tt.png, generated, committed)
+# Datasheet plot: one measurement at tt on the extracted core (doc/plots/chan_tt.png, generated, committed)
 plots: all
+	signoff extract signoff/core.toml core
 	python3 python/plot_chan.py
 
 # Review cases outside CI: an early START at tt and ss_cold, overload then a normal measurement at tt

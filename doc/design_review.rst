@@ -1,7 +1,7 @@
 Design review
 =============
 
-The channel plan was reviewed before design work by reviewers who had only the specification and the plan, and once more later from a reading of the same two documents. This table keeps every failing case that held for the plan, the fix, and the run that now covers it. Figures are from the schematic, in the CI run (``signoff run signoff/kenit.toml``) of commit af2bbbe, unless a row names another run. Cases found later in our own runs are at the end.
+The channel plan was reviewed before design work by reviewers who had only the specification and the plan, and once more later from a reading of the same two documents. This table keeps every failing case that held for the plan, the fix, and the run that now covers it. Figures are from the CI run (``.ci/run`` in a fresh clone, ``signoff run`` on signoff/kenit.toml and signoff/core.toml) of commit aa5e4c7, with the core extracted from its layout and the other blocks as schematics, unless a row names another run. Cases found later in our own runs are at the end.
 
 First review
 ------------
@@ -18,13 +18,13 @@ First review
    * - R1
      - Drift budget did not close: kc was left out of K, and 0.5% systematic mismatch, 0.8% from gate injection and 2σ of 1.2% gave about 300 mV of drift against 200 mV.
      - high
-     - Pair, replica and sink nfet_01v8 W = 4.6 µm, L = 13.1 µm (60 µm²), lvt mirror W = 56 µm, L = 18 µm. The sink's gates have the same Cc, pseudo-resistors and init switch as the pair's.
-     - ``make margins`` (core_kc): kc = 0.845, pair current 3.97 µA, ε = 0.05% at tt, within ±0.05% at the 1.62 V corners. zero: drift at most 18 mV over the corners; drift_mc at most 113 mV in 20 samples.
+     - Pair, replica and sink nfet_01v8 W = 4.6 µm, L = 13.1 µm (60 µm²). The sink's gates have the same Cc and init switch as the pair's. The current null (E3) later took the mismatch out of the zero-input current, so the lvt mirror is now sized for headroom (E4).
+     - zero: drift at most 36 mV over the corners (ff_hot); drift_mc at most 7.6 mV (tt) and 4.1 mV (ff_cold) in 20 samples each.
    * - R2
      - Squarer stack did not fit at 1.62 V with a pfet_01v8 mirror.
      - high
      - Mirror and cascodes are pfet_01v8_lvt.
-     - ``make margins`` (core_op, vd = ±kc·150 mV, node at 1.33 V): pair at least 133 mV, NMOS cascode at least 125 mV. The mirror's output device keeps 0.05 to 20 mV and its output cascode −93 to −20 mV at the three 1.62 V corners (44 and 101 mV at tt), so the stack still does not hold the node at 1.33 V (see R9 and C1). Open, listed.
+     - chan's node margin (the mirror's output device, its output cascode and the sink cascode at the end of a full-scale SIG): at least 80.7 mV over the corners (ss_cold) and 81.9 mV in 20 samples at ff_cold. ``make margins`` (doc/margins.md) gives the block margins with the node at 1.33 V.
    * - R3
      - OTA input windows too narrow with pfet_01v8 loads.
      - high
@@ -39,12 +39,12 @@ First review
      - Per-window resets sample kT/C and VDD ripple.
      - high
      - Splitter and gate bias are initialised once, in RST1, splitter first; only the integrator resets in RST2.
-     - ripple: the step changes by at most 0.72% (ff_cold) with a ripple edge 10 ns before any release or sample. The datasheet estimate of the sampled noise is not made yet (listed).
+     - ripple: the step changes by at most 0.70% (ff_cold) with a ripple edge 10 ns before any release or sample. The datasheet estimate of the sampled noise is not made yet (listed).
    * - R6
      - The locked corners hid the gain extremes.
      - high
      - ff_cold and ss_hot are locked corners, and the typical step is centred.
-     - chan at all five corners: step from 202 mV (ss_hot) to 414 mV (ff_cold), 298 mV at tt.
+     - chan at all five corners: step from 209.4 mV (ss_hot) to 419.5 mV (ff_cold), 298.6 mV at tt.
    * - R7
      - The model had no coupling gain and could not show the nonlinear terms.
      - high
@@ -54,12 +54,12 @@ First review
      - The ripple budget aimed at a term that cancels.
      - medium
      - ota_out and vcm_rst settle a 30 mV, 1 ns VDD edge; the ripple bench places edges before sampled instants.
-     - ripple: at most 0.72% over the corners against 3%. The recorded phase sweep is not built yet (listed).
+     - ripple: at most 0.70% over the corners (ff_cold) against 3%. The recorded phase sweep is not built yet (listed).
    * - R9
      - The integrating node's range left out drift.
      - medium
      - Node range is the step plus systematic drift, with 50 mV of saturation margin on every device on the node.
-     - chan prints the least margin on the node at the end of SIG: 212 mV at tt, 18 mV at ff_cold with a 414 mV step. Open, listed.
+     - Project row vint_margin (chan): at least 80.7 mV over the corners, with the step at most 419.5 mV (ff_cold).
 
 Second review
 -------------
@@ -76,18 +76,73 @@ Second review
    * - C1
      - At ff_cold a full-scale burst with mismatched drift runs the integrating node out of headroom, and no row combined the two.
      - high
-     - None yet. The suggested fix (null the mirror minus sink current in RST1 with a correction held on the sink gates, then lower the mirror's overdrive) is a design change for the next issue.
-     - Project row headroom_mc (bench headroom, core with its bias, vcm and follower, ideal splitter outputs, 20 mismatch samples at ff_cold): least margin −74 mV, rise up to 563 mV. Open, listed.
+     - The current null and the wider mirror with its cascode gate raised (E3, E4). headroom_mc now runs on the whole channel.
+     - Project row headroom_mc (chan, 20 mismatch samples at ff_cold): least margin 81.9 mV.
    * - C2
      - The ripple bench tested one phase, with an edge only before the HOLD1 sample, and missed edges just before the reset releases.
      - medium
      - The ripple bench runs a clean channel and four rippled ones, with an edge 10 ns before the RST1 release, the RST2 release, the HOLD1 sample and the HOLD2 sample, and reports the largest magnitude of the step change.
-     - ripple: 0.22% (ss_cold) to 0.72% (ff_cold), with the edge before the RST2 release the worst at every corner, an instant that the former bench never tested; tests/test_ripple_change.py.
+     - ripple: 0.30% (ss_hot) to 0.70% (ff_cold); tests/test_ripple_change.py.
    * - C3
      - Signed figures let negative residual, ripple and agreement errors pass a lone maximum.
      - medium
      - residual_mv and drift_mv are magnitudes (drift the larger of the two windows), and ripple_pct is the largest magnitude of the four changes. linearity_pct and agree_pct are to be magnitudes too; the rule is written into the pending model entry.
      - tests/test_window_measures.py and tests/test_ripple_change.py feed negative errors.
+
+Review of the first channel
+---------------------------
+
+The first channel was reviewed in three parts (ordinary operation and energy linearity, limits and mode changes, budgets and simulation cost), each with its own runs at one corner at a time, and the change of the plan that answers it (the current null, the dump phase and the START hold-off) was then read once more against the specification and the plan. Rows E1 to E6 are the review's cases, and A1 and A2 are the faults that the second reading found in the plan before anything was built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 30 29
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Test or run, and what it shows now
+   * - E1
+     - The channel benches were not converged. chan at ff_cold gave 413.5 mV at the bench's reltol 1e-7 and 429.7 mV with vntol 1e-10 and abstol 1e-15 (tt 297.7 against 300.8 mV), and two added par() measures moved the tt step by 0.95%. The transistor linearity over 0 to 150 mV read 0.86% (tt) and 1.27% (ff_cold) at the bench's settings. ngspice's default vntol of 1 µV, not reltol, set the charge kept on the floating gates.
+     - high
+     - Every channel bench takes benches/accuracy.inc: gear, reltol 1e-6, vntol 1e-11, abstol 1e-14, gmin 1e-15 and a 2 ns maximum step, the first setting at which tightening any one knob by one value moves the step by less than 0.1% at tt and ff_cold. The design failure note on floating-gate charge is corrected.
+     - ``make convergence`` (doc/convergence.md, schematic at commit c76962c, before Cout was resized for the layout): the chosen setting moves by at most 0.045% at tt and ff_cold. On the first drawn core at tt (extracted before Cout was resized, copies of the run folder of ``signoff sim ... chan --corner tt``), vntol 1e-12 moves the step by 0.010% and a 1 ns maximum step by 0.037%; reltol 1e-7 stopped with a time step too small at a driver edge, so that direction is not confirmed on the extracted core. ``make transfer`` (doc/transfer.md, the same schematic): 0.20% (tt) and 0.26% (ff_cold) from the fit through the origin.
+   * - E2
+     - Harmless simulator messages voided runs: 4 of 31 chan runs of an amplitude sweep printed 'Error: time reversal' from the Icarus shim (30 to 64 ps back, near the SIG to HOLD1 edge), which reports only reversals longer than one tick of the Verilog precision, 1 ps in the first cut.
+     - high
+     - The co-simulated build has a 1 ns precision, and the ripple bench takes nothing out of its logs.
+     - No run of the convergence sweep, the transfer (12 runs) or the CI run printed an ngspice error or a time reversal, and every chan, zero and ripple run of the CI run gave its figures.
+   * - E3
+     - Mismatch drift at ff_cold filled the node's range: σ 58 mV, worst 134 mV of 20 samples, 242 mV at three times the 95% bound of σ, against 200 mV. The mismatch rows ran at tt only.
+     - high
+     - The current null (doc/datasheet.md, Measurement sequence). residual_mc and drift_mc run at tt and ff_cold.
+     - CI run, extracted core: residual_mc 0.28 to 0.30 mV (tt) and 0.23 to 0.25 mV (ff_cold), drift_mc 3.8 to 7.6 mV (tt) and 0.85 to 4.1 mV (ff_cold), each over 20 samples.
+   * - E4
+     - Headroom at 1.62 V (C1, R2, R9). The converged margin on the integrating node at the end of a full-scale window at ff_cold was 31 mV nominal and −74 mV on the worst of 20 mismatched samples, against 50 mV.
+     - high
+     - The current null, then the lvt mirror at W = 112 µm, L = 4.5 µm (W/L 25) with its cascode gate raised by a wider bias diode (W = 5.5 µm, L = 2 µm), so that the mirror and its output cascode each keep about 60 mV at ff_cold. headroom_mc moves onto the whole channel (chan.vint_margin_mv, 20 samples at ff_cold), and the project row vint_margin holds the same figure to 50 mV at every corner. The margin is read from the core's nets and from same-size twins of the devices, because the extracted core's devices are renumbered.
+     - CI run, extracted core: vint_margin at least 80.7 mV (ss_cold) over the corners, headroom_mc at least 81.9 mV in 20 samples at ff_cold.
+   * - E5
+     - A START 2 µs after the RST_N release gave 2.81 mV of residual at ss_cold and 0.89 mV at tt (0.03 to 0.05 mV normally), because vcm_rst was still settling (1.2 mV apart at the two releases).
+     - medium
+     - DONE stays low for 10 µs after the RST_N release and START is ignored until then (A2).
+     - ``make cases`` (doc/cases.md), extracted core: with a START 2 µs after the RST_N release, DONE rises once at 10.41 µs, SIG starts where the normal START puts it (within 0.35 ns), and the residual equals the zero bench's (0.288 mV at tt, 0.116 mV at ss_cold).
+   * - E6
+     - A 50 mV DC step at VIN halfway through SIG passes the 10 Hz input coupling and is squared (step 105 mV, reference drift 418 mV).
+     - low
+     - None in the circuit, because DC at VIN is outside the specification. The datasheet states that VIN carries no DC step during a measurement and gives the overload recovery.
+     - Datasheet, operating notes. ``make cases`` (doc/cases.md): after a measurement of 1 V bursts the next 150 mV measurement gives 298.58 mV against 298.63 mV after a normal one (0.017%, tt).
+   * - A1
+     - As first planned the dump switches followed intg and stayed closed through RST1. The follower would then hold the joined node at mid-rail while the null ties it to the sink gates, so at tt the sink gates would be written to 0.90 V instead of about 0.75 V, the sink would take about 10 µA against the mirror's 4 µA, and vint would fall to the sink cascode's floor 0.5 µs into each window.
+     - high
+     - A registered dump control one clock apart from null and intg: the dump path opens at 1.1 µs, the null runs from 1.2 to 1.8 µs, the dump path closes at 1.9 µs and intg at 2.0 µs (10 MHz).
+     - zero prints the sink minus mirror current on the dump path: the mean over HOLD1 is between −5.2 nA (ss_cold) and +9.0 nA (ff_hot) at the five corners against the mirror's 4 µA, and 0.23 nA at ff_cold; at the end of RST1 it reads −55 to −127 nA, because the stack is still recovering from the break-before-make gaps around the null. Only SIG follows those gaps, so what the recovery leaves is inside the residual (at most 0.29 mV). drift and drift_mc as in E3. The fault null_driver_on_dump (the null switches driven by the dump control) fails drift.
+   * - A2
+     - Holding an early START would delay SIG by up to 10 µs with no sign of it. The microcontroller fires the transducer a fixed time after START, so with START 4 µs after RST_N only eight bursts would fall in SIG (step about 20% low), and a burst during the null would be stored on the sink gates.
+     - medium
+     - START is ignored, not held, while DONE is low after reset, and DONE high means ready for START.
+     - The early-START case of E5 shows SIG where the normal START puts it. The self-checking sequencer bench is not built yet (listed).
 
 Found in our own runs
 ---------------------
@@ -114,5 +169,25 @@ Found in our own runs
    * - D3
      - At ngspice's usual accuracy the pair's floating gates gain charge with every burst, a fault of the simulation and not of the circuit, which halved the step.
      - high (for the benches)
-     - chan, ripple and headroom run at reltol = 1e-7 (with xtrtol 7), which costs CPU time (doc/run_times.md).
-     - note in doc/failures, with the accuracy sweep.
+     - Every channel bench runs at the setting that the convergence sweep chose (E1), with xtrtol 7.
+     - note in doc/failures; ``make convergence`` (doc/convergence.md).
+   * - D4
+     - The small-signal benches took the splitter's DC point from the held-off pseudo-resistors against the init switches' junctions, which left the outputs 130 to 180 mV from vsplit at ss_cold.
+     - low (for the benches)
+     - stab and noise set the DC point with 10 Gohm (noiseless in noise) across Cf and from the non-inverting stage's input to vsplit, as the init switches set it in the channel.
+     - stab and noise at every corner in the CI run; note in doc/failures. Found in the crossings run.
+   * - D5
+     - The extracted core gave a step 13% low (260.5 against 300.9 mV at tt): the MIM fringe adds 5.4% to Cout, wiring on the pair gates lowers kc, and the splitter outputs carry more load.
+     - high
+     - Cout's units went from 24.45 to 23.06 µm, which centres the extracted step.
+     - step_tt 298.6 mV and step 209.4 to 419.5 mV on the extracted core in the CI run; note in doc/failures.
+   * - D6
+     - On the first drawn core, a pseudo-resistor's midpoint ran beside dump_b (6 fF), so each dump edge recharged the pair gate gn and the two windows started from different gate voltages: 5.05 mV of residual at ff_hot against 0.07 mV on the schematic.
+     - high
+     - The layout script guards both midpoints with vss like the gates, leaving at most 0.33 fF to a control line.
+     - residual at most 0.29 mV over the corners on the extracted core in the CI run; note in doc/failures.
+   * - D7
+     - chan on the schematic at ff_hot, at the converged setting, stopped 24.4 µs in with a time step too small at an inner node of the intg driver's sky130_fd_sc_hd__buf_2 (``signoff sim signoff/kenit.toml chan --samples 0 --schematic`` at commit aa5e4c7). The extracted runs at the same corner finish, and so did every run of the CI run.
+     - low
+     - None yet. Only the extracted core is signed off, and the case has not been reduced to a cause. A signed-off run that stopped this way would be void, not passed.
+     - Listed in signoff/pending as schematic_ff_hot.

@@ -1,4 +1,4 @@
-"""Plot one measurement of the channel at tt (schematic) into doc/plots/chan_tt.png."""
+"""Plot one measurement of the channel at tt (extracted core) into doc/plots/chan_tt.png."""
 
 import os
 import re
@@ -26,9 +26,9 @@ def deck(times):
     (FOLDER / "kenit.sp").write_text((ROOT / "spice" / "kenit.sp").read_text().replace("$ROOT", str(ROOT)))
     bench = bench.replace(".include spice/kenit.sp", f".include {FOLDER}/kenit.sp")
     return (f"* kenit channel waveform at tt\n.lib {PDK}/libs.tech/combined/sky130.lib.spice tt\n.temp 27\n.param vdd=1.8\n"
-            f"{cells}\n.include {ROOT}/spice/core.sp\n.include {PDK}/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice\n"
-            f"{bench}\n.options method=gear reltol=1e-7\n.control\nsave {' '.join(SIGNALS)}\n"
-            f"tran 2n {times['tstop'] * 1e6:.4f}u 0 5n\nwrite chan.raw\n.endc\n.end\n")
+            f"{cells}\n.include {ROOT}/build/extracted/core.spice\n.include {PDK}/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice\n"
+            f"{bench}\n.include {ROOT}/benches/accuracy.inc\n.control\nsave {' '.join(SIGNALS)}\n"
+            f"tran 2n {times['tstop'] * 1e6:.4f}u 0 2n\nwrite chan.raw\n.endc\n.end\n")
 
 
 def read_raw(path):
@@ -72,7 +72,7 @@ def plot(waves, times):
     top.set_ylabel("V")
     top.set_ylim(0.8, 1.3)
     top.legend(loc="upper left", fontsize=8)
-    top.set_title("One measurement at tt, 150 mV bursts (schematic, make plots)", fontsize=9)
+    top.set_title("One measurement at tt, 150 mV bursts (extracted core, make plots)", fontsize=9)
     bottom.plot(time_us, [v * 1e3 for v in waves["v(vin)"]], linewidth=0.5)
     bottom.set_ylabel("VIN, mV")
     bottom.set_xlabel("time, us")

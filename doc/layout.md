@@ -38,7 +38,7 @@ The gates of the pair and of the sink only hold charge, and any coupling from a 
 
 ## Results
 
-From `signoff run signoff/core.toml` at commit 678c241 (run folder build/signoff/core), on the extracted layout:
+From `signoff run signoff/core.toml` in the CI run of commit aa5e4c7 (a fresh clone, run folder build/signoff/core), on the extracted layout:
 
 | Check | Result |
 |---|---|
@@ -46,8 +46,8 @@ From `signoff run signoff/core.toml` at commit 678c241 (run folder build/signoff
 | DRC, Magic full rules | 0 errors |
 | LVS | match, 57 devices and 20 ports |
 | core_idle.balance_pct, limit -2 to 2 % | 0.016 % to 0.520 % over tt, ss_cold and ff_hot (worst at ff_hot) |
-| wiring capacitance | 2419 fF |
-| area | 66279 um² |
+| wiring capacitance | 2436 fF |
+| area | 66698 um² |
 | layout fault (output cascode on the mirror gate) | caught by LVS |
 
 ## Parasitics

@@ -4,34 +4,25 @@ All times are CPU seconds of one single-threaded ngspice run as ngspice reports 
 
 ## One chan transient at tt
 
-| Run | Settings | Timeline | Other runs at the same time | CPU |
+| Run | Core | Settings | Other runs at the same time | CPU |
 |---|---|---|---|---|
-| `signoff sim signoff/kenit.toml chan --corner tt` | reltol 1e-4, trtol 1 | 73.3 us | none | 80 s |
-| the same | reltol 1e-7, trtol 1 | 73.3 us | none | 225 s |
-| the same | reltol 1e-7, trtol 1 | 78.3 us | five | 298 s |
-| whole `signoff run`, first CI run | reltol 1e-7, trtol 1 | 78.3 us | seven or more | 316 to 476 s over the corners |
-| `signoff sim signoff/kenit.toml chan --corner tt` | reltol 1e-7, xtrtol 7 | 78.3 us | seven | 208 s |
-| whole `signoff run`, last CI run | reltol 1e-7, xtrtol 7 | 78.3 us | seven or more | 216 to 284 s over the corners, 284 s at tt |
+| `signoff sim signoff/kenit.toml chan --corner tt`, first cut | schematic | reltol 1e-7, xtrtol 7 | seven | 208 s |
+| convergence sweep, chosen setting (doc/convergence.md) | schematic | gear, reltol 1e-6, vntol 1e-11, 2 ns | up to four | 103 to 112 s |
+| `signoff sim signoff/kenit.toml chan --corner tt --samples 0` | extracted | the same | none | 145 s |
+| the same, with other benches running | extracted | the same | two to four | 151 to 160 s |
+| whole `signoff run`, CI run of commit aa5e4c7 | extracted | the same | seven or more | 128.8 s |
 
-The 2 CPU minutes set for one chan transient at tt are not met. At reltol 1e-4 the run takes 80 s, but its figures are wrong, because the floating gates of the pair gain charge at that accuracy (see the design failure note on floating-gate charge in ngspice). The benches use reltol 1e-7 with xtrtol 7, and the miss is listed in signoff/pending as chan_cpu.
-
-## Ripple bench
-
-Each corner runs a clean channel and four rippled ones side by side. The 1 ns edges of the ripple every 151.5 ns make a rippled run the most expensive of all.
-
-| Run | Settings | Other runs at the same time | CPU of the clean run | CPU of a rippled run |
-|---|---|---|---|---|
-| first CI run, tt | trtol 1 | 24 or more | 1592 s | 2544 to 2608 s |
-| `signoff sim signoff/kenit.toml ripple --corner ff_hot` | xtrtol 7 | about eight | 211 s | 336 to 346 s |
+The 2 CPU minutes set for one chan transient at tt are met on the schematic and missed on the extracted core, whose wiring capacitance adds about 40% to the run. The setting is the one that the convergence sweep needs for the floating gates, and the miss is listed in signoff/pending as chan_cpu.
 
 ## Whole CI run
 
 `.ci/run` in a fresh clone, with an empty HOME and nothing beside the clone:
 
-| Run | Settings | Wall time | Verdict |
+| Run | Core | Wall time | Verdict |
 |---|---|---|---|
-| first, commit 7198654 | trtol 1 | 55 min (spec group 3283 s) | SIGNOFF FAIL, because residual_mv below 0.1 mV looked to signoff like a figure in the wrong unit (fixed with as_printed) |
-| commit af2bbbe | xtrtol 7 | 35 min (spec group 2104 s) | SIGNOFF OPEN, exit 0 |
-| last, commit 0866670 | xtrtol 7 | 33 min (spec group 1990 s) | SIGNOFF OPEN, exit 0, the same figures |
+| commit af2bbbe | schematic | 35 min (spec group 2104 s) | SIGNOFF OPEN, exit 0 |
+| commit 0866670 | schematic | 33 min (spec group 1990 s) | SIGNOFF OPEN, exit 0 |
+| commit 4c5b113 | extracted | 37.6 min (spec group 2223 s) | SIGNOFF FAIL: the planted circuit fault, then in the core's schematic, gave runs that stopped at the operating point instead of a failing drift |
+| commit aa5e4c7 | extracted | 34.0 min (spec group 1882 s) | SIGNOFF PASS for core.toml and SIGNOFF OPEN for kenit.toml, exit 0 |
 
-The whole run takes 33 to 35 minutes against the 30 aimed at; the ripple bench's twenty rippled runs at reltol 1e-7 are most of it.
+The whole run takes longer than the 30 minutes aimed at. About 100 channel transients (chan 25, zero 45, ripple 25 and the fault's five reruns of zero) at 94 to 880 s each share the 8 cores (chan 115 to 606 s, zero 94 to 477 s, ripple 586 to 880 s in the CI run of commit aa5e4c7), and they are most of it. The miss is listed in signoff/pending as ci_time.
