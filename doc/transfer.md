@@ -6,27 +6,29 @@ The squarer should make the held step proportional to the square of the burst am
 
 The runs use vntol 1e-11, reltol 1e-6 and a maximum step of 2 ns, the setting chosen by the convergence sweep (see the note on convergence of the channel benches). benches/accuracy.inc holds vntol 1e-9, reltol 1e-5 and a maximum step of 2 ns, so the copies change the .options line and .param tmax as well. `signoff sim signoff/kenit.toml chan --corner C --samples 0 -j 1 --out /work/runs/conv/transfer/signoff-C` makes the run folder. Every point reruns a copy of that folder with `ngspice -b run.sp`, with .param amp of the channel timeline changed, because chan.sp does not name {amp} itself. The copies are in /work/runs/conv/transfer, named by the corner, the changed knobs and the amplitude.
 
+The convergence sweep was run with 150 mV bursts only. The smaller amplitudes are taken at the same setting without a sweep of their own.
+
 ### tt
 
 | A, mV | step_mv | k·A², mV | deviation, mV | deviation, % FS | CPU s |
 |---|---|---|---|---|---|
-| 0 | -0.593544 | 0 | -0.594 | -0.197 | 101 |
-| 50 | 32.8175 | 33.413 | -0.595 | -0.198 | 118 |
-| 75 | 74.7646 | 75.1792 | -0.415 | -0.138 | 113 |
-| 100 | 133.491 | 133.652 | -0.161 | -0.053 | 118 |
-| 125 | 208.942 | 208.831 | +0.111 | +0.037 | 120 |
-| 150 | 300.881 | 300.717 | +0.164 | +0.055 | 123 |
+| 0 | -0.593544 | 0 | -0.594 | -0.197 | 98.8 |
+| 50 | 32.8175 | 33.413 | -0.595 | -0.198 | 117 |
+| 75 | 74.7646 | 75.1792 | -0.415 | -0.138 | 120 |
+| 100 | 133.491 | 133.652 | -0.161 | -0.053 | 115 |
+| 125 | 208.942 | 208.831 | +0.111 | +0.037 | 107 |
+| 150 | 300.881 | 300.717 | +0.164 | +0.055 | 127 |
 
 ### ff_cold
 
 | A, mV | step_mv | k·A², mV | deviation, mV | deviation, % FS | CPU s |
 |---|---|---|---|---|---|
-| 0 | -0.273999 | 0 | -0.274 | -0.063 | 98.2 |
-| 50 | 47.9787 | 48.045 | -0.066 | -0.015 | 98.2 |
-| 75 | 108.545 | 108.101 | +0.444 | +0.103 | 105 |
-| 100 | 193.116 | 192.18 | +0.936 | +0.216 | 95.2 |
-| 125 | 301.126 | 300.281 | +0.845 | +0.195 | 104 |
-| 150 | 431.299 | 432.405 | -1.106 | -0.256 | 106 |
+| 0 | -0.273999 | 0 | -0.274 | -0.063 | 90 |
+| 50 | 47.9787 | 48.045 | -0.066 | -0.015 | 94.2 |
+| 75 | 108.545 | 108.101 | +0.444 | +0.103 | 102 |
+| 100 | 193.116 | 192.18 | +0.936 | +0.216 | 110 |
+| 125 | 301.126 | 300.281 | +0.845 | +0.195 | 113 |
+| 150 | 431.299 | 432.405 | -1.106 | -0.256 | 111 |
 
 ## Fit
 
