@@ -354,8 +354,9 @@ def report(sweep, chosen):
         if key(chosen) == key(base):
             note = "This is the present setting of benches/accuracy.inc."
         else:
-            note = (f"The present setting of benches/accuracy.inc ({describe(base)}) fails on {joined(failing)}, so "
-                    "it must be changed to the chosen one before a transient figure of the channel benches counts.")
+            note = (f"The setting that benches/accuracy.inc held when the sweep ran ({describe(base)}) fails on "
+                    f"{joined(failing)}, so the chosen one must replace it before a transient figure of the channel "
+                    "benches counts.")
         out += [f"The chosen setting is {describe(chosen)}. It is the first setting of the search below that holds. "
                 f"{note}", "",
                 f"One chan run at tt at this setting took {tt['cpu']:.0f} s of CPU ({tt['folder']}), with at most "

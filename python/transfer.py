@@ -45,8 +45,8 @@ def report(results, setting, present):
            f"The runs use {convergence.describe(setting)}, the setting chosen by the convergence sweep "
            "(see the note on convergence of the channel benches). "
            + ("It is the setting of benches/accuracy.inc. " if same else
-              f"benches/accuracy.inc holds {convergence.describe(present)}, so the copies change the .options line "
-              "and .param tmax as well. ")
+              f"benches/accuracy.inc held {convergence.describe(present)} when these runs were made, so the copies "
+              "change the .options line and .param tmax as well. ")
            + "`signoff sim signoff/kenit.toml chan --corner C --samples 0 -j 1 --out "
            f"{convergence.RUNS}/signoff-C` makes the run folder"
            + (", and its own run is the 150 mV point. Every other point " if same else ". Every point ")

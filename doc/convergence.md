@@ -4,7 +4,7 @@ The pair and sink gates of the core are held only by capacitors and gates, so ng
 
 ## Result
 
-The chosen setting is vntol 1e-11, reltol 1e-6 and a maximum step of 2 ns. It is the first setting of the search below that holds. The present setting of benches/accuracy.inc (vntol 1e-9, reltol 1e-5 and a maximum step of 2 ns) fails on vntol, reltol and tmax, so it must be changed to the chosen one before a transient figure of the channel benches counts.
+The chosen setting is vntol 1e-11, reltol 1e-6 and a maximum step of 2 ns. It is the first setting of the search below that holds. The setting that benches/accuracy.inc held when the sweep ran (vntol 1e-9, reltol 1e-5 and a maximum step of 2 ns) fails on vntol, reltol and tmax, so the chosen one must replace it before a transient figure of the channel benches counts.
 
 One chan run at tt at this setting took 112 s of CPU (/work/runs/conv/tt-vntol1e-11-reltol1e-6), with at most 3 other ngspice runs on the machine.
 

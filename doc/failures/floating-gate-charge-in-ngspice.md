@@ -21,4 +21,4 @@ The shift shrinks with every tightening of the tolerances, so it is an error of 
 We first read the table above as a reltol effect and ran the channel benches at reltol 1e-7. That was wrong. Below reltol 1e-6 the term reltol·|V| is under 1 uV on these nodes, and ngspice's default vntol of 1 uV sets the tolerance instead, so reltol 1e-7 bought CPU time and little accuracy. The first channel's steps were 1 to 4% low at that setting (ff_cold 413.5 mV against about 430 mV with vntol 1e-10), and two added .meas lines with par() moved the tt step by 0.95%, which is the sign of a result that depends on the step sequence.
 
 ## Fix
-The channel benches (chan, zero and the ripple runs) take their options from benches/accuracy.inc: gear, reltol 1e-6, vntol 1e-11, abstol 1e-14, gmin 1e-15 and a 2 ns maximum step. This is the setting that the convergence sweep chose (`make convergence`, recorded in the note on convergence of the channel benches), the first one at which tightening vntol, reltol or the maximum step by one value moves the tt and the ff_cold step by less than 0.1% (schematic). On the first drawn core at tt (extracted, before Cout was resized), vntol 1e-12 moved the step by 0.010% and a 1 ns maximum step by 0.037%. One chan run at tt takes about 103 s of CPU on the schematic and 145 s on the extracted core (run-time note). The `set xtrtol=7` of the configuration stays, because with an XSPICE device in the deck ngspice otherwise cuts trtol from 7 to 1, which only tightens the time-step control.
+The channel benches (chan, zero and the ripple runs) take their options from benches/accuracy.inc: gear, reltol 1e-6, vntol 1e-11, abstol 1e-14, gmin 1e-15 and a 2 ns maximum step. This is the setting that the convergence sweep chose (`make convergence`, recorded in the note on convergence of the channel benches), the first one at which tightening vntol, reltol or the maximum step by one value moves the tt and the ff_cold step by less than 0.1% (schematic). On the first drawn core at tt (extracted, before Cout was resized), vntol 1e-12 moved the step by 0.010% and a 1 ns maximum step by 0.037%. One chan run at tt takes 103 to 112 s of CPU on the schematic and 145 s on the extracted core (run-time note). The `set xtrtol=7` of the configuration stays, because with an XSPICE device in the deck ngspice otherwise cuts trtol from 7 to 1, which only tightens the time-step control.
