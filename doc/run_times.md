@@ -24,5 +24,6 @@ The 2 CPU minutes set for one chan transient at tt are met on the schematic and 
 | commit 0866670 | schematic | 33 min (spec group 1990 s) | SIGNOFF OPEN, exit 0 |
 | commit 4c5b113 | extracted | 37.6 min (spec group 2223 s) | SIGNOFF FAIL: the planted circuit fault, then in the core's schematic, gave runs that stopped at the operating point instead of a failing drift |
 | commit aa5e4c7 | extracted | 34.0 min (spec group 1882 s) | SIGNOFF PASS for core.toml and SIGNOFF OPEN for kenit.toml, exit 0 |
+| commit c9a0067, the same circuits and benches | extracted | 31.4 min (spec group 1746 s) | the same verdicts and figures, exit 0 |
 
 The whole run takes longer than the 30 minutes aimed at. About 100 channel transients (chan 25, zero 45, ripple 25 and the fault's five reruns of zero) at 94 to 880 s each share the 8 cores (chan 115 to 606 s, zero 94 to 477 s, ripple 586 to 880 s in the CI run of commit aa5e4c7), and they are most of it. The miss is listed in signoff/pending as ci_time.
