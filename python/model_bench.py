@@ -1,0 +1,253 @@
+"""Model bench: the model's parameters from block runs at one corner, its step over 16 amplitudes, and one
+transistor channel run at 150 mV for the agreement."""
+
+import concurrent.futures
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import linearity
+from channel_run import flatten, run as run_channel
+
+ROOT = Path.cwd()
+FAILURE = re.compile(r"(?im)^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small")
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?"
+
+# SQUARER TABLE AND K
+# The table is taken on the differential and common-mode axes of the Cc inputs, vd = (vpos - vneg)/2 and
+# vc = (vpos + vneg)/2, with vd ramped up and back down at each vc, so that the mirror's lag cancels.
+DIFFERENTIAL = [round(-0.2 + 0.025 * index, 4) for index in range(17)]
+COMMON = [-0.02, 0.0, 0.02]
+RAMP = 3e-6           # one way, -0.2 to +0.2 V
+MOVE = 0.5e-6         # to and from the start of a ramp
+SETTLE = 0.3e-6
+CURVATURE_SPAN = 0.1
+SINE_AMPLITUDE = 0.05  # small, so the fourth-order term stays below 0.1% of K
+FREQUENCY = 4e6
+
+# RESIDUAL CURRENT against the node voltage, in steps about vcm_rst
+OFFSETS = [round(-0.3 + 0.05 * index, 3) for index in range(19)]
+LEVEL = 0.3e-6
+CHARGE_TIME = 0.2e-6
+COUT_SPAN = (0.0, 0.45)  # offsets over which a full-scale step moves the node
+
+# TIMELINE of the core run, from the end of RST1 (t0 + 2 us in benches/model_core.inc)
+T0 = 3e-6
+T_INTG = T0 + 2e-6
+T_SINE = T_INTG + 1e-6
+T_TABLE = T_INTG + 5e-6
+T_LEVELS = T_TABLE + len(COMMON) * (2 * MOVE + SETTLE + 2 * RAMP) + 1e-6
+T_STOP = T_LEVELS + len(OFFSETS) * LEVEL + 50e-9
+
+AMPLITUDES = [0.01 * index for index in range(16)]
+MODEL_SOURCES = ["rtl/sequencer.sv", "model/kenit_model.sv", "tb/model_sweep_tb.sv"]
+
+
+def pwl(points):
+    return "pwl(" + " ".join(f"{time:.6e} {value:.6g}" for time, value in points) + ")"
+
+
+def ramp_times(start):
+    """Start of the up ramp, and the up and down instants of each table point, for a ramp block at start."""
+    up = start + MOVE + SETTLE
+    times = {}
+    for vd in DIFFERENTIAL:
+        fraction = (vd - DIFFERENTIAL[0]) / (DIFFERENTIAL[-1] - DIFFERENTIAL[0])
+        times[vd] = (up + fraction * RAMP, up + RAMP + (1 - fraction) * RAMP)
+    return up, times
+
+
+def core_stimulus():
+    """Input and node-offset sources and the measures of the core run."""
+    differential, common, measures = [(0, 0), (T_TABLE, 0)], [(0, 0), (T_TABLE, 0)], []
+    for row, vc in enumerate(COMMON):
+        start = T_TABLE + row * (2 * MOVE + SETTLE + 2 * RAMP)
+        up, times = ramp_times(start)
+        low, high = DIFFERENTIAL[0], DIFFERENTIAL[-1]
+        differential += [(start + MOVE, low), (up, low), (up + RAMP, high), (up + 2 * RAMP, low), (up + 2 * RAMP + MOVE, 0)]
+        common += [(start + MOVE, vc), (up + 2 * RAMP, vc), (up + 2 * RAMP + MOVE, 0)]
+        for column, vd in enumerate(DIFFERENTIAL):
+            for way, instant in zip(("up", "down"), times[vd]):
+                measures.append(f".meas tran table_{row}_{column}_{way} find i(vmeter) at={instant:.6e}")
+
+    offset = [(0, 0), (T_LEVELS, 0)]
+    for index, value in enumerate(OFFSETS):
+        start = T_LEVELS + index * LEVEL
+        offset += [(start + 10e-9, value), (start + LEVEL, value)]
+        measures.append(f".meas tran level_{index} avg i(vmeter) from={start + CHARGE_TIME:.6e} to={start + LEVEL:.6e}")
+        measures.append(f".meas tran node_{index} avg v(vint) from={start + CHARGE_TIME:.6e} to={start + LEVEL:.6e}")
+        measures.append(f".meas tran charge_{index} integ i(vmeter) from={start:.6e} to={start + CHARGE_TIME:.6e}")
+
+    cycles = 12
+    sine_end = T_SINE + cycles / FREQUENCY
+    lines = [
+        f"vcommon common 0 {pwl(common)}",
+        f"vdifferential differential 0 {pwl(differential)}",
+        f"bsine sine 0 v = (time >= {T_SINE:.6e} && time < {sine_end:.6e}) ? "
+        f"{SINE_AMPLITUDE}*sin(2*pi*{FREQUENCY:g}*(time - {T_SINE:.6e})) : 0",
+        f"voffset vint_force vint_ref {pwl(offset)}",
+        ".save i(vmeter) v(vint) v(vcm_rst)",
+        f".tran 2n {T_STOP:.6e} 0 {{tmax}}",
+        f".meas tran vcm_release find v(vcm_rst) at={T_INTG:.6e}",
+        f".meas tran idle_before avg i(vmeter) from={T_INTG + 0.5e-6:.6e} to={T_SINE:.6e}",
+        # the last eight of the twelve cycles
+        f".meas tran sine_mean avg i(vmeter) from={T_SINE + 4 / FREQUENCY:.6e} to={sine_end:.6e}",
+        f".meas tran idle_after avg i(vmeter) from={sine_end + 0.5e-6:.6e} to={T_TABLE:.6e}",
+        *measures,
+    ]
+    return "\n".join(lines)
+
+
+def ngspice(folder, name, body):
+    """Run one deck in its own folder and return the figures that it printed."""
+    folder = folder / name
+    folder.mkdir(parents=True, exist_ok=True)
+    header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+    deck = folder / f"{name}.sp"
+    deck.write_text(f"* kenit model block run {name}\n.include {header}\n.include {netlist}\n{body}\n.end\n")
+    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True, timeout=3600)
+    log = done.stdout + done.stderr
+    (folder / f"{name}.log").write_text(log)
+    if done.returncode or FAILURE.search(log):
+        raise RuntimeError(f"block run {name} failed; see {folder / (name + '.log')}")
+    return {name.lower(): float(value) for name, value in re.findall(rf"(?m)^\s*(\w+)\s*=\s*({NUMBER})", log)}, folder
+
+
+def need(values, name, run):
+    if name not in values:
+        raise RuntimeError(f"block run {run} printed no {name}")
+    return values[name]
+
+
+def core_run(folder):
+    body = f"{flatten('benches/model_core.inc')}\n{flatten('benches/accuracy.inc')}\n{core_stimulus()}"
+    values, _ = ngspice(folder, "core", body)
+
+    # current into the node, from the core, is minus the holding source's
+    idle = -(need(values, "idle_before", "core") + need(values, "idle_after", "core")) / 2
+    k = (-need(values, "sine_mean", "core") - idle) / (SINE_AMPLITUDE ** 2 / 2)
+    table = [[-(need(values, f"table_{row}_{column}_up", "core") + need(values, f"table_{row}_{column}_down", "core")) / 2
+              for column in range(len(DIFFERENTIAL))] for row in range(len(COMMON))]
+
+    residual, capacitances = [], []
+    previous = 0.0
+    for index, offset in enumerate(OFFSETS):
+        current = need(values, f"level_{index}", "core")
+        charge = need(values, f"charge_{index}", "core") - current * CHARGE_TIME
+        residual.append((need(values, f"node_{index}", "core"), -current))
+        if COUT_SPAN[0] < offset <= COUT_SPAN[1]:
+            capacitances.append(charge / (offset - previous))
+        previous = offset
+    return {"k": k, "idle": idle, "table": table, "residual": residual,
+            "cout": sum(capacitances) / len(capacitances), "vcm": need(values, "vcm_release", "core")}
+
+
+def splitter_run(folder):
+    body = (f"{flatten('benches/loads.inc')}\n{flatten('benches/splitter_loaded.inc')}\n.control\n"
+            f"ac lin 1 {FREQUENCY:g} {FREQUENCY:g}\nlet gain_pos = abs(v(vpos))\nlet gain_neg = abs(v(vneg))\n"
+            "print gain_pos gain_neg\n.endc\n")
+    values, _ = ngspice(folder, "splitter", body)
+    return {"gain_pos": need(values, "gain_pos", "splitter"), "gain_neg": need(values, "gain_neg", "splitter")}
+
+
+def follower_run(folder):
+    top = float(os.environ["SIGNOFF_VDD"]) - 0.2
+    body = (f"{flatten('benches/model_follower.inc')}\n.control\ndc vint 0.2 {top:.3f} 0.02\n"
+            "wrdata follower.txt v(vout)\n.endc\n")
+    _, run_folder = ngspice(folder, "follower", body)
+    pairs = []
+    for line in (run_folder / "follower.txt").read_text().split("\n"):
+        words = line.split()
+        if words:
+            pairs.append((float(words[0]), float(words[1])))
+    if len(pairs) < 10:
+        raise RuntimeError(f"the follower sweep gave {len(pairs)} points")
+    return {"follower": pairs}
+
+
+def curvature(table_row):
+    """Curvature at the origin of the vc = 0 row, from a least-squares quartic through the points within CURVATURE_SPAN.
+
+    The table compresses towards its ends, which would pull a fit over the whole row."""
+    points = [(vd, value) for vd, value in zip(DIFFERENTIAL, table_row) if abs(vd) <= CURVATURE_SPAN + 1e-9]
+    rows = [[vd ** power for power in range(5)] for vd, _ in points]
+    normal = [[sum(row[i] * row[j] for row in rows) for j in range(5)]
+              + [sum(row[i] * value for row, (_, value) in zip(rows, points))] for i in range(5)]
+    for pivot in range(5):
+        for other in range(5):
+            if other != pivot:
+                ratio = normal[other][pivot] / normal[pivot][pivot]
+                normal[other] = [a - ratio * b for a, b in zip(normal[other], normal[pivot])]
+    return normal[2][5] / normal[2][2]
+
+
+def write_parameters(path, corner, parameters):
+    table = parameters["table"]
+    lines = [f"corner {corner}",
+             f"gain_pos {parameters['gain_pos']:.9e}",
+             f"gain_neg {parameters['gain_neg']:.9e}",
+             f"k {parameters['k']:.9e}",
+             f"k_table {curvature(table[COMMON.index(0.0)]):.9e}",
+             f"cout {parameters['cout']:.9e}",
+             f"vcm {parameters['vcm']:.9e}",
+             f"squarer {len(DIFFERENTIAL)} " + " ".join(f"{vd:g}" for vd in DIFFERENTIAL) + f" {len(COMMON)} "
+             + " ".join(f"{vc:g}" for vc in COMMON)]
+    lines += [" ".join(f"{current:.9e}" for current in row) for row in table]
+    lines.append(f"residual {len(parameters['residual'])}")
+    lines += [f"{voltage:.9e} {current:.9e}" for voltage, current in sorted(parameters["residual"])]
+    lines.append(f"follower {len(parameters['follower'])}")
+    lines += [f"{vint:.9e} {vout:.9e}" for vint, vout in parameters["follower"]]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def model_steps(folder, parameters):
+    """The model's step at each amplitude, in volts, from the sweep testbench in Icarus."""
+    binary = folder / "model_sweep.vvp"
+    compiled = subprocess.run(["iverilog", "-g2012", "-Wall", "-o", str(binary), *MODEL_SOURCES], capture_output=True, text=True)
+    if compiled.returncode:
+        raise RuntimeError(f"the model did not compile:\n{compiled.stdout}{compiled.stderr}")
+    done = subprocess.run(["vvp", "-n", str(binary), f"+kenit_params={parameters}"], cwd=folder, capture_output=True, text=True,
+                          timeout=1800)
+    log = done.stdout + done.stderr
+    (folder / "model_sweep.log").write_text(log)
+    found = re.findall(rf"(?m)^step amp=({NUMBER}) sig=({NUMBER}) ref=({NUMBER}) step=({NUMBER})\s*$", log)
+    if done.returncode or re.search(r"(?im)fatal|error", log) or len(found) != len(AMPLITUDES):
+        raise RuntimeError(f"the model sweep failed or printed {len(found)} of {len(AMPLITUDES)} steps; see {folder / 'model_sweep.log'}")
+    amplitudes = [float(amplitude) for amplitude, *_ in found]
+    if any(abs(amplitude - expected) > 1e-9 for amplitude, expected in zip(amplitudes, AMPLITUDES)):
+        raise RuntimeError(f"the model sweep ran the amplitudes {amplitudes}")
+    return [float(step) for *_, step in found]
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    corner = os.environ["SIGNOFF_CORNER"]
+
+    # the block runs and the channel run are independent, so they go side by side, one ngspice thread each
+    with concurrent.futures.ThreadPoolExecutor(max_workers=4) as pool:
+        channel = pool.submit(run_channel, folder, "chan", os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], 0, 0)
+        runs = [pool.submit(block, folder) for block in (core_run, splitter_run, follower_run)]
+        parameters = {key: value for future in runs for key, value in future.result().items()}
+        transistor_step = channel.result()
+
+    path = folder / "model_params.txt"
+    write_parameters(path, corner, parameters)
+    steps = model_steps(folder, path)
+    _, linearity_pct = linearity.fit(AMPLITUDES, steps)
+    agree_pct = abs(steps[-1] - transistor_step) / abs(transistor_step) * 100
+
+    for amplitude, step in zip(AMPLITUDES, steps):
+        print(f"model_step_{round(amplitude * 1000):03d}mv = {step * 1000:.6g}")
+    print(f"k_ua_per_v2 = {parameters['k'] * 1e6:.6g}")
+    print(f"cout_pf = {parameters['cout'] * 1e12:.6g}")
+    print(f"gain_pos = {parameters['gain_pos']:.6g}")
+    print(f"gain_neg = {parameters['gain_neg']:.6g}")
+    print(f"transistor_step_mv = {transistor_step * 1000:.6g}")
+    print(f"linearity_pct = {linearity_pct:.6g}")
+    print(f"agree_pct = {agree_pct:.6g}")
+
+
+if __name__ == "__main__":
+    sys.exit(main())
