@@ -2,6 +2,7 @@ XSCHEM_CELLS := ota ota_out bias vcm sqr rep integ
 NETLISTS := $(patsubst %,build/xschem/%.spice,$(XSCHEM_CELLS))
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RTL := rtl/sequencer.sv rtl/sequencer_cosim.sv
+FLOW_REPORTS := build/flow/reports/sky130hd/sequencer/base
 CORNER_DECKS := benches/core_kc.sp benches/core_op.sp benches/ota_range.sp
 CROSSINGS := crossings/kenit_crossings.toml
 CROSSING_CORNERS = $(shell sed -n '/^\[\[corner\]\]/{n;s/^name = "\(.*\)"/\1/p;}' $(CROSSINGS))
@@ -9,7 +10,7 @@ CROSSING_BENCHES := chan zero stab noise
 CROSSINGS_OUT ?= build/crossings
 CROSSINGS_JOBS ?= 3
 
-.PHONY: all netlists rtl layout layout_plot chan signoff test margins crossings convergence transfer plots cases clean
+.PHONY: all netlists rtl layout layout_plot chan signoff test margins crossings convergence transfer plots cases flow flow_plot tables clean
 
 all: netlists rtl layout
 
@@ -99,6 +100,23 @@ cases: all
 	done
 	signoff sim tests/cases/cases.toml overload --corner tt --samples 0 --at amp=0.15,1 --out build/cases/overload_tt \
 		| tee build/cases/overload_tt.log
+
+# Sequencer through the stock OpenROAD sky130hd flow at 50 MHz, timed at the slow and fast corners (doc/flow.md)
+flow:
+	rm -rf build/flow
+	bash flow/run_flow.sh build/flow
+
+# Picture of the routed sequencer, shrunk from the flow's own (doc/plots/sequencer_routed.png, generated, committed)
+flow_plot: flow
+	python3 -c 'from PIL import Image; image = Image.open("$(FLOW_REPORTS)/final_routing.webp.png").convert("RGB"); \
+	image = image.resize((image.width * 2 // 3, image.height * 2 // 3), Image.LANCZOS); \
+	image.quantize(colors=64).save("doc/plots/sequencer_routed.png", optimize=True)'
+
+# Results tables of the README and the datasheet from the values of a whole signoff run, named by RUN
+# (make tables RUN="the CI run of commit abc1234 on 2026-12-24")
+tables:
+	@test -n "$(RUN)" || { echo 'tables: give RUN="the CI run of commit ... on ..."' >&2; exit 1; }
+	python3 python/tables.py --run "$(RUN)"
 
 clean:
 	rm -rf build
