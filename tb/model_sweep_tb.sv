@@ -1,0 +1,105 @@
+`timescale 1ns / 1ps
+module model_sweep_tb;
+
+    localparam longint CLK_HZ = 10_000_000;
+    localparam real CLK_NS = 1e9 / CLK_HZ;
+    localparam real STEP_NS = 0.5;
+    localparam int AMPLITUDES = 16;
+    localparam real AMPLITUDE_STEP = 0.010;
+    localparam real START_NS = 500.0;
+    localparam real HOLD_NS = 2_000.0;
+    localparam real SAMPLE_LEAD_NS = 50.0;
+    localparam real WINDOW_NS = 30_000.0;
+    localparam real BURST_NS = 3_000.0;
+    localparam real ALPHA = 1e6;
+    localparam real FREQUENCY = 4e6;
+    localparam int WAKE_LIMIT = 200;      // clocks from the RST_N release to DONE, 100 expected
+    localparam int MEASURE_LIMIT = 800;   // clocks from the end of START to DONE, 683 expected
+
+    logic clk = 0, rst_n, start = 0;
+    real vin = 0.0, vout;
+    logic hold, ref_window, done;
+
+    real amplitude = 0.0;
+    real burst_start = -1.0;
+    real vout_sig, vout_ref;
+    bit sampled_sig, sampled_ref;
+
+    kenit_model #(.CLK_HZ(CLK_HZ), .STEP_NS(STEP_NS)) dut (.*);
+
+    always #(CLK_NS / 2.0) clk = ~clk;
+
+    // ECHO
+    // Ten bursts from the rise of intg into SIG, on the model's own step
+    always @(posedge dut.intg)
+        if (!ref_window) burst_start = $realtime;
+
+    initial forever begin
+        real tau;
+        if (burst_start >= 0.0 && $realtime >= burst_start && $realtime < burst_start + WINDOW_NS) begin
+            tau = $realtime - burst_start;
+            tau = (tau - BURST_NS * $floor(tau / BURST_NS)) * 1e-9;
+            vin = amplitude * $exp(-ALPHA * tau) * $sin(2.0 * 3.14159265358979323846 * FREQUENCY * tau);
+        end else begin
+            vin = 0.0;
+        end
+        #(STEP_NS);
+    end
+
+    // ADC SAMPLES
+    always @(posedge hold) begin
+        bit reference;
+        reference = ref_window;
+        #(HOLD_NS - SAMPLE_LEAD_NS);
+        if (!hold) $fatal(1, "model_sweep_tb: HOLD ended before the sample");
+        if (reference) begin
+            vout_ref = vout;
+            sampled_ref = 1;
+        end else begin
+            vout_sig = vout;
+            sampled_sig = 1;
+        end
+    end
+
+    task automatic wait_done(input logic level, input int limit, input string what);
+        int clocks;
+        clocks = 0;
+        while (done !== level) begin
+            @(posedge clk);
+            clocks++;
+            if (clocks > limit)
+                $fatal(1, "model_sweep_tb: DONE was not %b within %0d clocks %s", level, limit, what);
+        end
+    endtask
+
+    // SWEEP
+    // RST_N falls after a #0, so that the sequencer's reset process is already waiting for the edge.
+    initial begin
+        #0 rst_n = 0;
+        repeat (5) @(negedge clk);
+        rst_n = 1;
+        wait_done(1, WAKE_LIMIT, "of the RST_N release");
+
+        for (int index = 0; index < AMPLITUDES; index++) begin
+            amplitude = index * AMPLITUDE_STEP;
+            sampled_sig = 0;
+            sampled_ref = 0;
+            burst_start = -1.0;
+
+            repeat (5) @(negedge clk);
+            start = 1;
+            #(START_NS);
+            start = 0;
+            wait_done(0, 1, "of the end of START");
+            wait_done(1, MEASURE_LIMIT, "of START");
+
+            if (!(sampled_sig && sampled_ref))
+                $fatal(1, "model_sweep_tb: a HOLD sample is missing at %g V", amplitude);
+            if (burst_start < 0.0)
+                $fatal(1, "model_sweep_tb: the signal window never opened at %g V", amplitude);
+            $display("step amp=%.9e sig=%.9e ref=%.9e step=%.9e", amplitude, vout_sig, vout_ref, vout_sig - vout_ref);
+        end
+        $finish;
+    end
+
+endmodule
