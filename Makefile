@@ -9,7 +9,7 @@ CROSSING_BENCHES := chan zero stab noise
 CROSSINGS_OUT ?= build/crossings
 CROSSINGS_JOBS ?= 3
 
-.PHONY: all netlists rtl layout layout_plot chan signoff test margins crossings convergence transfer plots cases clean
+.PHONY: all netlists rtl layout layout_plot chan seq signoff test margins crossings convergence transfer plots cases clean
 
 all: netlists rtl layout
 
@@ -50,6 +50,10 @@ layout_plot: build/layout/core.gds
 chan: all
 	signoff sim signoff/kenit.toml chan --corner tt | tee build/chan_tt.log
 	@grep -E '^ *step_mv|step' build/chan_tt.log | head -5
+
+# Sequencer bench around the model and the reset test, in Icarus, printing failures and reset_unknowns
+seq:
+	SIGNOFF_DIR=build/seq python3 python/seq_bench.py
 
 # The project's check: signoff run, whole, on each configuration
 signoff: all

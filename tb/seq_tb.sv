@@ -1,0 +1,495 @@
+`timescale 1ns / 1ps
+
+// SEQUENCER AROUND THE MODEL AT ONE CLOCK RATE
+module seq_lane #(
+    parameter longint CLK_HZ = 10_000_000
+) (
+    output int failures,
+    output bit finished
+);
+
+    localparam real CLK_NS = 1e9 / CLK_HZ;
+    localparam real STEP_NS = 0.5;
+    localparam longint MHZ = CLK_HZ / 1_000_000;
+
+    // Phase table in nanoseconds
+    localparam longint WAKE_NS = 10_000;
+    localparam longint RESET_NS = 2_000;
+    localparam longint WINDOW_NS = 30_000;
+    localparam longint HOLD_NS = 2_000;
+    localparam longint SPLIT_NS = 1_000;
+    localparam longint BIAS_NS = 1_100;
+    localparam longint NULL_START_NS = 1_200;
+    localparam longint NULL_END_NS = 1_800;
+    localparam longint DUMP_CLOSE_NS = 1_900;
+
+    localparam int WAKE = WAKE_NS * CLK_HZ / 1_000_000_000;
+    localparam int RESET = RESET_NS * CLK_HZ / 1_000_000_000;
+    localparam int WINDOW = WINDOW_NS * CLK_HZ / 1_000_000_000;
+    localparam int HOLD = HOLD_NS * CLK_HZ / 1_000_000_000;
+    localparam int SPLIT = SPLIT_NS * CLK_HZ / 1_000_000_000;
+    localparam int BIAS = BIAS_NS * CLK_HZ / 1_000_000_000;
+    localparam int NULL_START = NULL_START_NS * CLK_HZ / 1_000_000_000;
+    localparam int NULL_END = NULL_END_NS * CLK_HZ / 1_000_000_000;
+    localparam int DUMP_CLOSE = DUMP_CLOSE_NS * CLK_HZ / 1_000_000_000;
+    localparam int MEASUREMENT = 2 * RESET + 2 * WINDOW + 2 * HOLD;
+
+    localparam int START_LIMIT = 5;      // clocks from START to the fall of DONE
+    localparam int LANE_LIMIT = 4 * WAKE + 4 * MEASUREMENT;
+    localparam real SAMPLE_LEAD_NS = 50.0;
+    localparam real BURST_NS = 3_000.0;
+    localparam real ALPHA = 1e6;
+    localparam real FREQUENCY = 4e6;
+    localparam real PI = 3.14159265358979323846;
+
+    // Both windows start from vcm and integrate the same residual current, so the zero step is rounding
+    // alone; one clock more in either window would show as 0.4 uV at 50 MHz on the sample parameters.
+    localparam real ZERO_STEP_LIMIT = 1e-7;
+
+    logic clk = 0, rst_n, start = 0;
+    real vin = 0.0, vout;
+    logic hold, ref_window, done;
+
+    kenit_model #(.CLK_HZ(CLK_HZ), .STEP_NS(STEP_NS)) dut (.*);
+
+    // init_split, init_bias, dump, null, rst_int, intg, hold, ref, done
+    wire [8:0] outputs = {dut.init_split, dut.init_bias, dut.dump, dut.null_sink, dut.rst_int, dut.intg,
+                          hold, ref_window, done};
+
+    function automatic string output_name(input int bit_index);
+        case (bit_index)
+            8: return "init_split";
+            7: return "init_bias";
+            6: return "dump";
+            5: return "null_sink";
+            4: return "rst_int";
+            3: return "intg";
+            2: return "hold";
+            1: return "ref_window";
+            default: return "done";
+        endcase
+    endfunction
+
+    task automatic fail(input string message);
+        failures++;
+        $display("FAIL %0d MHz: %s", MHZ, message);
+    endtask
+
+    // CLOCK
+    int cycle = 0;            // rising edges so far
+    int release_cycle = -1;   // at the RST_N release
+    int rst1_cycle = -1;      // at the fall of DONE, the first clock of RST1
+    int accepted_start = -1;  // a START raised while DONE was high
+    int launch_cycle = -1;    // START of the measurement under way
+
+    always #(CLK_NS / 2.0) clk = ~clk;
+
+    always @(posedge clk) begin
+        cycle++;
+        if (cycle > LANE_LIMIT) $fatal(1, "seq_tb: the %0d MHz lane ran past %0d clocks", MHZ, LANE_LIMIT);
+    end
+
+    // ECHO
+    real amplitude = 0.0;
+    real burst_start = -1.0;
+    real energy = 0.0;        // integral of vin^2 since the last START, V^2 s
+
+    always @(posedge dut.intg)
+        if (!ref_window) burst_start = $realtime;
+
+    initial forever begin
+        real tau;
+        if (burst_start >= 0.0 && $realtime >= burst_start && $realtime < burst_start + WINDOW_NS) begin
+            tau = $realtime - burst_start;
+            tau = (tau - BURST_NS * $floor(tau / BURST_NS)) * 1e-9;
+            vin = amplitude * $exp(-ALPHA * tau) * $sin(2.0 * PI * FREQUENCY * tau);
+        end else begin
+            vin = 0.0;
+        end
+        energy = energy + vin * vin * STEP_NS * 1e-9;
+        #(STEP_NS);
+    end
+
+    // ADC SAMPLES
+    real vout_sig, vout_ref;
+    bit sampled_sig, sampled_ref;
+
+    always @(posedge hold) begin
+        bit reference;
+        reference = ref_window;
+        #(HOLD_NS - SAMPLE_LEAD_NS);
+        if (hold !== 1'b1) fail("HOLD ended before the ADC sample");
+        if (reference) begin
+            vout_ref = vout;
+            sampled_ref = 1;
+        end else begin
+            vout_sig = vout;
+            sampled_sig = 1;
+        end
+    end
+
+    // PHASE TABLE, EVERY CLOCK
+    // Expected outputs n clocks after the fall of DONE, or before the first measurement
+    function automatic logic [8:0] expected_outputs();
+        int n;
+        logic [8:0] rest;
+        rest = 9'b111_0_1_0_000;
+        if (rst1_cycle < 0) begin
+            rest[0] = release_cycle >= 0 && cycle - release_cycle >= WAKE;
+            return rest;
+        end
+        n = cycle - rst1_cycle;
+        if (n < RESET)
+            return {n < SPLIT, n < BIAS, n < BIAS || n >= DUMP_CLOSE, n >= NULL_START && n < NULL_END,
+                    1'b1, 1'b0, 1'b0, 1'b0, 1'b0};
+        n -= RESET;
+        if (n < WINDOW) return 9'b000_0_0_1_000;
+        n -= WINDOW;
+        if (n < HOLD) return 9'b001_0_0_0_100;
+        n -= HOLD;
+        if (n < RESET) return 9'b001_0_1_0_010;
+        n -= RESET;
+        if (n < WINDOW) return 9'b000_0_0_1_010;
+        n -= WINDOW;
+        if (n < HOLD) return 9'b001_0_0_0_110;
+        rest[0] = 1'b1;
+        return rest;
+    endfunction
+
+    function automatic string phase_name();
+        int n;
+        if (rst1_cycle < 0) return $sformatf("clock %0d after the RST_N release", cycle - release_cycle);
+        n = cycle - rst1_cycle;
+        if (n < RESET) return $sformatf("clock %0d of RST1", n);
+        n -= RESET;
+        if (n < WINDOW) return $sformatf("clock %0d of SIG", n);
+        n -= WINDOW;
+        if (n < HOLD) return $sformatf("clock %0d of HOLD1", n);
+        n -= HOLD;
+        if (n < RESET) return $sformatf("clock %0d of RST2", n);
+        n -= RESET;
+        if (n < WINDOW) return $sformatf("clock %0d of REF", n);
+        n -= WINDOW;
+        if (n < HOLD) return $sformatf("clock %0d of HOLD2", n);
+        return $sformatf("clock %0d of DONE", n - HOLD);
+    endfunction
+
+    // A run of wrong clocks counts once, from its first clock.
+    logic [8:0] wrong = '0;
+
+    always @(negedge clk) begin
+        logic [8:0] expected;
+        expected = expected_outputs();
+        for (int i = 0; i < 9; i++) begin
+            if (outputs[i] !== expected[i] && !wrong[i])
+                fail($sformatf("%s is %b, expected %b, at %s", output_name(i), outputs[i], expected[i], phase_name()));
+            wrong[i] = outputs[i] !== expected[i];
+        end
+    end
+
+    // START AND DONE
+    always @(negedge done) begin
+        if (rst_n === 1'b1 && release_cycle >= 0) begin
+            if (accepted_start < 0 || cycle - accepted_start > START_LIMIT)
+                fail($sformatf("DONE fell with no START before it, at %s", phase_name()));
+            rst1_cycle = cycle;
+            accepted_start = -1;
+        end
+    end
+
+    task automatic pulse_start(input int clocks);
+        @(negedge clk);
+        start = 1;
+        if (done === 1'b1) begin
+            accepted_start = cycle;
+            launch_cycle = cycle;
+        end
+        repeat (clocks) @(negedge clk);
+        start = 0;
+    endtask
+
+    // The microcontroller fires the transducer a fixed time after START, so every measurement must reach
+    // SIG the same number of clocks after its START.
+    int first_latency = -1;
+
+    always @(posedge dut.intg) begin
+        if (!ref_window && launch_cycle >= 0) begin
+            if (first_latency < 0) first_latency = cycle - launch_cycle;
+            else if (cycle - launch_cycle != first_latency)
+                fail($sformatf("SIG began %0d clocks after START, the first measurement after reset took %0d",
+                               cycle - launch_cycle, first_latency));
+        end
+    end
+
+    // SWITCH OVERLAP
+    // Each change is checked 1 ps later, when every register of that clock edge has been written.
+    bit overlapping = 0;
+
+    task automatic check_overlap(input string when);
+        int closed;
+        closed = (dut.dump !== 1'b0) + (dut.null_sink !== 1'b0) + (dut.intg !== 1'b0);
+        if (closed > 1 && !overlapping)
+            fail($sformatf("dump %b, null_sink %b and intg %b closed together at %s (%s)",
+                           dut.dump, dut.null_sink, dut.intg, when, phase_name()));
+        overlapping = closed > 1;
+    endtask
+
+    always @(posedge clk or negedge clk) check_overlap("a clock edge");
+
+    always @(dut.dump or dut.null_sink or dut.intg) begin
+        #0.001;
+        check_overlap("a change");
+    end
+
+    // NULL ONLY IN RST1
+    bit null_outside = 0;
+
+    task automatic check_null(input string when);
+        bit outside;
+        outside = dut.null_sink !== 1'b0 && (rst1_cycle < 0 || cycle - rst1_cycle >= RESET);
+        if (outside && !null_outside) fail($sformatf("null_sink closed outside RST1, at %s (%s)", phase_name(), when));
+        null_outside = outside;
+    endtask
+
+    always @(negedge clk) check_null("a clock edge");
+
+    always @(dut.null_sink) begin
+        #0.001;
+        check_null("a change");
+    end
+
+    // EDGES OF ONE MEASUREMENT
+    real rise_time [0:8][0:3];
+    real fall_time [0:8][0:3];
+    int rises [0:8];
+    int falls [0:8];
+    logic [8:0] last_outputs;
+    real rst1_time;
+
+    always @(outputs) begin
+        if (last_outputs[0] === 1'b1 && outputs[0] === 1'b0 && rst_n === 1'b1) begin
+            rst1_time = $realtime;
+            for (int i = 0; i < 9; i++) begin
+                rises[i] = 0;
+                falls[i] = 0;
+            end
+        end
+        for (int i = 0; i < 9; i++) begin
+            if (outputs[i] === 1'b1 && last_outputs[i] !== 1'b1) begin
+                if (rises[i] < 4) rise_time[i][rises[i]] = $realtime;
+                rises[i]++;
+            end else if (outputs[i] === 1'b0 && last_outputs[i] !== 1'b0) begin
+                if (falls[i] < 4) fall_time[i][falls[i]] = $realtime;
+                falls[i]++;
+            end
+        end
+        last_outputs = outputs;
+    end
+
+    function automatic int clocks_between(input real earlier, input real later);
+        return $rtoi((later - earlier) / CLK_NS + 0.5);
+    endfunction
+
+    task automatic check_length(input string what, input real earlier, input real later, input int expected);
+        int length;
+        length = clocks_between(earlier, later);
+        if (length != expected) fail($sformatf("%s lasted %0d clocks, expected %0d", what, length, expected));
+    endtask
+
+    task automatic check_edges();
+        // rises and falls from the fall of DONE to its rise
+        int expected_rises [0:8] = '{1, 1, 3, 1, 2, 2, 2, 1, 1};
+        int expected_falls [0:8] = '{1, 1, 3, 1, 2, 2, 2, 1, 1};
+        bit counted;
+        counted = 1;
+        for (int i = 0; i < 9; i++) begin
+            if (rises[8-i] != expected_rises[i] || falls[8-i] != expected_falls[i]) begin
+                fail($sformatf("%s rose %0d and fell %0d times in one measurement, expected %0d and %0d",
+                               output_name(8-i), rises[8-i], falls[8-i], expected_rises[i], expected_falls[i]));
+                counted = 0;
+            end
+        end
+        if (!counted) return;
+
+        check_length("RST1", rst1_time, rise_time[3][0], RESET);
+        check_length("SIG", rise_time[3][0], fall_time[3][0], WINDOW);
+        check_length("HOLD1", rise_time[2][0], fall_time[2][0], HOLD);
+        check_length("RST2", rise_time[1][0], rise_time[3][1], RESET);
+        check_length("REF", rise_time[3][1], fall_time[3][1], WINDOW);
+        check_length("HOLD2", rise_time[2][1], fall_time[2][1], HOLD);
+        check_length("the gap from SIG to HOLD1", fall_time[3][0], rise_time[2][0], 0);
+        check_length("the gap from HOLD1 to RST2", fall_time[2][0], rise_time[1][0], 0);
+        check_length("the gap from REF to HOLD2", fall_time[3][1], rise_time[2][1], 0);
+        check_length("the gap from HOLD2 to DONE", fall_time[2][1], rise_time[0][0], 0);
+        check_length("init_split in RST1", rst1_time, fall_time[8][0], SPLIT);
+        check_length("init_bias in RST1", rst1_time, fall_time[7][0], BIAS);
+        check_length("dump before its opening in RST1", rst1_time, fall_time[6][0], BIAS);
+        check_length("RST1 before the null", rst1_time, rise_time[5][0], NULL_START);
+        check_length("RST1 to the end of the null", rst1_time, fall_time[5][0], NULL_END);
+        check_length("RST1 before dump closes", rst1_time, rise_time[6][0], DUMP_CLOSE);
+    endtask
+
+    // MEASUREMENT
+    task automatic wait_done(input logic level, input int limit, output bit reached);
+        int clocks;
+        clocks = 0;
+        while (done !== level && clocks <= limit) begin
+            @(negedge clk);
+            clocks++;
+        end
+        reached = done === level;
+    endtask
+
+    // START pulses that the sequencer must ignore, in RST1, SIG, HOLD1, RST2, REF and HOLD2 (ns after RST1 starts)
+    localparam int IGNORED_STARTS = 6;
+
+    function automatic longint ignored_start_ns(input int index);
+        case (index)
+            0: return 1_000;
+            1: return 10_000;
+            2: return 33_000;
+            3: return 35_000;
+            4: return 50_000;
+            default: return 67_000;
+        endcase
+    endfunction
+
+    task automatic measure(input real volts, input bit extra_starts, output real step, output real burst_energy);
+        bit reached;
+        int elapsed;
+        amplitude = volts;
+        sampled_sig = 0;
+        sampled_ref = 0;
+        burst_start = -1.0;
+        step = 0.0;
+
+        energy = 0.0;
+        pulse_start(500 * CLK_HZ / 1_000_000_000);
+        wait_done(0, START_LIMIT, reached);
+        if (!reached) begin
+            fail("START with DONE high did not start a measurement");
+            return;
+        end
+
+        if (extra_starts) begin
+            elapsed = cycle - rst1_cycle;
+            for (int i = 0; i < IGNORED_STARTS; i++) begin
+                repeat (ignored_start_ns(i) * CLK_HZ / 1_000_000_000 - elapsed) @(negedge clk);
+                elapsed = ignored_start_ns(i) * CLK_HZ / 1_000_000_000;
+                pulse_start(200 * CLK_HZ / 1_000_000_000);
+                elapsed += 1 + 200 * CLK_HZ / 1_000_000_000;
+            end
+        end
+
+        wait_done(1, MEASUREMENT + START_LIMIT, reached);
+        if (!reached) begin
+            fail("DONE did not rise at the end of the measurement");
+            return;
+        end
+        check_edges();
+        burst_energy = energy;
+        if (!(sampled_sig && sampled_ref)) fail("a HOLD sample is missing");
+        else step = vout_sig - vout_ref;
+        launch_cycle = -1;
+    endtask
+
+    // CLOSED FORM
+    function automatic real follower_slope();
+        return (dut.analog.follower(dut.analog.vcm + 0.01) - dut.analog.follower(dut.analog.vcm - 0.01)) / 0.02;
+    endfunction
+
+    // F'(vcm) k ((gain_pos + gain_neg)/2)^2 integral(vin^2 dt) / cout
+    function automatic real closed_form_step(input real integral);
+        real gain;
+        gain = (dut.analog.gain_pos + dut.analog.gain_neg) / 2.0;
+        return follower_slope() * dut.analog.k * gain * gain * integral / dut.analog.cout;
+    endfunction
+
+    function automatic real widest_grid_step();
+        real widest;
+        widest = 0.0;
+        for (int i = 1; i < dut.analog.grid.size(); i++)
+            if (dut.analog.grid[i] - dut.analog.grid[i-1] > widest) widest = dut.analog.grid[i] - dut.analog.grid[i-1];
+        return widest;
+    endfunction
+
+    // SCENARIO
+    initial begin
+        bit reached;
+        real step_full, step_zero, step_again, energy_full, energy_zero, energy_again, closed, chord;
+        failures = 0;
+        finished = 0;
+
+        if (WAKE * 64'd1_000_000_000 != WAKE_NS * CLK_HZ || BIAS * 64'd1_000_000_000 != BIAS_NS * CLK_HZ
+            || NULL_START * 64'd1_000_000_000 != NULL_START_NS * CLK_HZ
+            || DUMP_CLOSE * 64'd1_000_000_000 != DUMP_CLOSE_NS * CLK_HZ
+            || NULL_END * 64'd1_000_000_000 != NULL_END_NS * CLK_HZ)
+            $fatal(1, "seq_tb: the phase table is not whole clocks at %0d Hz", CLK_HZ);
+
+        // RST_N falls after a #0, so that the sequencer's reset process is already waiting for the edge.
+        #0 rst_n = 0;
+
+        // Reset, and a START before DONE that must be ignored
+        repeat (10) @(negedge clk);
+        rst_n = 1;
+        release_cycle = cycle;
+        repeat (2_000 * CLK_HZ / 1_000_000_000 - 1) @(negedge clk);
+        pulse_start(500 * CLK_HZ / 1_000_000_000);
+        wait_done(1, WAKE, reached);
+        if (!reached) begin
+            fail("DONE did not rise after the RST_N release");
+            finished = 1;
+        end else begin
+            repeat (20) @(negedge clk);
+
+            // Full scale, the first START after reset
+            measure(0.150, 0, step_full, energy_full);
+            repeat (20) @(negedge clk);
+
+            // Zero input, with START pulses in every phase
+            measure(0.0, 1, step_zero, energy_zero);
+
+            // Full scale again after a long DONE
+            repeat (20_000 * CLK_HZ / 1_000_000_000) @(negedge clk);
+            measure(0.150, 0, step_again, energy_again);
+
+            // On a table that is the square law at its nodes, bilinear interpolation along the differential
+            // diagonal is the chord of the parabola, above it by at most k h^2 / 4 for a grid step h, so the
+            // model may exceed the closed form by F' k h^2 / 4 * 30 us / cout (100 mV on the sample's 50 mV
+            // grid, which reads 63 mV high at 150 mV); 2% either side holds the residual current (1.1 mV),
+            // the splitter's linear term (0.4 mV) and the follower's slope.
+            closed = closed_form_step(energy_full);
+            chord = follower_slope() * dut.analog.k * widest_grid_step() ** 2 / 4.0 * WINDOW_NS * 1e-9 / dut.analog.cout;
+            if (step_full < 0.98 * closed || step_full > 1.02 * closed + chord)
+                fail($sformatf("the 150 mV step is %.6f V, the closed form %.6f V allows %.6f to %.6f V",
+                               step_full, closed, 0.98 * closed, 1.02 * closed + chord));
+            if (step_zero > ZERO_STEP_LIMIT || step_zero < -ZERO_STEP_LIMIT)
+                fail($sformatf("the zero-input step is %.3e V, beyond %.1e V", step_zero, ZERO_STEP_LIMIT));
+            if (step_again != step_full)
+                fail($sformatf("the 150 mV step after a long DONE is %.9f V, the first was %.9f V", step_again, step_full));
+            $display("lane %0d MHz: step %.6f V at 150 mV (closed form %.6f V), %.3e V at zero input",
+                     MHZ, step_full, closed, step_zero);
+            finished = 1;
+        end
+    end
+
+endmodule
+
+
+module seq_tb;
+
+    // +kenit_params names the parameter file, tests/cases/model_params_sample.txt, which is hand-made test
+    // input and not the result of a simulation.
+    int failures_slow, failures_fast;
+    bit finished_slow, finished_fast;
+
+    seq_lane #(.CLK_HZ(10_000_000)) slow (.failures(failures_slow), .finished(finished_slow));
+    seq_lane #(.CLK_HZ(50_000_000)) fast (.failures(failures_fast), .finished(finished_fast));
+
+    initial begin
+        wait (finished_slow && finished_fast);
+        $display("failures = %0d", failures_slow + failures_fast);
+        $finish;
+    end
+
+endmodule
