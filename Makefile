@@ -9,7 +9,8 @@ CROSSING_BENCHES := chan zero stab noise
 CROSSINGS_OUT ?= build/crossings
 CROSSINGS_JOBS ?= 3
 
-.PHONY: all netlists rtl layout layout_plot chan signoff test margins crossings convergence transfer plots cases clean
+.PHONY: all netlists rtl layout layout_plot chan signoff test margins crossings convergence transfer plots cases \
+	ripple_sweep fast_clock sampled_noise clean
 
 all: netlists rtl layout
 
@@ -99,6 +100,40 @@ cases: all
 	done
 	signoff sim tests/cases/cases.toml overload --corner tt --samples 0 --at amp=0.15,1 --out build/cases/overload_tt \
 		| tee build/cases/overload_tt.log
+
+# RECORDS OUTSIDE CI
+# Each runs through records/kenit_records.toml into a folder of its own under RECORDS_OUT, and at most
+# RECORDS_JOBS ngspice runs at once. Each record in doc/ is generated and names its run.
+RECORDS := records/kenit_records.toml
+RECORDS_OUT ?= build/records
+RECORDS_JOBS ?= 3
+export RECORDS_JOBS
+
+# Ripple at twelve phases over one period at ff_cold, against a clean run (doc/ripple_sweep.md)
+ripple_sweep: all
+	@mkdir -p $(RECORDS_OUT)
+	signoff sim $(RECORDS) ripple_sweep --corner ff_cold --samples 0 --out $(RECORDS_OUT)/ripple_sweep \
+		>$(RECORDS_OUT)/ripple_sweep.log 2>&1 || { tail -20 $(RECORDS_OUT)/ripple_sweep.log; exit 1; }
+	cat $(RECORDS_OUT)/ripple_sweep.log
+	cp $(RECORDS_OUT)/ripple_sweep/spec/ripple_sweep/ff_cold/ripple_sweep.md doc/ripple_sweep.md
+
+# chan and zero at ss_cold with the sequencer and the clock at 50 MHz (doc/fast_clock.md)
+fast_clock: all
+	@mkdir -p $(RECORDS_OUT)
+	signoff sim $(RECORDS) fast_clock --corner ss_cold --samples 0 --out $(RECORDS_OUT)/fast_clock \
+		>$(RECORDS_OUT)/fast_clock.log 2>&1 || { tail -20 $(RECORDS_OUT)/fast_clock.log; exit 1; }
+	cat $(RECORDS_OUT)/fast_clock.log
+	cp $(RECORDS_OUT)/fast_clock/spec/fast_clock/ss_cold/fast_clock.md doc/fast_clock.md
+
+# Noise that the resets sample, .noise of each reset state on the schematic at tt and ff_cold (doc/sampled_noise.md)
+sampled_noise: all
+	@mkdir -p $(RECORDS_OUT)
+	for corner in tt ff_cold; do \
+		signoff sim $(RECORDS) reset_noise --corner $$corner --samples 0 --schematic --out $(RECORDS_OUT)/reset_noise_$$corner \
+			>$(RECORDS_OUT)/reset_noise_$$corner.log 2>&1 || { tail -20 $(RECORDS_OUT)/reset_noise_$$corner.log; exit 1; }; \
+	done
+	python3 python/sampled_noise.py $(RECORDS_OUT)/reset_noise_tt $(RECORDS_OUT)/reset_noise_ff_cold >doc/sampled_noise.md
+	cat doc/sampled_noise.md
 
 clean:
 	rm -rf build

@@ -50,8 +50,8 @@ def step_change_pct(clean, rippled):
     return max(abs(step - clean) / abs(clean) * 100 for step in rippled)
 
 
-def run(folder, name, header, netlist, ripple, edge):
-    """One channel run in a folder of its own, returning the step in volts."""
+def run(folder, name, header, netlist, ripple, edge, extra=""):
+    """One channel run in a folder of its own, returning the step in volts. extra, whole lines, goes in after the ripple setting."""
     folder = folder / name
     folder.mkdir(exist_ok=True)
     link = folder / "sequencer.vvp"
@@ -59,7 +59,7 @@ def run(folder, name, header, netlist, ripple, edge):
     link.symlink_to(ROOT / SEQUENCER)
     deck = folder / f"{name}.sp"
     deck.write_text(f"* kenit ripple run {name}\n.include {header}\n.include {netlist}\n{flatten('benches/channel.inc')}\n"
-                    f".param rip={ripple} tedge={edge}\n{flatten('benches/accuracy.inc')}\n{MEASURES}\n.end\n")
+                    f".param rip={ripple} tedge={edge}\n{extra}{flatten('benches/accuracy.inc')}\n{MEASURES}\n.end\n")
     done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True, timeout=3600)
     log = done.stdout + done.stderr
     (folder / f"{name}.log").write_text(log)
