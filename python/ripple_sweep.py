@@ -96,9 +96,10 @@ def main():
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
 
     edges = {f"phase_{index:02d}": START + index * PERIOD / PHASES for index in range(PHASES)}
-    runs = {"clean": (0, 0), **{name: (ripple_bench.RIPPLE_PP, edge) for name, edge in edges.items()}}
+    # the clean run has no edge to read
+    runs = {"clean": (0, 0, ""), **{name: (ripple_bench.RIPPLE_PP, edge, WHOLE_PERIOD) for name, edge in edges.items()}}
     with concurrent.futures.ThreadPoolExecutor(max_workers=JOBS) as pool:
-        futures = {name: pool.submit(ripple_bench.run, folder, name, header, netlist, *setting, WHOLE_PERIOD)
+        futures = {name: pool.submit(ripple_bench.run, folder, name, header, netlist, *setting)
                    for name, setting in runs.items()}
         steps = {name: future.result() for name, future in futures.items()}
 
