@@ -43,7 +43,8 @@ xcheck_r check_res check 0 sky130_fd_pr__res_high_po_0p35 L=10 mult=1 m=1
 ccheck_res check_res 0 1p
 
 .control
-* A noise run leaves its totals plot current, after its spectrum plot.
+* A noise run leaves its totals plot current, after its spectrum plot. A run that ends in 1 also
+* keeps each device's share of the total, which goes to a file of its own.
 
 * HOLD: Cout floating, for the capacitance of the integrating node and the coupling of the gates
 alterparam ctl_rst=0
@@ -77,9 +78,10 @@ reset
 op
 let vint_op = v(vint)
 print vint_op
-noise v(vint) vecho dec 40 1 10g
+noise v(vint) vecho dec 40 1 10g 1
 let vint_noise_uv = onoise_total*1e6
 print vint_noise_uv
+print all > vint_contributions.txt
 setplot previous
 wrdata vint_spectrum.txt onoise_spectrum
 noise v(vcm_rst) vecho dec 40 1 10g
@@ -112,9 +114,10 @@ let pair_frozen_uv = onoise_total*1e6
 print pair_frozen_uv
 setplot previous
 wrdata pair_spectrum.txt onoise_spectrum
-noise v(pair_p, pair_n) vecho dec 40 1 10g
+noise v(pair_p, pair_n) vecho dec 40 1 10g 1
 let pair_diff_frozen_uv = onoise_total*1e6
 print pair_diff_frozen_uv
+print all > pair_diff_contributions.txt
 setplot previous
 wrdata pair_diff_spectrum.txt onoise_spectrum
 
@@ -130,9 +133,10 @@ print sink_gm_us sink_gate_op
 noise v(xcore.xrep.gs1) vecho dec 40 1 10g
 let sink_gate_noise_uv = onoise_total*1e6
 print sink_gate_noise_uv
-noise v(sink) vecho dec 40 1 10g
+noise v(sink) vecho dec 40 1 10g 1
 let sink_frozen_uv = onoise_total*1e6
 print sink_frozen_uv
+print all > sink_contributions.txt
 setplot previous
 wrdata sink_spectrum.txt onoise_spectrum
 .endc

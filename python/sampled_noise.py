@@ -38,6 +38,14 @@ def spectrum(folder, name):
     return data[:, 0], data[:, 1] ** 2
 
 
+def largest(folder, name, count=4):
+    """The devices with the largest integrated share of one output, in uV rms."""
+    text = (folder / f"{name}_contributions.txt").read_text()
+    shares = [(device, float(value) * 1e6) for device, value in
+              re.findall(r"(?m)^onoise_total\.m\.(\S+?)\.msky130_fd_pr__\w+\s*=\s*(\S+)$", text)]
+    return sorted(shares, key=lambda share: -share[1])[:count]
+
+
 def band_uv(frequency, density, low=0.0):
     keep = frequency >= low
     return math.sqrt(np.trapezoid(density[keep], frequency[keep])) * 1e6
@@ -88,6 +96,7 @@ def estimate(out):
         "sink_fast_uv": sink_fast,
         "sink_drift_mv": values["sink_gm_us"] * 1e-6 * sink_fast * 1e-6 * WINDOW / cout * 1e3,
         "two_beta": two_beta,
+        "largest": {name: largest(folder, name) for name in ("vint", "pair_diff", "sink")},
     }
 
 
@@ -199,7 +208,19 @@ def main(outs):
         "",
         "The continuous noise of the splitter and of the follower at the ADC samples is not part of these figures.",
         "",
+        "## Largest shares",
+        "",
+        "Each device's share of the integrated noise, 1 Hz to 10 GHz, as the same runs give it (uV rms):",
+        "",
+        "| Output | " + " | ".join(corners) + " |",
+        "|---|" + "---|" * len(corners),
     ]
+    labels = {"vint": "vint, rst_int closed", "pair_diff": "pair gates, difference of the frozen errors",
+              "sink": "sink gate, frozen error"}
+    for name, label in labels.items():
+        cells = ["<br>".join(f"{device} {share:.1f}" for device, share in result["largest"][name]) for result in results]
+        lines.append(f"| {label} | " + " | ".join(cells) + " |")
+    lines.append("")
     print("\n".join(lines))
 
 
