@@ -113,6 +113,7 @@ def main(outs):
     resistor_error = max(abs(result["res_ratio"] - 1) for result in results) * 100
     switch_low = min(result["switch_ratio"] for result in results)
     switch_high = max(result["switch_ratio"] for result in results)
+    worst_drift = max(results, key=lambda result: result["sink_drift_mv"])
     head = "| | " + " | ".join(corners) + " |\n|---|" + "---|" * len(corners)
     totals = [math.sqrt(result["vint_difference_uv"] ** 2 + result["pair_step_uv"] ** 2) for result in results]
     runs = ", ".join(f"{result['folder'].parents[2]} ({result['corner']})" for result in results)
@@ -204,7 +205,9 @@ def main(outs):
         "The sink gates see the echo on both of their capacitors in antiphase, so their sample is a DC current "
         "error gm·v that drifts each window by gm·v·30 us / Cout. Both windows hold the same sample, so the "
         "subtraction removes it. What is left is what the held value loses between the windows, which for the "
-        "sink gates is junction leakage alone.",
+        "sink gates is junction leakage alone. The transient benches are noiseless, so the drift row does not "
+        f"hold this part. Three times the largest figure is {3 * worst_drift['sink_drift_mv']:.0f} mV, at "
+        f"{worst_drift['corner']}, against the row's 200 mV, and it takes up the integrating node's headroom as well.",
         "",
         "The continuous noise of the splitter and of the follower at the ADC samples is not part of these figures.",
         "",
