@@ -74,6 +74,9 @@ These targets run outside CI, and their results are recorded in doc/:
 | `make cases` | an early START, and an overload followed by a normal measurement | doc/cases.md |
 | `make margins` | the core's coupling gain and operating margins and each OTA's range at tt and the 1.62 V corners | doc/margins.md |
 | `make plots` | one measurement at tt | doc/plots/chan_tt.png |
+| `make ripple_sweep` | the ripple at twelve phases over one period at ff_cold, against a clean run | doc/ripple_sweep.md |
+| `make fast_clock` | chan and zero at ss_cold with the sequencer and CLK at 50 MHz | doc/fast_clock.md |
+| `make sampled_noise` | .noise of each reset state at tt and ff_cold, referred to the step | doc/sampled_noise.md |
 
 Layout
 ------
@@ -84,9 +87,10 @@ Layout
 | spice/ | levels splitter, follower, core and kenit |
 | layout/ | Magic Tcl script of the core, and the script that draws its picture |
 | rtl/ | sequencer, and its wrapper for d_cosim |
-| benches/ | ngspice decks: chan, zero, noise, stab, the core's idle balance and the block runs |
-| python/ | the ripple bench, the corner runner, the convergence sweep, the transfer and the linearity measure |
+| benches/ | ngspice decks: chan, zero, noise, stab, reset_noise, the core's idle balance and the block runs |
+| python/ | the ripple bench and its phase sweep, the fast clock, the corner runner, the convergence sweep, the transfer, the sampled noise and the linearity measure |
 | signoff/ | configurations (kenit and core), locked limits and the pending list |
 | crossings/ | configuration of the crossing corners, outside CI |
+| records/ | configuration of the ripple sweep, the fast clock and the sampled noise, outside CI |
 | tests/ | pytest cases, tests/cases/ (review cases run by make cases), tests/faults/ (planted faults) |
 | doc/ | datasheet and plots, design review, layout, records, run times, design failure notes |
