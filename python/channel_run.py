@@ -1,8 +1,9 @@
 """One run of the whole channel, as the chan bench has it, in a run folder of its own."""
 
 import re
-import subprocess
 from pathlib import Path
+
+from spice_run import ngspice
 
 ROOT = Path.cwd()
 SEQUENCER = "build/rtl/sequencer.vvp"
@@ -25,21 +26,16 @@ def flatten(path, seen=()):
     return "\n".join(lines)
 
 
-def run(folder, name, header, netlist, ripple, edge):
-    """One channel run, optionally with VDD ripple, returning the step in volts."""
+def run(folder, name, header, netlist, ripple, edge, extra=""):
+    """One channel run, optionally with VDD ripple, returning the step in volts. extra, whole lines, goes in after the ripple setting."""
     folder = folder / name
-    folder.mkdir(exist_ok=True)
+    folder.mkdir(parents=True, exist_ok=True)
     link = folder / "sequencer.vvp"
     link.unlink(missing_ok=True)
     link.symlink_to(ROOT / SEQUENCER)
-    deck = folder / f"{name}.sp"
-    deck.write_text(f"* kenit channel run {name}\n.include {header}\n.include {netlist}\n{flatten('benches/channel.inc')}\n"
-                    f".param rip={ripple} tedge={edge}\n{flatten('benches/accuracy.inc')}\n{MEASURES}\n.end\n")
-    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True, timeout=3600)
-    log = done.stdout + done.stderr
-    (folder / f"{name}.log").write_text(log)
+    log = ngspice(folder, name, f"* kenit channel run {name}\n.include {header}\n.include {netlist}\n{flatten('benches/channel.inc')}\n"
+                  f".param rip={ripple} tedge={edge}\n{extra}{flatten('benches/accuracy.inc')}\n{MEASURES}\n.end\n")
     values = dict(re.findall(r"(?m)^(vout_sig|vout_ref)\s*=\s*(\S+)", log))
-
-    if done.returncode or re.search(r"(?im)^\s*error|simulation\(s\) aborted|timestep too small", log) or len(values) != 2:
-        raise RuntimeError(f"channel run {name} failed; see {folder / (name + '.log')}")
+    if len(values) != 2:
+        raise RuntimeError(f"channel run {name} printed no step; see {folder / (name + '.log')}")
     return float(values["vout_sig"]) - float(values["vout_ref"])

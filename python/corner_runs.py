@@ -3,9 +3,10 @@
 import concurrent.futures
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
+
+from spice_run import ngspice
 
 ROOT = Path(__file__).resolve().parent.parent
 LIBRARY = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined/sky130.lib.spice"
@@ -18,7 +19,6 @@ CORNERS = {
     "ss_hot": ("ss", 1.62, 85),
 }
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?\d[\d.]*(?:e[-+]?\d+)?)\s*$", re.I)
-FAILURE = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|failed", re.I | re.M)
 
 
 def run(deck, corner):
@@ -28,13 +28,10 @@ def run(deck, corner):
     (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\n"
                                        f"setcs sourcepath = ( $sourcepath '{ROOT}' )\n")
     (folder / "corner.spice").write_text(f".lib {LIBRARY} {section}\n.temp {temp}\n.param vdd={vdd}\n")
-    text = (ROOT / deck).read_text()
-    (folder / "deck.sp").write_text(text.replace("$ROOT", str(ROOT)))
-    done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True, timeout=1800)
-    log = done.stdout + done.stderr
-    (folder / "run.log").write_text(log)
-    if done.returncode or FAILURE.search(log):
-        raise RuntimeError(f"{deck} at {corner} failed; see {folder / 'run.log'}")
+    log = ngspice(folder, "deck", (ROOT / deck).read_text().replace("$ROOT", str(ROOT)), timeout=1800)
+    # The block decks also fail on any line that says failed.
+    if re.search(r"(?i)failed", log):
+        raise RuntimeError(f"{deck} at {corner} failed; see {folder / 'deck.log'}")
     return [(name, float(value)) for name, value in (match.groups() for match in map(FIGURE.match, log.split("\n")) if match)]
 
 

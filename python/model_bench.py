@@ -10,9 +10,9 @@ from pathlib import Path
 
 import linearity
 from channel_run import flatten, run as run_channel
+from spice_run import ngspice
 
 ROOT = Path.cwd()
-FAILURE = re.compile(r"(?im)^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small")
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?"
 
 # SQUARER TABLE AND K
@@ -100,18 +100,11 @@ def core_stimulus():
     return "\n".join(lines)
 
 
-def ngspice(folder, name, body):
+def block_run(folder, name, body):
     """Run one deck in its own folder and return the figures that it printed."""
     folder = folder / name
-    folder.mkdir(parents=True, exist_ok=True)
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
-    deck = folder / f"{name}.sp"
-    deck.write_text(f"* kenit model block run {name}\n.include {header}\n.include {netlist}\n{body}\n.end\n")
-    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True, timeout=3600)
-    log = done.stdout + done.stderr
-    (folder / f"{name}.log").write_text(log)
-    if done.returncode or FAILURE.search(log):
-        raise RuntimeError(f"block run {name} failed; see {folder / (name + '.log')}")
+    log = ngspice(folder, name, f"* kenit model block run {name}\n.include {header}\n.include {netlist}\n{body}\n.end\n")
     return {name.lower(): float(value) for name, value in re.findall(rf"(?m)^\s*(\w+)\s*=\s*({NUMBER})", log)}, folder
 
 
@@ -123,7 +116,7 @@ def need(values, name, run):
 
 def core_run(folder):
     body = f"{flatten('benches/model_core.inc')}\n{flatten('benches/accuracy.inc')}\n{core_stimulus()}"
-    values, _ = ngspice(folder, "core", body)
+    values, _ = block_run(folder, "core", body)
 
     # current into the node, from the core, is minus the holding source's
     idle = -(need(values, "idle_before", "core") + need(values, "idle_after", "core")) / 2
@@ -148,7 +141,7 @@ def splitter_run(folder):
     body = (f"{flatten('benches/loads.inc')}\n{flatten('benches/splitter_loaded.inc')}\n.control\n"
             f"ac lin 1 {FREQUENCY:g} {FREQUENCY:g}\nlet gain_pos = abs(v(vpos))\nlet gain_neg = abs(v(vneg))\n"
             "print gain_pos gain_neg\n.endc\n")
-    values, _ = ngspice(folder, "splitter", body)
+    values, _ = block_run(folder, "splitter", body)
     return {"gain_pos": need(values, "gain_pos", "splitter"), "gain_neg": need(values, "gain_neg", "splitter")}
 
 
@@ -156,7 +149,7 @@ def follower_run(folder):
     top = float(os.environ["SIGNOFF_VDD"]) - 0.2
     body = (f"{flatten('benches/model_follower.inc')}\n.control\ndc vint 0.2 {top:.3f} 0.02\n"
             "wrdata follower.txt v(vout)\n.endc\n")
-    _, run_folder = ngspice(folder, "follower", body)
+    _, run_folder = block_run(folder, "follower", body)
     pairs = []
     for line in (run_folder / "follower.txt").read_text().split("\n"):
         words = line.split()

@@ -79,6 +79,9 @@ These targets run outside CI, and their results are recorded in doc/:
 | `make plots` | one measurement at tt | doc/plots/chan_tt.png |
 | `make flow`, `make flow_plot` | the sequencer through the stock OpenROAD sky130hd flow, and the picture of the routed block | doc/flow.md |
 | `make tables RUN="..."` | the results tables of this README and the datasheet, from the values of a whole `signoff run` | the tables themselves |
+| `make ripple_sweep` | the ripple at twelve phases over one period at ff_cold, against a clean run | doc/ripple_sweep.md |
+| `make fast_clock` | chan and zero at ss_cold with the sequencer and CLK at 50 MHz | doc/fast_clock.md |
+| `make sampled_noise` | .noise of each reset state at tt and ff_cold, referred to the step | doc/sampled_noise.md |
 
 Layout
 ------
@@ -90,9 +93,10 @@ Layout
 | layout/ | Magic Tcl script of the core, and the script that draws its picture |
 | rtl/ | sequencer, and its wrapper for d_cosim |
 | flow/ | OpenROAD flow configuration, constraints and run script of the sequencer |
-| benches/ | ngspice decks: chan, zero, noise, stab, the core's idle balance and the block runs |
-| python/ | the ripple bench, the corner runner, the convergence sweep, the transfer, the linearity measure and the results tables |
+| benches/ | ngspice decks: chan, zero, noise, stab, reset_noise, the core's idle balance and the block runs |
+| python/ | the ripple bench and its phase sweep, the fast clock, the corner runner, the convergence sweep, the transfer, the sampled noise, the linearity measure, the model bench and the results tables |
 | signoff/ | configurations (kenit and core), locked limits and the pending list |
 | crossings/ | configuration of the crossing corners, outside CI |
+| records/ | configuration of the ripple sweep, the fast clock and the sampled noise, outside CI |
 | tests/ | pytest cases, tests/cases/ (review cases run by make cases), tests/faults/ (planted faults) |
 | doc/ | datasheet and plots, design review, layout, records, run times, design failure notes |
