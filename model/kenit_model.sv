@@ -16,14 +16,15 @@ module kenit_analog #(
 
     // PARAMETERS
     string corner;
-    real gain_pos, gain_neg, k, cout, vcm;
-    real grid[];                  // squarer gate voltages, the same for vpos and vneg
-    real currents[];              // squarer current, row vpos, column vneg
+    real gain_pos, gain_neg, k, k_table, cout, vcm;
+    real sq_vd[];                 // squarer differential axis, vd = (vpos - vneg)/2 at the Cc plates
+    real sq_vc[];                 // squarer common-mode axis, vc = (vpos + vneg)/2
+    real sq_i[];                  // current into the integrating node, row vc, column vd
     real residual_v[], residual_i[];
     real follower_in[], follower_out[];
-    real table_origin, k_dc;
+    real table_origin;            // T(0, 0), the current that the null takes away
 
-    real vpos, vneg, isq, ires;
+    real vpos, vneg, vd, vc, isq, ires;
     real vint;                    // integrating node
     real vint_last;
 
@@ -92,9 +93,9 @@ module kenit_analog #(
 
     task automatic read_parameters();
         string key;
-        int i, n;
+        int i, n, m;
         real value;
-        bit seen_corner, seen_gain_pos, seen_gain_neg, seen_k, seen_cout, seen_vcm;
+        bit seen_corner, seen_gain_pos, seen_gain_neg, seen_k, seen_k_table, seen_cout, seen_vcm;
         bit seen_squarer, seen_residual, seen_follower;
 
         if (!$value$plusargs("kenit_params=%s", path))
@@ -107,6 +108,7 @@ module kenit_analog #(
         seen_gain_pos = 0;
         seen_gain_neg = 0;
         seen_k = 0;
+        seen_k_table = 0;
         seen_cout = 0;
         seen_vcm = 0;
         seen_squarer = 0;
@@ -131,6 +133,10 @@ module kenit_analog #(
                 if (seen_k) $fatal(1, "kenit_analog: %s: k given twice", path);
                 seen_k = 1;
                 next_number("k", k);
+            end else if (key == "k_table") begin
+                if (seen_k_table) $fatal(1, "kenit_analog: %s: k_table given twice", path);
+                seen_k_table = 1;
+                next_number("k_table", k_table);
             end else if (key == "cout") begin
                 if (seen_cout) $fatal(1, "kenit_analog: %s: cout given twice", path);
                 seen_cout = 1;
@@ -142,16 +148,22 @@ module kenit_analog #(
             end else if (key == "squarer") begin
                 if (seen_squarer) $fatal(1, "kenit_analog: %s: squarer given twice", path);
                 seen_squarer = 1;
-                next_count("squarer", n);
-                grid = new[n];
-                currents = new[n * n];
+                next_count("the squarer's vd axis", n);
+                sq_vd = new[n];
                 for (i = 0; i < n; i++) begin
-                    next_number("a squarer grid point", value);
-                    grid[i] = value;
+                    next_number("a squarer vd point", value);
+                    sq_vd[i] = value;
                 end
-                for (i = 0; i < n * n; i++) begin
+                next_count("the squarer's vc axis", m);
+                sq_vc = new[m];
+                for (i = 0; i < m; i++) begin
+                    next_number("a squarer vc point", value);
+                    sq_vc[i] = value;
+                end
+                sq_i = new[n * m];
+                for (i = 0; i < n * m; i++) begin
                     next_number("a squarer current", value);
-                    currents[i] = value;
+                    sq_i[i] = value;
                 end
             end else if (key == "residual") begin
                 if (seen_residual) $fatal(1, "kenit_analog: %s: residual given twice", path);
@@ -187,6 +199,7 @@ module kenit_analog #(
         if (!seen_gain_pos) $fatal(1, "kenit_analog: %s: gain_pos is missing", path);
         if (!seen_gain_neg) $fatal(1, "kenit_analog: %s: gain_neg is missing", path);
         if (!seen_k)        $fatal(1, "kenit_analog: %s: k is missing", path);
+        if (!seen_k_table)  $fatal(1, "kenit_analog: %s: k_table is missing", path);
         if (!seen_cout)     $fatal(1, "kenit_analog: %s: cout is missing", path);
         if (!seen_vcm)      $fatal(1, "kenit_analog: %s: vcm is missing", path);
         if (!seen_squarer)  $fatal(1, "kenit_analog: %s: squarer is missing", path);
@@ -198,33 +211,44 @@ module kenit_analog #(
     // Every input moves by much less than a segment in one step, so each search starts from the segment
     // found last. The axes are not passed as arguments, because Icarus copies a dynamic array at every call.
     // A point outside an axis takes the end segment and is clamped.
-    int vpos_cell = 0, vneg_cell = 0, residual_cell = 0, follower_cell = 0;
-
-    function int grid_segment(input real x, input int start);
-        int i;
-        i = start;
-        while (i > 0 && x < grid[i]) i--;
-        while (i < grid.size() - 2 && x >= grid[i+1]) i++;
-        return i;
-    endfunction
+    int vd_cell = 0, vc_cell = 0, residual_cell = 0, follower_cell = 0;
 
     function real clamp_fraction(input real f);
         return f < 0.0 ? 0.0 : f > 1.0 ? 1.0 : f;
     endfunction
 
-    // Bilinear on the grid
-    function real squarer_table(input real vp, input real vn);
-        int i, j, n;
-        real u, w;
-        n = grid.size();
-        i = grid_segment(vp, vpos_cell);
-        j = grid_segment(vn, vneg_cell);
-        vpos_cell = i;
-        vneg_cell = j;
-        u = clamp_fraction((vp - grid[i]) / (grid[i+1] - grid[i]));
-        w = clamp_fraction((vn - grid[j]) / (grid[j+1] - grid[j]));
-        return (1.0 - u) * (1.0 - w) * currents[i*n + j] + u * (1.0 - w) * currents[(i+1)*n + j]
-               + (1.0 - u) * w * currents[i*n + j + 1] + u * w * currents[(i+1)*n + j + 1];
+    // One row of the squarer along vd: a cubic Hermite segment whose end slopes are the central
+    // differences of the neighbouring points (Catmull-Rom on the uniform axis), so a square law is
+    // reproduced exactly between the points; past either end the row is extended by its last chord.
+    function real squarer_row(input int row, input int i, input real t);
+        int n;
+        real p0, p1, p2, p3, m1, m2;
+        n = sq_vd.size();
+        p1 = sq_i[row*n + i];
+        p2 = sq_i[row*n + i + 1];
+        p0 = i > 0 ? sq_i[row*n + i - 1] : 2.0 * p1 - p2;
+        p3 = i + 2 < n ? sq_i[row*n + i + 2] : 2.0 * p2 - p1;
+        m1 = (p2 - p0) / 2.0;
+        m2 = (p3 - p1) / 2.0;
+        return (2.0*t*t*t - 3.0*t*t + 1.0) * p1 + (t*t*t - 2.0*t*t + t) * m1
+               + (-2.0*t*t*t + 3.0*t*t) * p2 + (t*t*t - t*t) * m2;
+    endfunction
+
+    // T(vd, vc): cubic along vd, linear along vc
+    function real squarer_table(input real x, input real y);
+        int i, j;
+        real t, w;
+        i = vd_cell;
+        while (i > 0 && x < sq_vd[i]) i--;
+        while (i < sq_vd.size() - 2 && x >= sq_vd[i+1]) i++;
+        vd_cell = i;
+        j = vc_cell;
+        while (j > 0 && y < sq_vc[j]) j--;
+        while (j < sq_vc.size() - 2 && y >= sq_vc[j+1]) j++;
+        vc_cell = j;
+        t = clamp_fraction((x - sq_vd[i]) / (sq_vd[i+1] - sq_vd[i]));
+        w = clamp_fraction((y - sq_vc[j]) / (sq_vc[j+1] - sq_vc[j]));
+        return (1.0 - w) * squarer_row(j, i, t) + w * squarer_row(j + 1, i, t);
     endfunction
 
     function real residual(input real v);
@@ -249,28 +273,30 @@ module kenit_analog #(
         return follower_out[i] + f * (follower_out[i+1] - follower_out[i]);
     endfunction
 
-    // SQUARER NORMALISATION
+    // TABLE CHECKS AND THE ORIGIN
     task automatic check_tables();
-        int n, zero;
-        real d;
-        n = grid.size();
+        int n, zero, origin_row;
+        real h;
+        n = sq_vd.size();
         zero = n / 2;
-        check_increasing("squarer", grid);
+        check_increasing("squarer vd", sq_vd);
+        check_increasing("squarer vc", sq_vc);
         check_increasing("residual", residual_v);
         check_increasing("follower", follower_in);
-        if (n % 2 == 0 || grid[zero] != 0.0)
-            $fatal(1, "kenit_analog: %s: the squarer grid does not have 0 at its centre", path);
-        for (int i = 0; i < zero; i++)
-            if (grid[i] + grid[n-1-i] > 1e-9 * grid[n-1] || grid[i] + grid[n-1-i] < -1e-9 * grid[n-1])
-                $fatal(1, "kenit_analog: %s: the squarer grid is not symmetric about 0", path);
-        if (!(gain_pos > 0.0 && gain_neg > 0.0 && k > 0.0 && cout > 0.0))
-            $fatal(1, "kenit_analog: %s: gain_pos, gain_neg, k and cout must be positive", path);
-
-        d = grid[zero+1];
-        table_origin = currents[zero*n + zero];
-        k_dc = (currents[(zero+1)*n + zero-1] + currents[(zero-1)*n + zero+1] - 2.0 * table_origin) / (2.0 * d * d);
-        if (!(k_dc > 0.0))
-            $fatal(1, "kenit_analog: %s: the squarer table has no positive curvature at the origin", path);
+        if (n % 2 == 0 || sq_vd[zero] != 0.0)
+            $fatal(1, "kenit_analog: %s: the squarer's vd axis does not have 0 at its centre", path);
+        h = sq_vd[1] - sq_vd[0];
+        for (int i = 1; i < n; i++)
+            if ((sq_vd[i] - sq_vd[i-1]) - h > 1e-6 * h || (sq_vd[i] - sq_vd[i-1]) - h < -1e-6 * h)
+                $fatal(1, "kenit_analog: %s: the squarer's vd axis is not evenly spaced", path);
+        origin_row = -1;
+        for (int j = 0; j < sq_vc.size(); j++)
+            if (sq_vc[j] == 0.0) origin_row = j;
+        if (origin_row < 0)
+            $fatal(1, "kenit_analog: %s: the squarer's vc axis has no 0", path);
+        if (!(gain_pos > 0.0 && gain_neg > 0.0 && k > 0.0 && k_table > 0.0 && cout > 0.0))
+            $fatal(1, "kenit_analog: %s: gain_pos, gain_neg, k, k_table and cout must be positive", path);
+        table_origin = sq_i[origin_row*n + zero];
     endtask
 
     // INTEGRATION
@@ -293,7 +319,10 @@ module kenit_analog #(
             end else if (intg) begin
                 vpos = gain_pos * vin;
                 vneg = -gain_neg * vin;
-                isq = vin == 0.0 ? 0.0 : k / k_dc * (squarer_table(vpos, vneg) - table_origin);  // no look-up at zero input
+                vd = (vpos - vneg) / 2.0;
+                vc = (vpos + vneg) / 2.0;
+                // the table scaled so that its curvature at the origin is K, the 4 MHz figure
+                isq = k / k_table * (squarer_table(vd, vc) - table_origin);
                 ires = residual(vint);
                 vint = vint + (isq + ires) * STEP_NS * 1e-9 / cout;
             end

@@ -405,18 +405,10 @@ module seq_lane #(
         return follower_slope() * dut.analog.k * gain * gain * integral / dut.analog.cout;
     endfunction
 
-    function automatic real widest_grid_step();
-        real widest;
-        widest = 0.0;
-        for (int i = 1; i < dut.analog.grid.size(); i++)
-            if (dut.analog.grid[i] - dut.analog.grid[i-1] > widest) widest = dut.analog.grid[i] - dut.analog.grid[i-1];
-        return widest;
-    endfunction
-
     // SCENARIO
     initial begin
         bit reached;
-        real step_full, step_zero, step_again, energy_full, energy_zero, energy_again, closed, chord;
+        real step_full, step_zero, step_again, energy_full, energy_zero, energy_again, closed;
         failures = 0;
         finished = 0;
 
@@ -453,16 +445,13 @@ module seq_lane #(
             repeat (20_000 * CLK_HZ / 1_000_000_000) @(negedge clk);
             measure(0.150, 0, step_again, energy_again);
 
-            // On a table that is the square law at its nodes, bilinear interpolation along the differential
-            // diagonal is the chord of the parabola, above it by at most k h^2 / 4 for a grid step h, so the
-            // model may exceed the closed form by F' k h^2 / 4 * 30 us / cout (100 mV on the sample's 50 mV
-            // grid, which reads 63 mV high at 150 mV); 2% either side holds the residual current (1.1 mV),
-            // the splitter's linear term (0.4 mV) and the follower's slope.
+            // The sample table is the square law in vd, which the model's cubic rule reproduces exactly, and
+            // linear in vc, whose mean over a burst is zero; 2% either side holds the residual current
+            // (1.1 mV) and the follower's slope against the closed form.
             closed = closed_form_step(energy_full);
-            chord = follower_slope() * dut.analog.k * widest_grid_step() ** 2 / 4.0 * WINDOW_NS * 1e-9 / dut.analog.cout;
-            if (step_full < 0.98 * closed || step_full > 1.02 * closed + chord)
+            if (step_full < 0.98 * closed || step_full > 1.02 * closed)
                 fail($sformatf("the 150 mV step is %.6f V, the closed form %.6f V allows %.6f to %.6f V",
-                               step_full, closed, 0.98 * closed, 1.02 * closed + chord));
+                               step_full, closed, 0.98 * closed, 1.02 * closed));
             if (step_zero > ZERO_STEP_LIMIT || step_zero < -ZERO_STEP_LIMIT)
                 fail($sformatf("the zero-input step is %.3e V, beyond %.1e V", step_zero, ZERO_STEP_LIMIT));
             if (step_again != step_full)
