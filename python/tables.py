@@ -32,6 +32,8 @@ DATASHEET = [
     ("step change with 30 mV pp VDD ripple", ["ripple"], None, ["ripple"]),
     ("active power", ["power"], None, ["power"]),
     ("phase margin, worst loop (schematic)", ["pm_inv", "pm_noninv", "pm_buf", "pm_vcm"], None, ["pm_inv"]),
+    ("linearity from the model, fit through the origin against A², 0 to 150 mV", ["linearity"], None, ["linearity"]),
+    ("model against the extracted channel, 150 mV step", ["agreement"], None, ["agreement"]),
 ]
 
 
@@ -210,6 +212,9 @@ def datasheet_table(results):
     for figure, rows, mismatch, limit_rows in DATASHEET:
         unit = results.spec[rows[0]].get("unit", "")
         spec = results.spec[rows[0]]
+        if any(results.samples(results.spec[name]) is None for name in rows):
+            lines.append(f"| {figure} | pending | | {limit_text(spec)} |")
+            continue
         everywhere = {}
         for name in rows:
             for corner, (value, _) in results.corners(name).items():

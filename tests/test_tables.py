@@ -56,7 +56,7 @@ def test_good_table(project):
     assert row(readme, "idle_balance (core)") == ["idle_balance (core)", "-2 to 2 %", "0.2159",
                                                   "0.01568", "-0.5200", "", "", "core_idle"]
     assert row(readme, "flow_slack_slow") == ["flow_slack_slow", "at least 0 ns", "0.2609", "", "", "", "", "flow"]
-    assert row(readme, "linearity")[2] == "pending"
+    assert row(readme, "linearity, agreement")[2] == "pending"
     assert "ripple_stretch" not in readme
 
     assert row(datasheet, "step for 150 mV bursts, extracted core") == [

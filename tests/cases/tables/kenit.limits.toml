@@ -29,6 +29,12 @@ max = 1.5
 unit = "% FS"
 
 [[spec]]
+name = "agreement"
+figure = "model.agree_pct"
+max = 3
+unit = "%"
+
+[[spec]]
 name = "residual"
 figure = "zero.residual_mv"
 max = 4
