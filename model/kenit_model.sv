@@ -95,8 +95,9 @@ module kenit_analog #(
         string key;
         int i, n, m;
         real value;
-        bit seen_corner, seen_gain_pos, seen_gain_neg, seen_k, seen_k_table, seen_cout, seen_vcm;
-        bit seen_squarer, seen_residual, seen_follower;
+        real xs[], ys[];
+        string given[$];
+        string keys[10];
 
         if (!$value$plusargs("kenit_params=%s", path))
             $fatal(1, "kenit_analog: no parameter file, +kenit_params=FILE is missing");
@@ -104,50 +105,25 @@ module kenit_analog #(
         if (file == 0)
             $fatal(1, "kenit_analog: cannot open the parameter file %s", path);
 
-        seen_corner = 0;
-        seen_gain_pos = 0;
-        seen_gain_neg = 0;
-        seen_k = 0;
-        seen_k_table = 0;
-        seen_cout = 0;
-        seen_vcm = 0;
-        seen_squarer = 0;
-        seen_residual = 0;
-        seen_follower = 0;
         // Table values go through a scalar, because Icarus 13 writes a task's output argument into the
         // wrong element of a dynamic array.
         while ($fscanf(file, "%s", key) == 1) begin
+            foreach (given[i])
+                if (given[i] == key) $fatal(1, "kenit_analog: %s: %s given twice", path, key);
+            given.push_back(key);
             if (key == "corner") begin
-                if (seen_corner) $fatal(1, "kenit_analog: %s: corner given twice", path);
-                seen_corner = 1;
                 next_token("the corner name", corner);
-            end else if (key == "gain_pos") begin
-                if (seen_gain_pos) $fatal(1, "kenit_analog: %s: gain_pos given twice", path);
-                seen_gain_pos = 1;
-                next_number("gain_pos", gain_pos);
-            end else if (key == "gain_neg") begin
-                if (seen_gain_neg) $fatal(1, "kenit_analog: %s: gain_neg given twice", path);
-                seen_gain_neg = 1;
-                next_number("gain_neg", gain_neg);
-            end else if (key == "k") begin
-                if (seen_k) $fatal(1, "kenit_analog: %s: k given twice", path);
-                seen_k = 1;
-                next_number("k", k);
-            end else if (key == "k_table") begin
-                if (seen_k_table) $fatal(1, "kenit_analog: %s: k_table given twice", path);
-                seen_k_table = 1;
-                next_number("k_table", k_table);
-            end else if (key == "cout") begin
-                if (seen_cout) $fatal(1, "kenit_analog: %s: cout given twice", path);
-                seen_cout = 1;
-                next_number("cout", cout);
-            end else if (key == "vcm") begin
-                if (seen_vcm) $fatal(1, "kenit_analog: %s: vcm given twice", path);
-                seen_vcm = 1;
-                next_number("vcm", vcm);
+            end else if (key == "gain_pos" || key == "gain_neg" || key == "k" || key == "k_table" || key == "cout"
+                         || key == "vcm") begin
+                next_number(key, value);
+                // Icarus compares strings in a case statement as bit vectors, so this is an if chain
+                if (key == "gain_pos") gain_pos = value;
+                else if (key == "gain_neg") gain_neg = value;
+                else if (key == "k") k = value;
+                else if (key == "k_table") k_table = value;
+                else if (key == "cout") cout = value;
+                else vcm = value;
             end else if (key == "squarer") begin
-                if (seen_squarer) $fatal(1, "kenit_analog: %s: squarer given twice", path);
-                seen_squarer = 1;
                 next_count("the squarer's vd axis", n);
                 sq_vd = new[n];
                 for (i = 0; i < n; i++) begin
@@ -165,29 +141,22 @@ module kenit_analog #(
                     next_number("a squarer current", value);
                     sq_i[i] = value;
                 end
-            end else if (key == "residual") begin
-                if (seen_residual) $fatal(1, "kenit_analog: %s: residual given twice", path);
-                seen_residual = 1;
-                next_count("residual", n);
-                residual_v = new[n];
-                residual_i = new[n];
+            end else if (key == "residual" || key == "follower") begin
+                next_count(key, n);
+                xs = new[n];
+                ys = new[n];
                 for (i = 0; i < n; i++) begin
-                    next_number("a residual voltage", value);
-                    residual_v[i] = value;
-                    next_number("a residual current", value);
-                    residual_i[i] = value;
+                    next_number({"a ", key, " abscissa"}, value);
+                    xs[i] = value;
+                    next_number({"a ", key, " value"}, value);
+                    ys[i] = value;
                 end
-            end else if (key == "follower") begin
-                if (seen_follower) $fatal(1, "kenit_analog: %s: follower given twice", path);
-                seen_follower = 1;
-                next_count("follower", n);
-                follower_in = new[n];
-                follower_out = new[n];
-                for (i = 0; i < n; i++) begin
-                    next_number("a follower input", value);
-                    follower_in[i] = value;
-                    next_number("a follower output", value);
-                    follower_out[i] = value;
+                if (key == "residual") begin
+                    residual_v = xs;
+                    residual_i = ys;
+                end else begin
+                    follower_in = xs;
+                    follower_out = ys;
                 end
             end else begin
                 $fatal(1, "kenit_analog: %s: unknown key '%s'", path, key);
@@ -195,16 +164,14 @@ module kenit_analog #(
         end
         $fclose(file);
 
-        if (!seen_corner)   $fatal(1, "kenit_analog: %s: corner is missing", path);
-        if (!seen_gain_pos) $fatal(1, "kenit_analog: %s: gain_pos is missing", path);
-        if (!seen_gain_neg) $fatal(1, "kenit_analog: %s: gain_neg is missing", path);
-        if (!seen_k)        $fatal(1, "kenit_analog: %s: k is missing", path);
-        if (!seen_k_table)  $fatal(1, "kenit_analog: %s: k_table is missing", path);
-        if (!seen_cout)     $fatal(1, "kenit_analog: %s: cout is missing", path);
-        if (!seen_vcm)      $fatal(1, "kenit_analog: %s: vcm is missing", path);
-        if (!seen_squarer)  $fatal(1, "kenit_analog: %s: squarer is missing", path);
-        if (!seen_residual) $fatal(1, "kenit_analog: %s: residual is missing", path);
-        if (!seen_follower) $fatal(1, "kenit_analog: %s: follower is missing", path);
+        keys = '{"corner", "gain_pos", "gain_neg", "k", "k_table", "cout", "vcm", "squarer", "residual", "follower"};
+        foreach (keys[j]) begin
+            bit found;
+            found = 0;
+            foreach (given[i])
+                if (given[i] == keys[j]) found = 1;
+            if (!found) $fatal(1, "kenit_analog: %s: %s is missing", path, keys[j]);
+        end
     endtask
 
     // TABLE LOOK-UP

@@ -10,9 +10,6 @@ module model_sweep_tb;
     localparam real HOLD_NS = 2_000.0;
     localparam real SAMPLE_LEAD_NS = 50.0;
     localparam real WINDOW_NS = 30_000.0;
-    localparam real BURST_NS = 3_000.0;
-    localparam real ALPHA = 1e6;
-    localparam real FREQUENCY = 4e6;
     localparam int WAKE_LIMIT = 200;      // clocks from the RST_N release to DONE, 100 expected
     localparam int MEASURE_LIMIT = 800;   // clocks from the end of START to DONE, 683 expected
 
@@ -20,8 +17,6 @@ module model_sweep_tb;
     real vin = 0.0, vout;
     logic hold, ref_window, done;
 
-    real amplitude = 0.0;
-    real burst_start = -1.0;
     real vout_sig, vout_ref;
     bit sampled_sig, sampled_ref;
 
@@ -29,22 +24,7 @@ module model_sweep_tb;
 
     always #(CLK_NS / 2.0) clk = ~clk;
 
-    // ECHO
-    // Ten bursts from the rise of intg into SIG, on the model's own step
-    always @(posedge dut.intg)
-        if (!ref_window) burst_start = $realtime;
-
-    initial forever begin
-        real tau;
-        if (burst_start >= 0.0 && $realtime >= burst_start && $realtime < burst_start + WINDOW_NS) begin
-            tau = $realtime - burst_start;
-            tau = (tau - BURST_NS * $floor(tau / BURST_NS)) * 1e-9;
-            vin = amplitude * $exp(-ALPHA * tau) * $sin(2.0 * 3.14159265358979323846 * FREQUENCY * tau);
-        end else begin
-            vin = 0.0;
-        end
-        #(STEP_NS);
-    end
+    `include "tb/echo.svh"
 
     // ADC SAMPLES
     always @(posedge hold) begin

@@ -37,10 +37,6 @@ module seq_lane #(
     localparam int START_LIMIT = 5;      // clocks from START to the fall of DONE
     localparam int LANE_LIMIT = 4 * WAKE + 4 * MEASUREMENT;
     localparam real SAMPLE_LEAD_NS = 50.0;
-    localparam real BURST_NS = 3_000.0;
-    localparam real ALPHA = 1e6;
-    localparam real FREQUENCY = 4e6;
-    localparam real PI = 3.14159265358979323846;
 
     // Both windows start from vcm and integrate the same residual current, so the zero step is rounding
     // alone; one clock more in either window would show as 0.4 uV at 50 MHz on the sample parameters.
@@ -89,26 +85,7 @@ module seq_lane #(
         if (cycle > LANE_LIMIT) $fatal(1, "seq_tb: the %0d MHz lane ran past %0d clocks", MHZ, LANE_LIMIT);
     end
 
-    // ECHO
-    real amplitude = 0.0;
-    real burst_start = -1.0;
-    real energy = 0.0;        // integral of vin^2 since the last START, V^2 s
-
-    always @(posedge dut.intg)
-        if (!ref_window) burst_start = $realtime;
-
-    initial forever begin
-        real tau;
-        if (burst_start >= 0.0 && $realtime >= burst_start && $realtime < burst_start + WINDOW_NS) begin
-            tau = $realtime - burst_start;
-            tau = (tau - BURST_NS * $floor(tau / BURST_NS)) * 1e-9;
-            vin = amplitude * $exp(-ALPHA * tau) * $sin(2.0 * PI * FREQUENCY * tau);
-        end else begin
-            vin = 0.0;
-        end
-        energy = energy + vin * vin * STEP_NS * 1e-9;
-        #(STEP_NS);
-    end
+    `include "tb/echo.svh"
 
     // ADC SAMPLES
     real vout_sig, vout_ref;
