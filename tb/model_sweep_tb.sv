@@ -8,7 +8,6 @@ module model_sweep_tb;
     localparam real AMPLITUDE_STEP = 0.010;
     localparam real START_NS = 500.0;
     localparam real HOLD_NS = 2_000.0;
-    localparam real SAMPLE_LEAD_NS = 50.0;
     localparam real WINDOW_NS = 30_000.0;
     localparam int WAKE_LIMIT = 200;      // clocks from the RST_N release to DONE, 100 expected
     localparam int MEASURE_LIMIT = 800;   // clocks from the end of START to DONE, 683 expected
@@ -17,29 +16,12 @@ module model_sweep_tb;
     real vin = 0.0, vout;
     logic hold, ref_window, done;
 
-    real vout_sig, vout_ref;
-    bit sampled_sig, sampled_ref;
 
     kenit_model #(.CLK_HZ(CLK_HZ), .STEP_NS(STEP_NS)) dut (.*);
 
     always #(CLK_NS / 2.0) clk = ~clk;
 
-    `include "tb/echo.svh"
-
-    // ADC SAMPLES
-    always @(posedge hold) begin
-        bit reference;
-        reference = ref_window;
-        #(HOLD_NS - SAMPLE_LEAD_NS);
-        if (!hold) $fatal(1, "model_sweep_tb: HOLD ended before the sample");
-        if (reference) begin
-            vout_ref = vout;
-            sampled_ref = 1;
-        end else begin
-            vout_sig = vout;
-            sampled_sig = 1;
-        end
-    end
+    `include "tb/bench_io.svh"
 
     task automatic wait_done(input logic level, input int limit, input string what);
         int clocks;

@@ -36,7 +36,6 @@ module seq_lane #(
 
     localparam int START_LIMIT = 5;      // clocks from START to the fall of DONE
     localparam int LANE_LIMIT = 4 * WAKE + 4 * MEASUREMENT;
-    localparam real SAMPLE_LEAD_NS = 50.0;
 
     // Both windows start from vcm and integrate the same residual current, so the zero step is rounding
     // alone; one clock more in either window would show as 0.4 uV at 50 MHz on the sample parameters.
@@ -85,25 +84,7 @@ module seq_lane #(
         if (cycle > LANE_LIMIT) $fatal(1, "seq_tb: the %0d MHz lane ran past %0d clocks", MHZ, LANE_LIMIT);
     end
 
-    `include "tb/echo.svh"
-
-    // ADC SAMPLES
-    real vout_sig, vout_ref;
-    bit sampled_sig, sampled_ref;
-
-    always @(posedge hold) begin
-        bit reference;
-        reference = ref_window;
-        #(HOLD_NS - SAMPLE_LEAD_NS);
-        if (hold !== 1'b1) fail("HOLD ended before the ADC sample");
-        if (reference) begin
-            vout_ref = vout;
-            sampled_ref = 1;
-        end else begin
-            vout_sig = vout;
-            sampled_sig = 1;
-        end
-    end
+    `include "tb/bench_io.svh"
 
     // PHASE TABLE, EVERY CLOCK
     // Expected outputs n clocks after the fall of DONE, or before the first measurement

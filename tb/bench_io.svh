@@ -25,3 +25,26 @@ initial forever begin
     energy = energy + vin * vin * STEP_NS * 1e-9;
     #(STEP_NS);
 end
+
+// ADC SAMPLES
+// 50 ns before the end of each HOLD; a HOLD that ends early leaves its sample flag low, which the bench
+// reports as a missing sample
+localparam real SAMPLE_LEAD_NS = 50.0;
+
+real vout_sig, vout_ref;
+bit sampled_sig, sampled_ref;
+
+always @(posedge hold) begin
+    bit reference;
+    reference = ref_window;
+    #(HOLD_NS - SAMPLE_LEAD_NS);
+    if (hold === 1'b1) begin
+        if (reference) begin
+            vout_ref = vout;
+            sampled_ref = 1;
+        end else begin
+            vout_sig = vout;
+            sampled_sig = 1;
+        end
+    end
+end
