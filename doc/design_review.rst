@@ -34,12 +34,12 @@ First review
      - RST2 was not the same reset as RST1.
      - high
      - Cout is reset from its own buffer vcm_rst, which the splitter and VB never see. Phase lengths are set in time. The buffer's input filter is 0.3 µs so the kick of each reset is gone within the 2 µs reset, and the benches start after the power-up transient has settled.
-     - chan and zero print vcm_rst at both releases: at most 23 µV apart (chan, ss_cold), 1 µV at tt. The 50 MHz sequencer is built but no bench runs it yet (listed).
+     - chan and zero print vcm_rst at both releases: at most 23 µV apart (chan, ss_cold), 1 µV at tt. ``make fast_clock`` (doc/fast_clock.md, extracted core at ss_cold with the sequencer and CLK at 50 MHz): vcm_rst 41.8 µV apart in chan and 38.4 µV in zero, step 355.1 mV against 355.0 mV at 10 MHz, residual 0.114 mV.
    * - R5
      - Per-window resets sample kT/C and VDD ripple.
      - high
      - Splitter and gate bias are initialised once, in RST1, splitter first; only the integrator resets in RST2.
-     - ripple: the step changes by at most 0.70% (ff_cold) with a ripple edge 10 ns before any release or sample. The datasheet estimate of the sampled noise is not made yet (listed).
+     - ripple: the step changes by at most 0.70% (ff_cold) with a ripple edge 10 ns before any release or sample. ``make sampled_noise`` (doc/sampled_noise.md, .noise of each reset state on the schematic): the Cout samples and the pair gates put 77 µV rms on the 150 mV step at tt and 78 µV rms at ff_cold. The sink gates' sample cancels in the step but drifts each window (D8).
    * - R6
      - The locked corners hid the gain extremes.
      - high
@@ -49,12 +49,12 @@ First review
      - The model had no coupling gain and could not show the nonlinear terms.
      - high
      - The model takes K from a core transient, Ires(V) as a table, the follower's transfer and a squarer table.
-     - Not built yet (pending: model).
+     - model bench (CI, every corner): block runs on the extracted core, the model swept over 16 amplitudes in Icarus and one transistor chan at 150 mV. Outside CI at commit 17975d9 (``signoff sim signoff/kenit.toml model --corner C --samples 0``): agreement 0.010% at tt, 0.35% at ss_cold and 0.19% at ff_cold; linearity 0.040%, 0.15% and 0.20%. The fault tests/faults/pcas_leg_width.patch moves the cascode bias so that Ires(V) falls away at the top of the node's range, and gives 2.65% at ff_cold against the 1.5% row.
    * - R8
      - The ripple budget aimed at a term that cancels.
      - medium
      - ota_out and vcm_rst settle a 30 mV, 1 ns VDD edge; the ripple bench places edges before sampled instants.
-     - ripple: at most 0.70% over the corners (ff_cold) against 3%. The recorded phase sweep is not built yet (listed).
+     - ripple: at most 0.70% over the corners (ff_cold) against 3%. ``make ripple_sweep`` (doc/ripple_sweep.md, extracted core at ff_cold, twelve phases over one period): at most 0.714%.
    * - R9
      - The integrating node's range left out drift.
      - medium
@@ -86,8 +86,8 @@ Second review
    * - C3
      - Signed figures let negative residual, ripple and agreement errors pass a lone maximum.
      - medium
-     - residual_mv and drift_mv are magnitudes (drift the larger of the two windows), and ripple_pct is the largest magnitude of the four changes. linearity_pct and agree_pct are to be magnitudes too; the rule is written into the pending model entry.
-     - tests/test_window_measures.py and tests/test_ripple_change.py feed negative errors.
+     - residual_mv and drift_mv are magnitudes (drift the larger of the two windows), and ripple_pct is the largest magnitude of the four changes. linearity_pct is the largest magnitude of the deviations from the fit, and agree_pct the magnitude of the model's error on the 150 mV step.
+     - tests/test_window_measures.py, tests/test_ripple_change.py and tests/test_linearity.py feed negative errors.
 
 Review of the first channel
 ---------------------------
@@ -142,7 +142,7 @@ The first channel was reviewed in three parts (ordinary operation and energy lin
      - Holding an early START would delay SIG by up to 10 µs with no sign of it. The microcontroller fires the transducer a fixed time after START, so with START 4 µs after RST_N only eight bursts would fall in SIG (step about 20% low), and a burst during the null would be stored on the sink gates.
      - medium
      - START is ignored, not held, while DONE is low after reset, and DONE high means ready for START.
-     - The early-START case of E5 shows SIG where the normal START puts it. The self-checking sequencer bench is not built yet (listed).
+     - The early-START case of E5 shows SIG where the normal START puts it. seq (CI): the self-checking bench raises START before DONE after the RST_N release and in every phase of a measurement, at 10 and 50 MHz, and checks that each is ignored and that SIG follows the first START after DONE by the same number of clocks; failures 0. The fault tests/faults/null_in_rst2.patch gives 24 failures.
 
 Found in our own runs
 ---------------------
@@ -191,3 +191,19 @@ Found in our own runs
      - low
      - None yet. Only the extracted core is signed off, and the case has not been reduced to a cause. A signed-off run that stopped this way would be void, not passed.
      - Listed in signoff/pending as schematic_ff_hot.
+   * - D8
+     - The null freezes the sink gates' noise, and each window drifts by gm·v·30 µs / Cout: 141 µV rms frozen on the gates at tt and 165 µV rms at ff_cold, so 33 mV and 60 mV rms of drift per window (``make sampled_noise``, doc/sampled_noise.md, schematic .noise at commit 8ab1527). Both windows hold the same sample, so the step keeps none of it, but three times the ff_cold figure is 181 mV against the 200 mV drift row, which the noiseless transient benches do not hold. The largest shares are the p-cascode bias leg's units (xbias.xmn5a and xmn5b, 66 µV each at tt) and the p-cascode bias diode (xrep.xm16, 47 µV).
+     - medium
+     - PENDING_D8_FIX
+     - PENDING_D8_RUN
+   * - D9
+     - The sequencer moves the mirror output from dump to intg at the start of SIG and REF, and back at the start of HOLD1 and HOLD2, on one clock edge, while the plan has each path open one clock before the next one closes. The controls are registered on the same edge, so their buffers can overlap by some tens of ps.
+     - low
+     - None. Both paths lead to the integrating node's own copy: the dump node is the follower's output, which stays within 51 µV of Vint over the corners (R3), so an overlap moves almost no charge. A clock of break before make would instead leave the mirror output open for 100 ns, and the mirror would pull it to VDD. The dump-null overlap that A1 guards against stays one clock apart.
+     - seq (CI) checks at every clock edge and after every change of the controls that dump, null and intg are never closed together in the RTL. chan and zero simulate the buffered controls with their real edges, so their residual (at most 0.29 mV over the corners) and step include whatever the overlap does.
+   * - D10
+     - The first model interpolated the squarer table bilinearly on a vpos × vneg grid. Along the differential diagonal that is the chord of the parabola, which read about 21% high at full scale on a 50 mV grid and misstated small amplitudes by more.
+     - high (for the model)
+     - The model bench takes the table on the differential and common-mode axes at the Cc plates, and the model interpolates it with a cubic rule along vd (Catmull-Rom on the uniform axis, exact for a square law) and linearly along vc, scaled so that its curvature at the origin is K.
+     - seq (CI): on the hand-made square-law table of tests/cases/model_params_sample.txt the model's 150 mV step lies within 2% of the closed form K·g²·∫vin²dt/Cout (0.295 V against 0.296 V). model bench at tt (commit 17975d9): 298.64 mV against the extracted channel's 298.61 mV.
+

@@ -114,27 +114,28 @@ def need(values, name, run):
     return values[name]
 
 
-def core_run(folder):
-    body = f"{flatten('benches/model_core.inc')}\n{flatten('benches/accuracy.inc')}\n{core_stimulus()}"
-    values, _ = block_run(folder, "core", body)
+def core_run(folder, accuracy=None, name="core"):
+    accuracy = accuracy or flatten("benches/accuracy.inc")
+    body = f"{flatten('benches/model_core.inc')}\n{accuracy}\n{core_stimulus()}"
+    values, _ = block_run(folder, name, body)
 
     # current into the node, from the core, is minus the holding source's
-    idle = -(need(values, "idle_before", "core") + need(values, "idle_after", "core")) / 2
-    k = (-need(values, "sine_mean", "core") - idle) / (SINE_AMPLITUDE ** 2 / 2)
-    table = [[-(need(values, f"table_{row}_{column}_up", "core") + need(values, f"table_{row}_{column}_down", "core")) / 2
+    idle = -(need(values, "idle_before", name) + need(values, "idle_after", name)) / 2
+    k = (-need(values, "sine_mean", name) - idle) / (SINE_AMPLITUDE ** 2 / 2)
+    table = [[-(need(values, f"table_{row}_{column}_up", name) + need(values, f"table_{row}_{column}_down", name)) / 2
               for column in range(len(DIFFERENTIAL))] for row in range(len(COMMON))]
 
     residual, capacitances = [], []
     previous = 0.0
     for index, offset in enumerate(OFFSETS):
-        current = need(values, f"level_{index}", "core")
-        charge = need(values, f"charge_{index}", "core") - current * CHARGE_TIME
-        residual.append((need(values, f"node_{index}", "core"), -current))
+        current = need(values, f"level_{index}", name)
+        charge = need(values, f"charge_{index}", name) - current * CHARGE_TIME
+        residual.append((need(values, f"node_{index}", name), -current))
         if COUT_SPAN[0] < offset <= COUT_SPAN[1]:
             capacitances.append(charge / (offset - previous))
         previous = offset
     return {"k": k, "idle": idle, "table": table, "residual": residual,
-            "cout": sum(capacitances) / len(capacitances), "vcm": need(values, "vcm_release", "core")}
+            "cout": sum(capacitances) / len(capacitances), "vcm": need(values, "vcm_release", name)}
 
 
 def splitter_run(folder):
