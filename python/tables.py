@@ -250,6 +250,40 @@ def datasheet_table(results):
     return lines
 
 
+MISMATCH = [
+    ("residual", "residual_mc"),
+    ("drift", "drift_mc"),
+    ("node margin, full scale", "headroom_mc"),
+]
+
+
+def mismatch_table(results):
+    """Mean, standard deviation and worst sample of each mismatch row at each corner that runs it."""
+    lines = [
+        "| Mismatch samples | Corner | Samples | Mean | Standard deviation | Worst | Limit |",
+        "|---|---|---|---|---|---|---|",
+    ]
+    for figure, name in MISMATCH:
+        spec = results.spec[name]
+        samples = results.samples(spec)
+        if samples is None:
+            lines.append(f"| {figure} | pending | | | | | {limit_text(spec)} |")
+            continue
+        grouped = {}
+        for where, value in samples.items():
+            grouped.setdefault(where.split()[0], []).append(value)
+        unit = spec.get("unit", "")
+        for corner in CORNERS:
+            if corner not in grouped:
+                continue
+            values = grouped[corner]
+            mean = sum(values) / len(values)
+            deviation = math.sqrt(sum((value - mean) ** 2 for value in values) / (len(values) - 1)) if len(values) > 1 else 0.0
+            lines.append(f"| {figure} | {corner} | {len(values)} | {number(mean)} {unit} | {number(deviation)} {unit} | "
+                         f"{number(worst(spec, values))} {unit} | {limit_text(spec)} |")
+    return lines
+
+
 def replace_block(text, lines, values_paths, run, where):
     begins = list(BEGIN.finditer(text))
     if len(begins) != 1 or text.count(END) != 1:
@@ -280,7 +314,8 @@ def main(argv=None):
 
     try:
         results = Results(root, [root / path for path in args.values])
-        tables = {"README.md": readme_table(results), "doc/datasheet.md": datasheet_table(results)}
+        tables = {"README.md": readme_table(results),
+                  "doc/datasheet.md": datasheet_table(results) + [""] + mismatch_table(results)}
         updated = {}
         for name in TARGETS:
             path = root / name
