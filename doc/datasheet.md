@@ -10,7 +10,7 @@ kenit integrates the energy of a 4 MHz ultrasonic echo. Ten bursts on VIN during
 | IBIAS | in | 10 uA bias current into a diode-connected nfet |
 | VIN | in | echo, AC-coupled inside, driven through 1 kOhm |
 | VOUT | out | held result into the ADC's 2 pF sampling load |
-| CLK | in | sequencer clock, 10 MHz nominal |
+| CLK | in | sequencer clock, 10 MHz nominal, up to 50 MHz with the sequencer built for it |
 | RST_N, START | in | asynchronous reset, start of one measurement |
 | HOLD, REF, DONE | out | result valid, reference result on VOUT, ready for START |
 
@@ -26,6 +26,8 @@ START is synchronised to CLK, and one measurement takes 68 us at 10 MHz. The ADC
 | RST2 | 2 us | Cout reset again, the gates and the null keep their RST1 values |
 | REF | 30 us | integration with VIN idle |
 | HOLD2 | 2 us | reference result held |
+
+The sequencer (rtl/sequencer.sv) sets the length of each phase in clocks from its CLK_HZ parameter, so the phases keep their lengths when CLK runs at the rate the sequencer was built for, from 10 to 50 MHz. Built for 50 MHz, it goes through the stock OpenROAD flow on sky130hd with no routing DRC or antenna violation and a worst slack of 0.261 ns at the slow corner and 0.208 ns at the fast one, for a 20 ns clock with a 5% derate (doc/flow.md). At 50 MHz the channel gives the same step within 0.02% at ss_cold (doc/fast_clock.md).
 
 During RST1 the mirror output and the sink are first steered to the dump node (the follower output), which opens at 1.1 us. From 1.2 to 1.8 us the null joins them onto the sink's gates, so the sink settles at the mirror's idle current. The dump path closes again at 1.9 us and integration starts at 2.0 us. Each of these paths opens one clock before the next one closes. The null runs in every measurement and is part of the residual and drift figures below, so it is not a trim.
 
