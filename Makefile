@@ -11,7 +11,7 @@ CROSSINGS_OUT ?= build/crossings
 CROSSINGS_JOBS ?= 3
 
 .PHONY: all netlists rtl layout layout_plot chan seq signoff test margins crossings convergence transfer plots cases \
-	flow flow_plot tables ripple_sweep fast_clock sampled_noise clean
+	flow flow_plot tables ripple_sweep fast_clock sampled_noise model_record model_plots clean
 
 all: netlists rtl layout
 
@@ -156,6 +156,32 @@ sampled_noise: all
 	done
 	python3 python/sampled_noise.py $(RECORDS_OUT)/reset_noise_tt $(RECORDS_OUT)/reset_noise_ff_cold >doc/sampled_noise.md
 	cat doc/sampled_noise.md
+
+# Model against transistors at 50, 100 and 150 mV at ff_cold and ss_hot, each corner in its own folder
+# (doc/model_record.md)
+MODEL_CORNERS := ff_cold ss_hot
+MODEL_RUNS = $(foreach corner,$(MODEL_CORNERS),$(RECORDS_OUT)/model_record_$(corner)/spec/model_record/$(corner))
+MODEL_TT = $(RECORDS_OUT)/model_tt/spec/model/tt
+
+model_record: all
+	@mkdir -p $(RECORDS_OUT)
+	for corner in $(MODEL_CORNERS); do \
+		signoff sim $(RECORDS) model_record --corner $$corner --samples 0 --out $(RECORDS_OUT)/model_record_$$corner \
+			>$(RECORDS_OUT)/model_record_$$corner.log 2>&1 || { tail -20 $(RECORDS_OUT)/model_record_$$corner.log; exit 1; }; \
+	done
+	python3 python/model_record.py $(MODEL_RUNS) >$(RECORDS_OUT)/model_record.md
+	cp $(RECORDS_OUT)/model_record.md doc/model_record.md
+	cat doc/model_record.md
+
+# Transfer and linearity of the model at tt and the record corners (doc/plots/model_*.png, shown in
+# doc/model_record.md). It needs the runs of model_record in RECORDS_OUT.
+model_plots: all
+	@mkdir -p $(RECORDS_OUT)
+	signoff sim signoff/kenit.toml model --corner tt --samples 0 --out $(RECORDS_OUT)/model_tt \
+		>$(RECORDS_OUT)/model_tt.log 2>&1 || { tail -20 $(RECORDS_OUT)/model_tt.log; exit 1; }
+	python3 python/plot_model.py $(MODEL_TT) $(MODEL_RUNS)
+	python3 python/model_record.py --tt $(MODEL_TT) $(MODEL_RUNS) >$(RECORDS_OUT)/model_record.md
+	cp $(RECORDS_OUT)/model_record.md doc/model_record.md
 
 clean:
 	rm -rf build
