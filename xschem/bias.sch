@@ -308,3 +308,9 @@ C {devices/lab_pin.sym} 1600 830 0 1 {name=l202 lab=vss}
 C {devices/capa.sym} 1720 800 0 0 {name=Cw10 m=1 value=20f}
 C {devices/lab_pin.sym} 1720 770 0 1 {name=l203 lab=vcasp}
 C {devices/lab_pin.sym} 1720 830 0 1 {name=l204 lab=vss}
+T {P-CASCODE BIAS FILTER} 1500 950 0 0 0.4 0.4 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 1100 0 0 {name=CF1 model=cap_mim_m3_1 W=63.2 L=63.2 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1600 1070 0 1 {name=l205 lab=ibn_pcas}
+C {devices/lab_pin.sym} 1600 1130 0 1 {name=l206 lab=vdd}
+T {8 pF to vdd puts the line's pole near 0.6 MHz with the 31 uS of the diode in rep, so this leg's noise falls below the core's own in the null sample} 1540 1025 0 0 0.2 0.2 {}
+T {4 uA slews it to within 1 mV in 3.8 us from power-up at ss_cold. A larger one gains little and starts slower.} 1540 1045 0 0 0.2 0.2 {}
