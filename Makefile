@@ -154,7 +154,8 @@ sampled_noise: all
 		signoff sim $(RECORDS) reset_noise --corner $$corner --samples 0 --schematic --out $(RECORDS_OUT)/reset_noise_$$corner \
 			>$(RECORDS_OUT)/reset_noise_$$corner.log 2>&1 || { tail -20 $(RECORDS_OUT)/reset_noise_$$corner.log; exit 1; }; \
 	done
-	python3 python/sampled_noise.py $(RECORDS_OUT)/reset_noise_tt $(RECORDS_OUT)/reset_noise_ff_cold >doc/sampled_noise.md
+	python3 python/sampled_noise.py $(RECORDS_OUT)/reset_noise_tt $(RECORDS_OUT)/reset_noise_ff_cold >$(RECORDS_OUT)/sampled_noise.md
+	cp $(RECORDS_OUT)/sampled_noise.md doc/sampled_noise.md
 	cat doc/sampled_noise.md
 
 clean:
