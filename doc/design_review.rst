@@ -191,3 +191,8 @@ Found in our own runs
      - low
      - None yet. Only the extracted core is signed off, and the case has not been reduced to a cause. A signed-off run that stopped this way would be void, not passed.
      - Listed in signoff/pending as schematic_ff_hot.
+   * - D8
+     - The null froze 141 µV rms (tt) and 165 µV rms (ff_cold) of noise on the sink gates, a drift of 33 and 60 mV rms in each window (``make sampled_noise``, schematic .noise). Most of it was the thermal noise of the p-cascode bias leg and of its diode in rep, which the line ibn_pcas carried up to its pole at 14 MHz.
+     - medium
+     - An 8 pF MIM from ibn_pcas to vdd puts the line's pole near 0.6 MHz. The line still settles to 1 mV within 3.8 µs of power-up at ss_cold (bias_startup in records/kenit_records.toml).
+     - ``make sampled_noise`` (doc/sampled_noise.md): 91.8 and 89.4 µV rms, a drift of 21.4 and 32.2 mV rms. chan at tt on the extracted core 298.6 mV; note in doc/failures.

@@ -93,10 +93,10 @@ Layout
 | layout/ | Magic Tcl script of the core, and the script that draws its picture |
 | rtl/ | sequencer, and its wrapper for d_cosim |
 | flow/ | OpenROAD flow configuration, constraints and run script of the sequencer |
-| benches/ | ngspice decks: chan, zero, noise, stab, reset_noise, the core's idle balance and the block runs |
+| benches/ | ngspice decks: chan, zero, noise, stab, reset_noise, bias_startup, the core's idle balance and the block runs |
 | python/ | the ripple bench and its phase sweep, the fast clock, the corner runner, the convergence sweep, the transfer, the sampled noise, the linearity measure, the model bench and the results tables |
 | signoff/ | configurations (kenit and core), locked limits and the pending list |
 | crossings/ | configuration of the crossing corners, outside CI |
-| records/ | configuration of the ripple sweep, the fast clock and the sampled noise, outside CI |
+| records/ | configuration of the ripple sweep, the fast clock, the sampled noise and the bias line's start-up, outside CI |
 | tests/ | pytest cases, tests/cases/ (review cases run by make cases), tests/faults/ (planted faults) |
 | doc/ | datasheet and plots, design review, layout, records, run times, design failure notes |
