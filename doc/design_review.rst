@@ -192,10 +192,10 @@ Found in our own runs
      - None yet. Only the extracted core is signed off, and the case has not been reduced to a cause. A signed-off run that stopped this way would be void, not passed.
      - Listed in signoff/pending as schematic_ff_hot.
    * - D8
-     - The null freezes the sink gates' noise, and each window drifts by gm·v·30 µs / Cout: 141 µV rms frozen on the gates at tt and 165 µV rms at ff_cold, so 33 mV and 60 mV rms of drift per window (``make sampled_noise``, doc/sampled_noise.md, schematic .noise at commit 8ab1527). Both windows hold the same sample, so the step keeps none of it, but three times the ff_cold figure is 181 mV against the 200 mV drift row, which the noiseless transient benches do not hold. The largest shares are the p-cascode bias leg's units (xbias.xmn5a and xmn5b, 66 µV each at tt) and the p-cascode bias diode (xrep.xm16, 47 µV).
+     - The null freezes the sink gates' noise, and each window drifts by gm·v·30 µs / Cout: 141 µV rms frozen on the gates at tt and 165 µV rms at ff_cold, so 33 mV and 60 mV rms of drift per window (``make sampled_noise``, schematic .noise at commit 8ab1527). Both windows hold the same sample, so the step keeps none of it, but three times the ff_cold figure is 181 mV against the 200 mV drift row, which the noiseless transient benches do not hold. The largest shares are the p-cascode bias leg's units (xbias.xmn5a and xmn5b, 66 µV each at tt) and the p-cascode bias diode (xrep.xm16, 47 µV).
      - medium
-     - PENDING_D8_FIX
-     - PENDING_D8_RUN
+     - An 8 pF MIM from ibn_pcas to vdd puts the line's pole near 0.6 MHz. The line still settles to 1 mV within 3.8 µs of power-up at ss_cold (bias_startup in records/kenit_records.toml).
+     - ``make sampled_noise`` (doc/sampled_noise.md): 91.8 and 89.4 µV rms, a drift of 21.4 and 32.2 mV rms. chan at tt on the extracted core 298.6 mV; note in doc/failures.
    * - D9
      - The sequencer moves the mirror output from dump to intg at the start of SIG and REF, and back at the start of HOLD1 and HOLD2, on one clock edge, while the plan has each path open one clock before the next one closes. The controls are registered on the same edge, so their buffers can overlap by some tens of ps.
      - low
