@@ -11,7 +11,7 @@ CROSSINGS_OUT ?= build/crossings
 CROSSINGS_JOBS ?= 3
 
 .PHONY: all netlists rtl layout layout_plot chan seq signoff test margins crossings convergence transfer plots cases \
-	flow flow_plot tables ripple_sweep fast_clock sampled_noise model_record model_plots clean
+	flow flow_plot tables ripple_sweep fast_clock sampled_noise model_record model_plots model_convergence clean
 
 all: netlists rtl layout
 
@@ -131,29 +131,27 @@ RECORDS_OUT ?= build/records
 RECORDS_JOBS ?= 3
 export RECORDS_JOBS
 
+# One bench at one corner into RECORDS_OUT/NAME, with its log beside it: $(call sim,CONFIG,BENCH,CORNER,NAME,FLAGS)
+define sim
+mkdir -p $(RECORDS_OUT) && signoff sim $(1) $(2) --corner $(3) --samples 0 $(5) --out $(RECORDS_OUT)/$(4) \
+	>$(RECORDS_OUT)/$(4).log 2>&1 || { tail -20 $(RECORDS_OUT)/$(4).log; exit 1; }
+endef
+
 # Ripple at twelve phases over one period at ff_cold, against a clean run (doc/ripple_sweep.md)
 ripple_sweep: all
-	@mkdir -p $(RECORDS_OUT)
-	signoff sim $(RECORDS) ripple_sweep --corner ff_cold --samples 0 --out $(RECORDS_OUT)/ripple_sweep \
-		>$(RECORDS_OUT)/ripple_sweep.log 2>&1 || { tail -20 $(RECORDS_OUT)/ripple_sweep.log; exit 1; }
+	$(call sim,$(RECORDS),ripple_sweep,ff_cold,ripple_sweep)
 	cat $(RECORDS_OUT)/ripple_sweep.log
 	cp $(RECORDS_OUT)/ripple_sweep/spec/ripple_sweep/ff_cold/ripple_sweep.md doc/ripple_sweep.md
 
 # chan and zero at ss_cold with the sequencer and the clock at 50 MHz (doc/fast_clock.md)
 fast_clock: all
-	@mkdir -p $(RECORDS_OUT)
-	signoff sim $(RECORDS) fast_clock --corner ss_cold --samples 0 --out $(RECORDS_OUT)/fast_clock \
-		>$(RECORDS_OUT)/fast_clock.log 2>&1 || { tail -20 $(RECORDS_OUT)/fast_clock.log; exit 1; }
+	$(call sim,$(RECORDS),fast_clock,ss_cold,fast_clock)
 	cat $(RECORDS_OUT)/fast_clock.log
 	cp $(RECORDS_OUT)/fast_clock/spec/fast_clock/ss_cold/fast_clock.md doc/fast_clock.md
 
 # Noise that the resets sample, .noise of each reset state on the schematic at tt and ff_cold (doc/sampled_noise.md)
 sampled_noise: all
-	@mkdir -p $(RECORDS_OUT)
-	for corner in tt ff_cold; do \
-		signoff sim $(RECORDS) reset_noise --corner $$corner --samples 0 --schematic --out $(RECORDS_OUT)/reset_noise_$$corner \
-			>$(RECORDS_OUT)/reset_noise_$$corner.log 2>&1 || { tail -20 $(RECORDS_OUT)/reset_noise_$$corner.log; exit 1; }; \
-	done
+	for corner in tt ff_cold; do $(call sim,$(RECORDS),reset_noise,$$corner,reset_noise_$$corner,--schematic); done
 	python3 python/sampled_noise.py $(RECORDS_OUT)/reset_noise_tt $(RECORDS_OUT)/reset_noise_ff_cold >$(RECORDS_OUT)/sampled_noise.md
 	cp $(RECORDS_OUT)/sampled_noise.md doc/sampled_noise.md
 	cat doc/sampled_noise.md
@@ -165,11 +163,7 @@ MODEL_RUNS = $(foreach corner,$(MODEL_CORNERS),$(RECORDS_OUT)/model_record_$(cor
 MODEL_TT = $(RECORDS_OUT)/model_tt/spec/model/tt
 
 model_record: all
-	@mkdir -p $(RECORDS_OUT)
-	for corner in $(MODEL_CORNERS); do \
-		signoff sim $(RECORDS) model_record --corner $$corner --samples 0 --out $(RECORDS_OUT)/model_record_$$corner \
-			>$(RECORDS_OUT)/model_record_$$corner.log 2>&1 || { tail -20 $(RECORDS_OUT)/model_record_$$corner.log; exit 1; }; \
-	done
+	for corner in $(MODEL_CORNERS); do $(call sim,$(RECORDS),model_record,$$corner,model_record_$$corner); done
 	python3 python/model_record.py $(MODEL_RUNS) >$(RECORDS_OUT)/model_record.md
 	cp $(RECORDS_OUT)/model_record.md doc/model_record.md
 	cat doc/model_record.md
@@ -177,12 +171,17 @@ model_record: all
 # Transfer and linearity of the model at tt and the record corners (doc/plots/model_*.png, shown in
 # doc/model_record.md). It needs the runs of model_record in RECORDS_OUT.
 model_plots: all
-	@mkdir -p $(RECORDS_OUT)
-	signoff sim signoff/kenit.toml model --corner tt --samples 0 --out $(RECORDS_OUT)/model_tt \
-		>$(RECORDS_OUT)/model_tt.log 2>&1 || { tail -20 $(RECORDS_OUT)/model_tt.log; exit 1; }
+	$(call sim,signoff/kenit.toml,model,tt,model_tt)
 	python3 python/plot_model.py $(MODEL_TT) $(MODEL_RUNS)
 	python3 python/model_record.py --tt $(MODEL_TT) $(MODEL_RUNS) >$(RECORDS_OUT)/model_record.md
 	cp $(RECORDS_OUT)/model_record.md doc/model_record.md
+
+# The model bench's core run with each tolerance one value tighter, at tt and ff_cold (doc/model_convergence.md)
+model_convergence: all
+	for corner in tt ff_cold; do $(call sim,$(RECORDS),model_convergence,$$corner,model_convergence_$$corner); done
+	python3 python/model_convergence.py $(RECORDS_OUT)/model_convergence_tt/spec/model_convergence/tt \
+		$(RECORDS_OUT)/model_convergence_ff_cold/spec/model_convergence/ff_cold >doc/model_convergence.md
+	cat doc/model_convergence.md
 
 clean:
 	rm -rf build
