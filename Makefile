@@ -118,10 +118,11 @@ flow_plot: flow
 	image.quantize(colors=64).save("doc/plots/sequencer_routed.png", optimize=True)'
 
 # Results tables of the README and the datasheet from the values of a whole signoff run, named by RUN
-# (make tables RUN="the CI run of commit abc1234 on 2026-12-24")
+# (make tables RUN="the CI run of commit abc1234 on 2026-12-24"), and optionally the step of a chan run on
+# the core's schematic beside the extracted one (SCHEMATIC=values.csv SCHEMATIC_RUN="...")
 tables:
 	@test -n "$(RUN)" || { echo 'tables: give RUN="the CI run of commit ... on ..."' >&2; exit 1; }
-	python3 python/tables.py --run "$(RUN)"
+	python3 python/tables.py --run "$(RUN)" $(if $(SCHEMATIC),--schematic "$(SCHEMATIC)" --schematic-run "$(SCHEMATIC_RUN)")
 
 # RECORDS OUTSIDE CI
 # Each runs through records/kenit_records.toml into a folder of its own under RECORDS_OUT, and at most

@@ -284,6 +284,26 @@ def mismatch_table(results):
     return lines
 
 
+def step_table(results, schematic, schematic_run):
+    """The step at each corner on the extracted core beside the same bench on the core's schematic."""
+    spec = results.spec["step"]
+    extracted = results.corners("step")
+    drawn = {where.split()[0]: value for where, (value, _) in schematic.get("step", {}).items()}
+    lines = [
+        f"| Step for 150 mV bursts | extracted core (mV) | schematic core (mV), {schematic_run} | extracted against schematic |",
+        "|---|---|---|---|",
+    ]
+    for corner in CORNERS:
+        if corner not in extracted:
+            raise TableError(f"row step has no value at {corner}")
+        value = extracted[corner][0]
+        if corner in drawn:
+            lines.append(f"| {corner} | {number(value)} | {number(drawn[corner])} | {(value / drawn[corner] - 1) * 100:+.1f} % |")
+        else:
+            lines.append(f"| {corner} | {number(value)} | no value | |")
+    return lines
+
+
 def replace_block(text, lines, values_paths, run, where):
     begins = list(BEGIN.finditer(text))
     if len(begins) != 1 or text.count(END) != 1:
@@ -307,6 +327,8 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="Writes the results tables of the README and the datasheet.")
     parser.add_argument("--run", required=True, help='run that made the values, e.g. "the CI run of commit abc1234 on 2026-12-24"')
     parser.add_argument("--root", default=str(ROOT), help="project root")
+    parser.add_argument("--schematic", help="values.csv of a chan run on the core's schematic, for the datasheet's step table")
+    parser.add_argument("--schematic-run", default="", help="the run that made the schematic values")
     parser.add_argument("--values", nargs=2, default=VALUES, metavar=("KENIT_CSV", "CORE_CSV"),
                         help="values.csv of kenit and of core, relative to the root")
     args = parser.parse_args(argv)
@@ -314,8 +336,10 @@ def main(argv=None):
 
     try:
         results = Results(root, [root / path for path in args.values])
-        tables = {"README.md": readme_table(results),
-                  "doc/datasheet.md": datasheet_table(results) + [""] + mismatch_table(results)}
+        datasheet = datasheet_table(results) + [""] + mismatch_table(results)
+        if args.schematic:
+            datasheet += [""] + step_table(results, read_values(args.schematic), args.schematic_run)
+        tables = {"README.md": readme_table(results), "doc/datasheet.md": datasheet}
         updated = {}
         for name in TARGETS:
             path = root / name

@@ -139,3 +139,14 @@ def test_real_configuration_has_the_datasheet_rows():
     specs = {spec["name"] for spec in tables.read_specs(ROOT)}
     for _, rows, mismatch, limit_rows in tables.DATASHEET:
         assert set(rows) | set(limit_rows) | ({mismatch} - {None}) <= specs
+
+
+# SCHEMATIC BESIDE EXTRACTED
+
+def test_step_table_beside_the_schematic(project):
+    assert tables.main(["--run", RUN, "--root", str(project), "--values", str(CASES / "values.csv"),
+                        str(CASES / "core_values.csv"), "--schematic", str(CASES / "schematic_values.csv"),
+                        "--schematic-run", "a schematic run"]) == 0
+    _, datasheet = documents(project)
+    assert row(datasheet, "tt") == ["tt", "298.6", "335.8", "-11.1 %"]
+    assert row(datasheet, "ff_hot") == ["ff_hot", "247.5", "no value", ""]

@@ -82,6 +82,9 @@ These targets run outside CI, and their results are recorded in doc/:
 | `make ripple_sweep` | the ripple at twelve phases over one period at ff_cold, against a clean run | doc/ripple_sweep.md |
 | `make fast_clock` | chan and zero at ss_cold with the sequencer and CLK at 50 MHz | doc/fast_clock.md |
 | `make sampled_noise` | .noise of each reset state at tt and ff_cold, referred to the step | doc/sampled_noise.md |
+| `make model_record`, `make model_plots` | the model against transistors at 50, 100 and 150 mV at ff_cold and ss_hot, and the model's transfer and linearity plots | doc/model_record.md |
+| `make model_convergence` | the model bench's core run with each simulator tolerance tightened, at tt and ff_cold | doc/model_convergence.md |
+| `make seq` | the sequencer's self-checking bench around the model and its reset test, in Icarus | the log |
 
 Layout
 ------
@@ -92,11 +95,13 @@ Layout
 | spice/ | levels splitter, follower, core and kenit |
 | layout/ | Magic Tcl script of the core, and the script that draws its picture |
 | rtl/ | sequencer, and its wrapper for d_cosim |
+| model/ | real-number SystemVerilog model of the channel |
+| tb/ | the model sweep, the sequencer's self-checking bench and its reset test |
 | flow/ | OpenROAD flow configuration, constraints and run script of the sequencer |
 | benches/ | ngspice decks: chan, zero, noise, stab, reset_noise, bias_startup, the core's idle balance and the block runs |
-| python/ | the ripple bench and its phase sweep, the fast clock, the corner runner, the convergence sweep, the transfer, the sampled noise, the linearity measure, the model bench and the results tables |
+| python/ | the ripple bench and its phase sweep, the fast clock, the corner runner, the convergence sweep, the transfer, the sampled noise, the linearity measure, the model bench, its record and convergence, the sequencer bench and the results tables |
 | signoff/ | configurations (kenit and core), locked limits and the pending list |
 | crossings/ | configuration of the crossing corners, outside CI |
-| records/ | configuration of the ripple sweep, the fast clock, the sampled noise and the bias line's start-up, outside CI |
+| records/ | configuration of the ripple sweep, the fast clock, the sampled noise, the bias line's start-up and the model records, outside CI |
 | tests/ | pytest cases, tests/cases/ (review cases run by make cases), tests/faults/ (planted faults) |
 | doc/ | datasheet and plots, design review, layout, records, run times, design failure notes |
