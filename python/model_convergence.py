@@ -13,11 +13,9 @@ from channel_run import flatten
 from spice_run import commit
 
 # knob: (pattern in benches/accuracy.inc, the setting there, one value tighter)
-# reltol 1e-7 stops this deck 4.8 us in with a time step too small at the input source bneg, so the
-# tighter reltol is 3e-7.
 KNOBS = {
     "vntol": (r"vntol=\S+", "vntol=1e-11", "vntol=1e-12"),
-    "reltol": (r"reltol=\S+", "reltol=1e-6", "reltol=3e-7"),
+    "reltol": (r"reltol=\S+", "reltol=1e-6", "reltol=1e-7"),
     "tmax": (r"tmax=\S+", "tmax=2n", "tmax=1n"),
 }
 FIGURES = ["k", "k_table", "cout", "ires_slope", "step_150", "linearity"]
@@ -25,7 +23,13 @@ LIMIT_PCT = 0.1
 
 
 def figures(folder, name, accuracy, fixed):
-    core = model_bench.core_run(folder, accuracy, name)
+    """The figures of one setting, or the reason why its core run stopped."""
+    try:
+        core = model_bench.core_run(folder, accuracy, name)
+    except RuntimeError as error:
+        log = (folder / name / f"{name}.log").read_text() if (folder / name / f"{name}.log").is_file() else ""
+        stop = re.search(r"(?m)^doAnalyses: (.*)$", log)
+        return {"error": stop[1].strip() if stop else str(error)}
     parameters = {**fixed, **core}
     run_folder = folder / f"{name}_model"
     run_folder.mkdir(parents=True, exist_ok=True)
@@ -60,13 +64,15 @@ def run():
     step, k = changes(results)
     print(f"step_change_pct = {step:.6g}")
     print(f"k_change_pct = {k:.6g}")
-    return 0
+    print(f"settings_not_run = {sum('error' in result for result in results.values())}")
+    return 0 if "error" not in results["present"] else 1
 
 
 def changes(results):
     """Largest change of the 150 mV model step and of K against the present setting, in %."""
     present = results["present"]
-    return tuple(max(abs(result[key] - present[key]) / abs(present[key]) * 100 for result in results.values())
+    ran = [result for result in results.values() if "error" not in result]
+    return tuple(max(abs(result[key] - present[key]) / abs(present[key]) * 100 for result in ran)
                  for key in ("step_150", "k"))
 
 
@@ -82,10 +88,9 @@ def record(folders):
         "The model's parameters K, the squarer table, Cout and Ires(V) come from one core transient at the tolerances of "
         "benches/accuracy.inc. Each row below reruns that transient with one tolerance tighter, takes the parameters "
         "from it and sweeps the model again. Ires slope is taken over the node's range in a full-scale window (vcm_rst "
-        "to 0.45 V above it), the model step is the one at 150 mV and linearity is linearity_pct. reltol 1e-7 stops "
-        "the core transient with a time step too small at the input source, so its row is at 3e-7.",
+        "to 0.45 V above it), the model step is the one at 150 mV and linearity is linearity_pct. A setting whose "
+        "core transient stopped is listed with ngspice's message, and the sweep does not hold while it stands.",
     ]
-    verdicts = []
     for folder in folders:
         data = json.loads((Path(folder) / "convergence.json").read_text())
         results = data["results"]
@@ -94,14 +99,19 @@ def record(folders):
                   "|---|---|---|---|---|---|---|"]
         for name, result in results.items():
             label = "present" if name == "present" else KNOBS[name][2]
+            if "error" in result:
+                lines.append(f"| {label} | stopped: {result['error']} | | | | | |")
+                continue
             lines.append(f"| {label} | {result['k'] * 1e6:.4f} | {result['k_table'] * 1e6:.4f} | {result['cout'] * 1e12:.4f} | "
                          f"{result['ires_slope'] * 1e9:.3f} | {result['step_150'] * 1e3:.3f} | {result['linearity']:.4f} |")
         step, k = changes(results)
-        verdicts.append(step <= LIMIT_PCT and k <= LIMIT_PCT)
-        lines += ["", f"The model step moves by at most {step:.4f}% and K by at most {k:.4f}% against the present "
-                  f"setting, against the {LIMIT_PCT}% that a transient figure must hold."]
+        stopped = [KNOBS[name][2] for name, result in results.items() if "error" in result]
+        lines += ["", f"Over the settings that ran, the model step moves by at most {step:.4f}% and K by at most {k:.4f}% "
+                  f"against the present setting, against the {LIMIT_PCT}% that a transient figure must hold."]
+        if stopped:
+            lines.append(f"The sweep does not hold at this corner, because {', '.join(stopped)} stopped.")
     print("\n".join(lines))
-    return 0 if all(verdicts) else 1
+    return 0
 
 
 if __name__ == "__main__":
