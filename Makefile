@@ -11,7 +11,7 @@ CROSSINGS_OUT ?= build/crossings
 CROSSINGS_JOBS ?= 3
 
 .PHONY: all netlists rtl layout layout_plot chan seq signoff test margins crossings convergence transfer plots cases \
-	flow flow_plot tables ripple_sweep fast_clock sampled_noise clean
+	flow flow_plot tables ripple_sweep fast_clock sampled_noise error_budget clean
 
 all: netlists rtl layout
 
@@ -156,6 +156,20 @@ sampled_noise: all
 	done
 	python3 python/sampled_noise.py $(RECORDS_OUT)/reset_noise_tt $(RECORDS_OUT)/reset_noise_ff_cold >doc/sampled_noise.md
 	cat doc/sampled_noise.md
+
+# ERROR BUDGET
+# The model rerun in Icarus from one model bench's parameter file PARAMS, with one effect taken out at a time, beside
+# the figures of a whole signoff run of signoff/kenit.toml (its spec folder CI) and the records (doc/error_budget.md).
+# MODEL_RUN and CI_RUN name the runs behind PARAMS and CI.
+BUDGET_OUT ?= build/error_budget
+BUDGET_JOBS ?= 3
+
+error_budget:
+	@test -n "$(PARAMS)" -a -n "$(MODEL_RUN)" -a -n "$(CI)" -a -n "$(CI_RUN)" || \
+		{ echo 'error_budget: give PARAMS, MODEL_RUN, CI and CI_RUN' >&2; exit 1; }
+	python3 python/error_budget.py $(PARAMS) --model-run "$(MODEL_RUN)" --ci $(CI) --ci-run "$(CI_RUN)" \
+		--out $(BUDGET_OUT) --jobs $(BUDGET_JOBS) --command "make error_budget PARAMS=$(PARAMS) CI=$(CI) BUDGET_OUT=$(BUDGET_OUT)"
+	cat doc/error_budget.md
 
 clean:
 	rm -rf build

@@ -82,6 +82,7 @@ These targets run outside CI, and their results are recorded in doc/:
 | `make ripple_sweep` | the ripple at twelve phases over one period at ff_cold, against a clean run | doc/ripple_sweep.md |
 | `make fast_clock` | chan and zero at ss_cold with the sequencer and CLK at 50 MHz | doc/fast_clock.md |
 | `make sampled_noise` | .noise of each reset state at tt and ff_cold, referred to the step | doc/sampled_noise.md |
+| `make error_budget PARAMS=... MODEL_RUN=... CI=... CI_RUN=...` | the model rerun with one effect taken out at a time, beside the figures of a whole signoff run and the records | doc/error_budget.md |
 
 Layout
 ------
@@ -94,7 +95,7 @@ Layout
 | rtl/ | sequencer, and its wrapper for d_cosim |
 | flow/ | OpenROAD flow configuration, constraints and run script of the sequencer |
 | benches/ | ngspice decks: chan, zero, noise, stab, reset_noise, the core's idle balance and the block runs |
-| python/ | the ripple bench and its phase sweep, the fast clock, the corner runner, the convergence sweep, the transfer, the sampled noise, the linearity measure, the model bench and the results tables |
+| python/ | the ripple bench and its phase sweep, the fast clock, the corner runner, the convergence sweep, the transfer, the sampled noise, the linearity measure, the model bench, the error budget and the results tables |
 | signoff/ | configurations (kenit and core), locked limits and the pending list |
 | crossings/ | configuration of the crossing corners, outside CI |
 | records/ | configuration of the ripple sweep, the fast clock and the sampled noise, outside CI |
