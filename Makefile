@@ -160,14 +160,16 @@ sampled_noise: all
 # ERROR BUDGET
 # The model rerun in Icarus from one model bench's parameter file PARAMS, with one effect taken out at a time, beside
 # the figures of a whole signoff run of signoff/kenit.toml (its spec folder CI) and the records (doc/error_budget.md).
-# MODEL_RUN and CI_RUN name the runs behind PARAMS and CI.
+# MODEL_RUN and CI_RUN name the runs behind PARAMS and CI. They reach the script through the environment, because
+# their text quotes commands in backticks, which the shell would run if make pasted them into the recipe.
 BUDGET_OUT ?= build/error_budget
 BUDGET_JOBS ?= 3
+export MODEL_RUN CI_RUN
 
 error_budget:
-	@test -n "$(PARAMS)" -a -n "$(MODEL_RUN)" -a -n "$(CI)" -a -n "$(CI_RUN)" || \
+	@test -n "$(PARAMS)" -a -n "$$MODEL_RUN" -a -n "$(CI)" -a -n "$$CI_RUN" || \
 		{ echo 'error_budget: give PARAMS, MODEL_RUN, CI and CI_RUN' >&2; exit 1; }
-	python3 python/error_budget.py $(PARAMS) --model-run "$(MODEL_RUN)" --ci $(CI) --ci-run "$(CI_RUN)" \
+	python3 python/error_budget.py $(PARAMS) --model-run "$$MODEL_RUN" --ci $(CI) --ci-run "$$CI_RUN" \
 		--out $(BUDGET_OUT) --jobs $(BUDGET_JOBS) --command "make error_budget PARAMS=$(PARAMS) CI=$(CI) BUDGET_OUT=$(BUDGET_OUT)"
 	cat doc/error_budget.md
 
