@@ -306,12 +306,24 @@ LABELS = {
 }
 
 
+# Linearity rows: the run that holds one effect alone
+ALONE = {
+    "only_residual_slope": "residual bias current Ires(V), its slope at vcm_rst alone",
+    "only_residual": "residual bias current Ires(V) as written, alone",
+    "only_squarer": "squarer table as written, alone",
+    "only_splitter": "splitter gains as written, alone",
+    "only_follower": "follower as written, alone",
+}
+
+
 def percent(part, whole):
     return part / whole * 100
 
 
 def linearity_text(sweep):
     worst, amplitude = signed_linearity(sweep)
+    if abs(worst) < 5e-5:
+        return "below 0.0001% FS"
     return f"{worst:+.4f}% FS at {amplitude * 1000:.0f} mV"
 
 
@@ -422,12 +434,12 @@ def write_document(path, context, sweeps, target, ci, records):
         lines.append(f"| | {LABELS[name]} | {shares[name] * 1000:+.3f} mV ({percent(shares[name], target):+.3f}%) | {model} |")
     lines += [
         f"| | the effects together, beyond the sum of their shares | {together * 1000:+.3f} mV | {model} |",
-        f"| | integration of the model | {remainder * 1000:+.3f} mV | {model} |",
+        f"| | integration of the model | {remainder * 1000:+.1e} mV | {model} |",
         f"| | model against the transistor channel | {context['agreement']} | model and extracted core, model bench |",
         f"| linearity, 0 to 150 mV | all sources in the model | {linearity_text(sweeps['baseline'])} | {model} |",
     ]
-    for name, (_, _, alone) in EFFECTS.items():
-        lines.append(f"| | {LABELS[name]}, alone | {linearity_text(sweeps[alone])} | {model} |")
+    for name, label in ALONE.items():
+        lines.append(f"| | {label} | {linearity_text(sweeps[name])} | {model} |")
     tt = split["tt"]
     worst_start = max(CORNERS, key=lambda corner: abs(split[corner]["start"]))
     worst_drift = max(CORNERS, key=lambda corner: abs(split[corner]["drift"]))
@@ -436,11 +448,11 @@ def write_document(path, context, sweeps, target, ci, records):
         f"| zero-input residual | all sources | {tt['residual']:.3f} mV at tt, at most {split[worst_residual]['residual']:.3f} "
         f"mV ({worst_residual}), at most {max(residual_mc.values()):.3f} mV in {len(residual_mc)} mismatch samples at tt "
         f"and ff_cold | {extracted}, zero |",
-        f"| | reset levels of the two windows | {tt['start']:+.3f} mV at tt, {split[worst_start]['start']:+.3f} mV at "
+        f"| | reset levels, signal window less reference window | {tt['start']:+.3f} mV at tt, {split[worst_start]['start']:+.3f} mV at "
         f"{worst_start} | {extracted}, zero |",
         f"| | of which vcm_rst at the two releases | {tt['vcm']:+.3f} mV at tt, {split[worst_start]['vcm']:+.3f} mV at "
         f"{worst_start} | {extracted}, zero |",
-        f"| | drift of the two windows | {tt['drift']:+.3f} mV at tt, {split[worst_drift]['drift']:+.3f} mV at "
+        f"| | drift, signal window less reference window | {tt['drift']:+.3f} mV at tt, {split[worst_drift]['drift']:+.3f} mV at "
         f"{worst_drift} | {extracted}, zero |",
         f"| sampled noise on the 150 mV step | Cout samples and the pair gates' frozen difference | {sampled_tt:.1f} uV rms "
         f"({percent(sampled_tt * 1e-3, typical):.3f}%) at tt, {sampled_ff_cold:.1f} uV rms at ff_cold | schematic, .noise "
@@ -459,6 +471,19 @@ def write_document(path, context, sweeps, target, ci, records):
     lines.append(f"| step under mismatch | {len(mismatch)} fixed-seed samples at ff_cold | {min(mismatch):.1f} to "
                      f"{max(mismatch):.1f} mV, sigma {sigma:.2f} mV ({percent(sigma, nominal):.2f}% of {nominal:.1f} mV) | "
                      f"{extracted}, chan samples of headroom_mc |")
+    largest = max(EFFECTS, key=lambda name: abs(shares[name]))
+    bends = sorted(ALONE, key=lambda name: -abs(signed_linearity(sweeps[name])[0]))[:2]
+    first, second = (signed_linearity(sweeps[name])[0] for name in bends)
+    lines += [
+        "",
+        f"The largest share of the step error is the {LABELS[largest]}, {shares[largest] * 1000:+.2f} mV of "
+        f"{total * 1000:+.2f} mV."
+        + (" It scales the step and does not bend the transfer." if largest == "residual_slope" else "")
+        + " The largest linearity figures alone "
+        f"are those of the {ALONE[bends[0]].replace(', alone', '').replace(' alone', '')} ({first:+.4f}% FS) and the "
+        f"{ALONE[bends[1]].replace(', alone', '').replace(' alone', '')} ({second:+.4f}% FS)"
+        + (", which bend the transfer in opposite directions and partly cancel in the baseline." if first * second < 0 else "."),
+    ]
     lines += [
         "",
         "## Not split",
