@@ -11,7 +11,7 @@ CROSSINGS_OUT ?= build/crossings
 CROSSINGS_JOBS ?= 3
 
 .PHONY: all netlists rtl layout layout_plot chan seq signoff test margins crossings convergence transfer plots cases \
-	flow flow_plot tables ripple_sweep fast_clock sampled_noise model_record model_plots model_convergence clean
+	flow flow_plot tables ripple_sweep fast_clock sampled_noise model_record model_plots model_convergence error_budget clean
 
 all: netlists rtl layout
 
@@ -183,6 +183,22 @@ model_convergence: all
 	python3 python/model_convergence.py $(RECORDS_OUT)/model_convergence_tt/spec/model_convergence/tt \
 		$(RECORDS_OUT)/model_convergence_ff_cold/spec/model_convergence/ff_cold >doc/model_convergence.md
 	cat doc/model_convergence.md
+
+# ERROR BUDGET
+# The model rerun in Icarus from one model bench's parameter file PARAMS, with one effect taken out at a time, beside
+# the figures of a whole signoff run of signoff/kenit.toml (its spec folder CI) and the records (doc/error_budget.md).
+# MODEL_RUN and CI_RUN name the runs behind PARAMS and CI. They reach the script through the environment, because
+# their text quotes commands in backticks, which the shell would run if make pasted them into the recipe.
+BUDGET_OUT ?= build/error_budget
+BUDGET_JOBS ?= 3
+export MODEL_RUN CI_RUN
+
+error_budget:
+	@test -n "$(PARAMS)" -a -n "$$MODEL_RUN" -a -n "$(CI)" -a -n "$$CI_RUN" || \
+		{ echo 'error_budget: give PARAMS, MODEL_RUN, CI and CI_RUN' >&2; exit 1; }
+	python3 python/error_budget.py $(PARAMS) --model-run "$$MODEL_RUN" --ci $(CI) --ci-run "$$CI_RUN" \
+		--out $(BUDGET_OUT) --jobs $(BUDGET_JOBS) --command "make error_budget PARAMS=$(PARAMS) CI=$(CI) BUDGET_OUT=$(BUDGET_OUT)"
+	cat doc/error_budget.md
 
 clean:
 	rm -rf build

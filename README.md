@@ -85,6 +85,7 @@ These targets run outside CI, and their results are recorded in doc/:
 | `make model_record`, `make model_plots` | the model against transistors at 50, 100 and 150 mV at ff_cold and ss_hot, and the model's transfer and linearity plots | doc/model_record.md |
 | `make model_convergence` | the model bench's core run with each simulator tolerance tightened, at tt and ff_cold | doc/model_convergence.md |
 | `make seq` | the sequencer's self-checking bench around the model and its reset test, in Icarus | the log |
+| `make error_budget PARAMS=... MODEL_RUN=... CI=... CI_RUN=...` | the model rerun with one effect taken out at a time, beside the figures of a whole signoff run and the records | doc/error_budget.md |
 
 Layout
 ------
@@ -99,7 +100,7 @@ Layout
 | tb/ | the model sweep, the sequencer's self-checking bench and its reset test |
 | flow/ | OpenROAD flow configuration, constraints and run script of the sequencer |
 | benches/ | ngspice decks: chan, zero, noise, stab, reset_noise, bias_startup, the core's idle balance and the block runs |
-| python/ | the ripple bench and its phase sweep, the fast clock, the corner runner, the convergence sweep, the transfer, the sampled noise, the linearity measure, the model bench, its record and convergence, the sequencer bench and the results tables |
+| python/ | the ripple bench and its phase sweep, the fast clock, the corner runner, the convergence sweep, the transfer, the sampled noise, the linearity measure, the model bench, its record and convergence, the sequencer bench, the error budget and the results tables |
 | signoff/ | configurations (kenit and core), locked limits and the pending list |
 | crossings/ | configuration of the crossing corners, outside CI |
 | records/ | configuration of the ripple sweep, the fast clock, the sampled noise, the bias line's start-up and the model records, outside CI |
