@@ -20,8 +20,11 @@ module kenit_analog #(
     real sq_vd[];                 // squarer differential axis, vd = (vpos - vneg)/2 at the Cc plates
     real sq_vc[];                 // squarer common-mode axis, vc = (vpos + vneg)/2
     real sq_i[];                  // current into the integrating node, row vc, column vd
-    real residual_v[], residual_i[];
-    real follower_in[], follower_out[];
+    // Ires against vint, and the follower's output against its input, kept as two piecewise-linear lines
+    // in one store, each from line_first to line_last
+    localparam int RESIDUAL = 0, FOLLOWER = 1;
+    real line_x[], line_y[];
+    int line_first[2], line_last[2], line_cell[2];
     real table_origin;            // T(0, 0), the current that the null takes away
 
     real vpos, vneg, vd, vc, isq, ires;
@@ -95,7 +98,7 @@ module kenit_analog #(
         string key;
         int i, n, m;
         real value;
-        real xs[], ys[];
+        int which;
         string given[$];
         string keys[10];
 
@@ -142,22 +145,20 @@ module kenit_analog #(
                     sq_i[i] = value;
                 end
             end else if (key == "residual" || key == "follower") begin
+                which = key == "residual" ? RESIDUAL : FOLLOWER;
                 next_count(key, n);
-                xs = new[n];
-                ys = new[n];
+                m = line_x.size();
+                line_x = new[m + n](line_x);
+                line_y = new[m + n](line_y);
                 for (i = 0; i < n; i++) begin
                     next_number({"a ", key, " abscissa"}, value);
-                    xs[i] = value;
+                    line_x[m + i] = value;
                     next_number({"a ", key, " value"}, value);
-                    ys[i] = value;
+                    line_y[m + i] = value;
                 end
-                if (key == "residual") begin
-                    residual_v = xs;
-                    residual_i = ys;
-                end else begin
-                    follower_in = xs;
-                    follower_out = ys;
-                end
+                line_first[which] = m;
+                line_last[which] = m + n - 1;
+                line_cell[which] = m;
             end else begin
                 $fatal(1, "kenit_analog: %s: unknown key '%s'", path, key);
             end
@@ -178,7 +179,7 @@ module kenit_analog #(
     // Every input moves by much less than a segment in one step, so each search starts from the segment
     // found last. The axes are not passed as arguments, because Icarus copies a dynamic array at every call.
     // A point outside an axis takes the end segment and is clamped.
-    int vd_cell = 0, vc_cell = 0, residual_cell = 0, follower_cell = 0;
+    int vd_cell = 0, vc_cell = 0;
 
     function real clamp_fraction(input real f);
         return f < 0.0 ? 0.0 : f > 1.0 ? 1.0 : f;
@@ -218,26 +219,23 @@ module kenit_analog #(
         return (1.0 - w) * squarer_row(j, i, t) + w * squarer_row(j + 1, i, t);
     endfunction
 
-    function real residual(input real v);
+    function real line(input int which, input real v);
         int i;
         real f;
-        i = residual_cell;
-        while (i > 0 && v < residual_v[i]) i--;
-        while (i < residual_v.size() - 2 && v >= residual_v[i+1]) i++;
-        residual_cell = i;
-        f = clamp_fraction((v - residual_v[i]) / (residual_v[i+1] - residual_v[i]));
-        return residual_i[i] + f * (residual_i[i+1] - residual_i[i]);
+        i = line_cell[which];
+        while (i > line_first[which] && v < line_x[i]) i--;
+        while (i < line_last[which] - 1 && v >= line_x[i+1]) i++;
+        line_cell[which] = i;
+        f = clamp_fraction((v - line_x[i]) / (line_x[i+1] - line_x[i]));
+        return line_y[i] + f * (line_y[i+1] - line_y[i]);
+    endfunction
+
+    function real residual(input real v);
+        return line(RESIDUAL, v);
     endfunction
 
     function real follower(input real v);
-        int i;
-        real f;
-        i = follower_cell;
-        while (i > 0 && v < follower_in[i]) i--;
-        while (i < follower_in.size() - 2 && v >= follower_in[i+1]) i++;
-        follower_cell = i;
-        f = clamp_fraction((v - follower_in[i]) / (follower_in[i+1] - follower_in[i]));
-        return follower_out[i] + f * (follower_out[i+1] - follower_out[i]);
+        return line(FOLLOWER, v);
     endfunction
 
     // TABLE CHECKS AND THE ORIGIN
@@ -248,8 +246,11 @@ module kenit_analog #(
         zero = n / 2;
         check_increasing("squarer vd", sq_vd);
         check_increasing("squarer vc", sq_vc);
-        check_increasing("residual", residual_v);
-        check_increasing("follower", follower_in);
+        foreach (line_first[which])
+            for (int i = line_first[which] + 1; i <= line_last[which]; i++)
+                if (!(line_x[i] > line_x[i-1]))
+                    $fatal(1, "kenit_analog: %s: %s axis does not increase at point %0d", path,
+                           which == RESIDUAL ? "residual" : "follower", i - line_first[which]);
         if (n % 2 == 0 || sq_vd[zero] != 0.0)
             $fatal(1, "kenit_analog: %s: the squarer's vd axis does not have 0 at its centre", path);
         h = sq_vd[1] - sq_vd[0];
