@@ -1,7 +1,7 @@
 # The first model misread the squarer table
 
 ## What was seen
-The first model interpolated the squarer's DC table bilinearly on a vpos × vneg grid. On a table that is an exact square law at its nodes, its 150 mV step came out above the closed form K·g²·∫vin²dt/Cout by up to K·h²/4·30 us/Cout for a grid step h, about 21% at full scale on a 50 mV grid (the sequencer bench's own bound, commit c9a0c39), and small amplitudes, which never leave the first grid cell, were misstated by a larger factor.
+The first model interpolated the squarer's DC table bilinearly on a vpos × vneg grid. On a table that is an exact square law at its nodes, its 150 mV step came out above the closed form K·g²·∫vin²dt/Cout. The sequencer bench of commit c9a0c39 allowed for up to K·h²/4·30 us/Cout for a grid step h (100 mV on its 50 mV grid), and the model read 63 mV (21%) high at 150 mV. Small amplitudes, which never leave the first grid cells, were misstated by a larger factor.
 
 ## Cause
 The echo drives the two gates in antiphase, so the model walks the table along its differential diagonal. Bilinear interpolation there follows the chord between two nodes of the parabola, which lies above it by up to k·h²/4 in every cell, and the error does not shrink with the signal.
