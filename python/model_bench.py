@@ -196,6 +196,16 @@ def write_parameters(path, corner, parameters):
     path.write_text("\n".join(lines) + "\n")
 
 
+def residual_at(residual, voltage):
+    """Ires and its slope at one node voltage, from the two table points around it."""
+    points = sorted(residual)
+    for (low, low_current), (high, high_current) in zip(points, points[1:]):
+        if low <= voltage <= high:
+            slope = (high_current - low_current) / (high - low)
+            return low_current + slope * (voltage - low), slope
+    raise RuntimeError(f"the residual table does not reach {voltage:.3f} V")
+
+
 def model_steps(folder, parameters):
     """The model's step at each amplitude, in volts, from the sweep testbench in Icarus."""
     binary = folder / "model_sweep.vvp"
@@ -235,6 +245,9 @@ def main():
     for amplitude, step in zip(AMPLITUDES, steps):
         print(f"model_step_{round(amplitude * 1000):03d}mv = {step * 1000:.6g}")
     print(f"k_ua_per_v2 = {parameters['k'] * 1e6:.6g}")
+    ires, slope = residual_at(parameters["residual"], parameters["vcm"])
+    print(f"ires_vcm_na = {ires * 1e9:.6g}")
+    print(f"ires_slope_na_per_v = {slope * 1e9:.6g}")
     print(f"cout_pf = {parameters['cout'] * 1e12:.6g}")
     print(f"gain_pos = {parameters['gain_pos']:.6g}")
     print(f"gain_neg = {parameters['gain_neg']:.6g}")
