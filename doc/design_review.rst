@@ -34,7 +34,7 @@ First review
      - RST2 was not the same reset as RST1.
      - high
      - Cout is reset from its own buffer vcm_rst, which the splitter and VB never see. Phase lengths are set in time. The buffer's input filter is 0.3 µs so the kick of each reset is gone within the 2 µs reset, and the benches start after the power-up transient has settled.
-     - chan and zero print vcm_rst at both releases: at most 23 µV apart (chan, ss_cold), 1 µV at tt. ``make fast_clock`` (doc/fast_clock.md, extracted core at ss_cold with the sequencer and CLK at 50 MHz): vcm_rst 41.8 µV apart in chan and 38.4 µV in zero, step 355.1 mV against 355.0 mV at 10 MHz, residual 0.114 mV.
+     - chan and zero print vcm_rst at both releases. In the CI run of commit 21c3c64 they are 124 µV apart at tt, 44 µV at ss_cold, 101 µV at ff_cold, 96 µV at ss_hot and 299 µV at ff_hot, above the plan's 50 µV; the cause is not traced yet and it is listed in signoff/pending (vcm_rst_releases). The residual row holds at 0.25 mV at most over the corners against 4 mV. ``make fast_clock`` (doc/fast_clock.md, extracted core at ss_cold with the sequencer and CLK at 50 MHz): vcm_rst 41.8 µV apart in chan and 38.4 µV in zero, step 355.1 mV against 355.0 mV at 10 MHz, residual 0.114 mV.
    * - R5
      - Per-window resets sample kT/C and VDD ripple.
      - high
@@ -49,7 +49,7 @@ First review
      - The model had no coupling gain and could not show the nonlinear terms.
      - high
      - The model takes K from a core transient, Ires(V) as a table, the follower's transfer and a squarer table.
-     - model bench (CI, every corner): block runs on the extracted core, the model swept over 16 amplitudes in Icarus and one transistor chan at 150 mV. Outside CI at commit 17975d9 (``signoff sim signoff/kenit.toml model --corner C --samples 0``): agreement 0.010% at tt, 0.35% at ss_cold and 0.19% at ff_cold; linearity 0.040%, 0.15% and 0.20%. The fault tests/faults/pcas_leg_width.patch moves the cascode bias so that Ires(V) falls away at the top of the node's range, and gives 2.65% at ff_cold against the 1.5% row.
+     - model bench (CI, every corner): block runs on the extracted core, the model swept over 16 amplitudes in Icarus and one transistor chan at 150 mV. CI run of commit 21c3c64: agreement at most 0.37% (ss_cold), 0.023% at tt; linearity at most 0.197% of full scale (ff_cold), 0.040% at tt. ``make model_record`` (doc/model_record.md) adds 50 and 100 mV at ff_cold and ss_hot: within 0.62%. The fault tests/faults/pcas_leg_width.patch moves the cascode bias so that Ires(V) falls away at the top of the node's range, and gives 2.65% at ff_cold against the 1.5% row (faults check of the same CI run passed).
    * - R8
      - The ripple budget aimed at a term that cancels.
      - medium
