@@ -63,6 +63,8 @@ signoff: all
 
 test: all
 	python3 -m pytest -q tests
+	@echo "== signoff/pending: figures not met and cases still open"
+	@cat signoff/pending
 	$(MAKE) signoff
 
 # Core coupling gain and operating margins of the core and the OTAs at tt and the three 1.62 V corners (recorded in doc/)

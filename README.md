@@ -60,7 +60,7 @@ Every row of the specification is met in that run. Figures of the plan that are 
 Use
 ---
 
-The build needs ngspice, xschem, Magic, Icarus Verilog, OpenROAD-flow-scripts with OpenROAD and Yosys (in $FLOW_HOME) and Python 3 with pytest, and the sign-off command `signoff`, which the project needs and does not contain. Only a last line of SIGNOFF PASS from `signoff run` is signed off; SIGNOFF OPEN means that every failing item is on the pending list. The last CI run (commit 21c3c64) ended with the line `SIGNOFF PASS kenit: 2 passed; not applicable: lock, logic, liberty, arcs, reference, rebuilt, goals`, after `SIGNOFF PASS core: 5 passed; not applicable: lock, lef, rebuilt, goals`.
+The build needs ngspice, xschem, Magic, Icarus Verilog, OpenROAD-flow-scripts with OpenROAD and Yosys (in $FLOW_HOME) and Python 3 with pytest, and the sign-off command `signoff`, which the project needs and does not contain. Only a last line of SIGNOFF PASS from `signoff run` is signed off; SIGNOFF OPEN means that every failing item is on the pending list. The CI runs of commits 21c3c64 and 86d868d each ended with the line `SIGNOFF PASS kenit: 2 passed; not applicable: lock, logic, liberty, arcs, reference, rebuilt, goals`, after `SIGNOFF PASS core: 5 passed; not applicable: lock, lef, rebuilt, goals`.
 
 Run the channel at the typical corner, printing the step:
 
@@ -68,7 +68,7 @@ Run the channel at the typical corner, printing the step:
 make chan
 ```
 
-Run the tests (the measure tests, then `signoff run` on each configuration in signoff/):
+Run the tests (the measure tests, then the pending list, then `signoff run` on each configuration in signoff/):
 
 ```
 make test

@@ -27,5 +27,6 @@ The 2 CPU minutes set for one chan transient at tt are met on the schematic and 
 | commit aa5e4c7 | extracted | 34.0 min (spec group 1882 s) | SIGNOFF PASS for core.toml and SIGNOFF OPEN for kenit.toml, exit 0 |
 | commit c9a0067, the same circuits and benches | extracted | 31.4 min (spec group 1746 s) | the same verdicts and figures, exit 0 |
 | commit 21c3c64, with the model bench, the sequencer's bench and flow, and three faults | extracted | 48.7 min (spec group 2283 s, faults 620 s) | SIGNOFF PASS for core.toml and kenit.toml, exit 0 |
+| commit 86d868d, documents changed only | extracted | 46.0 min (spec group 2154 s, faults 585 s) | the same verdicts, exit 0 |
 
 The whole run takes longer than the 30 minutes aimed at. In the run of commit 21c3c64 the model bench runs one chan and the block runs at each corner, and the linearity fault reruns it at every corner. About 100 channel transients (chan 25, zero 45, ripple 25 and the fault's five reruns of zero) at 94 to 880 s each share the 8 cores (chan 115 to 606 s, zero 94 to 477 s, ripple 586 to 880 s in the CI run of commit aa5e4c7), and they are most of it. The miss is listed in signoff/pending as ci_time.
