@@ -4,7 +4,7 @@ import re
 import subprocess
 
 # Any of these in a log fails the run, whatever ngspice's exit code says.
-FAILURE = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small", re.I | re.M)
+FAILURE = re.compile(r"^\s*(error|fatal)|simulation\(s\) aborted|timestep too small", re.I | re.M)
 
 
 def ngspice(folder, name, text, timeout=3600):
