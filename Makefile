@@ -10,7 +10,7 @@ CROSSING_BENCHES := chan zero stab noise
 CROSSINGS_OUT ?= build/crossings
 CROSSINGS_JOBS ?= 3
 
-.PHONY: all netlists rtl layout layout_plot chan seq signoff test margins crossings convergence transfer plots cases \
+.PHONY: all netlists rtl layout layout_plot chan seq signoff test margins crossings convergence transfer plots cases convergence_zero \
 	flow flow_plot tables ripple_sweep fast_clock sampled_noise model_record model_plots model_convergence error_budget clean
 
 all: netlists rtl layout
@@ -82,10 +82,15 @@ crossings: all
 	>$(CROSSINGS_OUT)/$$0_$$1.log 2>&1; status=$$?; echo "$$0 $$1 exit $$status"; exit $$status'; \
 	status=$$?; grep -h '^row ' $(CROSSINGS_OUT)/*.log; exit $$status
 
-# Convergence sweep of chan at tt and ff_cold (doc/convergence.md, generated); run folders in KENIT_RUNS, by default build/runs
+# Convergence sweeps at tt and ff_cold, of chan (doc/convergence.md) and of the zero-input runs (doc/convergence_zero.md),
+# both generated; run folders in KENIT_RUNS, by default build/runs
 convergence: all
-	python3 python/convergence.py
+	python3 python/convergence.py chan
 	cp build/convergence.md doc/convergence.md
+
+convergence_zero: all
+	python3 python/convergence.py zero
+	cp build/convergence_zero.md doc/convergence_zero.md
 
 # Step against burst amplitude at tt and ff_cold at the setting that doc/convergence.md chose, fitted through the origin
 # (doc/transfer.md, generated)

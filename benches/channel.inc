@@ -37,5 +37,9 @@ bburst vin_src 0 v = (time >= tsig && time < tsig + 30u) ?
 rsrc vin_src vin 1k
 
 * DUT with the 2 pF ADC sampling load
-xdut vdd 0 ibias vin vout clk rst_n start hold ref done kenit
+* The channel is taken one level below kenit so that the meter can join the dump node to the
+* follower output. It reads the mirror minus sink current that the dump path carries, the figure
+* that the null sets to zero.
+xdut vdd 0 ibias vin vout clk rst_n start hold ref done vdump kenit_channel
+vdump_meter vout vdump 0
 xadc vout 0 sky130_fd_pr__cap_mim_m3_1 W=31.6 L=31.6 MF=1 m=1

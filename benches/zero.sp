@@ -1,7 +1,7 @@
 * kenit zero: whole channel with no echo, both windows idle
 .include benches/channel.inc
 .param amp=0
-.include benches/accuracy.inc
+.include benches/accuracy_zero.inc
 .save v(vout)
 .tran 2n {tstop} 0 {tmax}
 

@@ -1,29 +1,53 @@
-"""Convergence sweep of the chan bench over vntol, reltol and the maximum step, at tt and ff_cold."""
+"""Convergence sweep of a channel bench (chan, or zero for the zero-input benches) over vntol, reltol and the maximum
+step, at tt and ff_cold."""
 
 import concurrent.futures
 import os
 import re
 import shutil
 import subprocess
+import sys
 import threading
 from pathlib import Path
+
+from spice_run import commit
 
 ROOT = Path(__file__).resolve().parent.parent
 RUNS = Path(os.environ.get("KENIT_RUNS", ROOT / "build" / "runs"))
 CORNERS = ("tt", "ff_cold")
 PROCESSES = 3
-TOLERANCE_PCT = 0.1
 SEARCH_LIMIT = 8  # combinations that may be tried after the one-knob sweep
 
 # each knob from loosest to tightest
 LADDERS = {
     "vntol": ("1e-8", "1e-9", "1e-10", "1e-11", "1e-12", "1e-13", "1e-14"),
     "reltol": ("1e-4", "1e-5", "1e-6", "1e-7", "1e-8"),
-    "tmax": ("5n", "2n", "1n", "0.5n", "0.25n", "0.125n"),
+    "tmax": ("20n", "10n", "5n", "2n", "1n", "0.5n", "0.25n", "0.125n"),
 }
 # values looser and tighter than the present one in the one-knob sweep
 SPAN = {"vntol": (1, 2), "reltol": (1, 1), "tmax": (1, 2)}
-FIGURES = ("step_mv", "drift_mv", "vint_margin_mv")
+
+# BENCHES
+# What a setting must hold against the next tighter value of each knob: a change of the step in percent for
+# chan, and changes in mV of the residual (the signed step) and the drift for the zero-input benches.
+BENCHES = {
+    "chan": {"include": "benches/accuracy.inc", "figures": ("step_mv", "drift_mv", "vint_margin_mv"),
+             "limits": {"step_mv": ("%", 0.1)}, "burst": "150 mV bursts", "record": "convergence"},
+    "zero": {"include": "benches/accuracy_zero.inc", "figures": ("step_mv", "drift_mv"),
+             "limits": {"step_mv": ("mV", 0.04), "drift_mv": ("mV", 2.0)}, "burst": "no echo",
+             "record": "convergence_zero"},
+}
+BENCH = "chan"
+SPEC = BENCHES[BENCH]
+FIGURES = SPEC["figures"]
+
+
+def select(bench):
+    """The bench that the sweep runs, with run folders of its own under RUNS."""
+    global BENCH, SPEC, FIGURES, RUNS
+    if bench not in BENCHES:
+        sys.exit(f"convergence: no bench {bench}; give one of {', '.join(BENCHES)}")
+    BENCH, SPEC, FIGURES, RUNS = bench, BENCHES[bench], BENCHES[bench]["figures"], RUNS / bench
 FAILURE = re.compile(r"(?im)^.*(\berror\b\s*:|^\s*error\b|^\s*fatal\b|simulation\(s\) aborted"
                      r"|timestep too small|time reversal).*$")
 OPTIONS_LINE = re.compile(r"(?m)^\.options method=gear .*$")
@@ -98,17 +122,17 @@ def watch(process):
 
 
 def generate(corner):
-    """signoff's own run folder of chan at a corner, which is also the run of the present setting."""
+    """signoff's own run folder of the bench at a corner, which is also the run of the present setting."""
     out = RUNS / f"signoff-{corner}"
     with slots:
         log = (RUNS / f"signoff-{corner}.log").open("w")
-        process = subprocess.Popen(["signoff", "sim", "signoff/kenit.toml", "chan", "--corner", corner, "--samples", "0",
+        process = subprocess.Popen(["signoff", "sim", "signoff/kenit.toml", BENCH, "--corner", corner, "--samples", "0",
                                     "-j", "1", "--out", str(out)], cwd=ROOT, stdout=log, stderr=subprocess.STDOUT)
         shared = watch(process)
         log.close()
-    folder = out / "spec" / "chan" / corner
+    folder = out / "spec" / BENCH / corner
     if not (folder / "run.log").exists():
-        raise RuntimeError(f"signoff sim of chan at {corner} left no run; see {RUNS / f'signoff-{corner}.log'}")
+        raise RuntimeError(f"signoff sim of {BENCH} at {corner} left no run; see {RUNS / f'signoff-{corner}.log'}")
     result = read_log((folder / "run.log").read_text())
     result.update(folder=folder, shared=shared, init=out / "spice" / ".spiceinit")
     return result
@@ -118,12 +142,12 @@ def present_setting(deck):
     options = OPTIONS_LINE.findall(deck)
     tmax = re.findall(r"(?m)^\.param tmax=(\S+)$", deck)
     if len(options) != 1 or len(tmax) != 1:
-        raise RuntimeError("the run deck has no single .options line and .param tmax of benches/accuracy.inc")
+        raise RuntimeError(f"the run deck has no single .options line and .param tmax of {SPEC['include']}")
     values = dict(re.findall(r"(\w+)=(\S+)", options[0]))
     setting = {"vntol": values["vntol"], "reltol": values["reltol"], "tmax": tmax[0]}
     for knob, value in setting.items():
         if value not in LADDERS[knob]:
-            raise RuntimeError(f"{knob} {value} of benches/accuracy.inc is not on the sweep's ladder")
+            raise RuntimeError(f"{knob} {value} of {SPEC['include']} is not on the sweep's ladder")
     return setting
 
 
@@ -146,7 +170,7 @@ def edit(deck, setting, amp=None):
 
 
 def simulate(base_run, name, setting, amp=None):
-    """One chan run in a copy of signoff's run folder, with ngspice's own start-up file."""
+    """One run in a copy of signoff's run folder, with ngspice's own start-up file."""
     folder = RUNS / name
     shutil.rmtree(folder, ignore_errors=True)
     source = base_run["folder"]
@@ -208,27 +232,35 @@ class Sweep:
             return base_run
         return simulate(base_run, folder_name(corner, setting, self.base), setting)
 
-    def step(self, corner, setting):
+    def figure(self, corner, setting, name):
         result = self.runs.get((corner, key(setting)))
-        return result["figures"]["step_mv"] if usable(result) else None
+        return result["figures"][name] if usable(result) else None
 
-    def change_pct(self, corner, setting, knob):
-        """Change of the step against the next tighter value of one knob, in percent."""
+    def change(self, corner, setting, knob, name):
+        """Change of one figure against the next tighter value of one knob, in the unit of its limit."""
         neighbour = tighter(setting, knob)
         if neighbour is None:
             return None
-        step, reference = self.step(corner, setting), self.step(corner, neighbour)
-        if step is None or reference is None:
+        value, reference = self.figure(corner, setting, name), self.figure(corner, neighbour, name)
+        if value is None or reference is None:
             return None
-        return (step - reference) / reference * 100
+        unit, _ = SPEC["limits"][name]
+        return (value - reference) / reference * 100 if unit == "%" else value - reference
 
-    def worst_change(self, setting, knob):
-        """Largest change of the step over the corners when one knob is tightened, or None if a run failed."""
-        changes = [self.change_pct(corner, setting, knob) for corner in CORNERS]
-        return None if None in changes else max(abs(change) for change in changes)
+    def worst_share(self, setting, knob):
+        """Largest change over the corners and judged figures when one knob is tightened, as a share of its limit,
+        or None if a run failed."""
+        shares = []
+        for name, (_, limit) in SPEC["limits"].items():
+            for corner in CORNERS:
+                change = self.change(corner, setting, knob, name)
+                if change is None:
+                    return None
+                shares.append(abs(change) / limit)
+        return max(shares)
 
     def holds(self, setting):
-        return all(self.worst_change(setting, knob) is not None and self.worst_change(setting, knob) < TOLERANCE_PCT
+        return all(self.worst_share(setting, knob) is not None and self.worst_share(setting, knob) < 1
                    for knob in LADDERS)
 
     def grid(self):
@@ -243,7 +275,7 @@ class Sweep:
         self.run([{**self.base, knob: value} for knob, values in self.grid().items() for value in values])
 
     def choose(self):
-        """From the present setting, tighten the knob that moves the step most until the setting holds."""
+        """From the present setting, tighten the knob that moves a judged figure most until the setting holds."""
         candidate = self.base
         for _ in range(SEARCH_LIMIT):
             neighbours = [tighter(candidate, knob) for knob in LADDERS]
@@ -253,7 +285,7 @@ class Sweep:
             self.candidates.append(candidate)
             if self.holds(candidate):
                 return candidate
-            changes = {knob: self.worst_change(candidate, knob) for knob in LADDERS}
+            changes = {knob: self.worst_share(candidate, knob) for knob in LADDERS}
             if None in changes.values():
                 return None
             candidate = tighter(candidate, max(changes, key=changes.get))
@@ -268,22 +300,31 @@ def number(value, digits=4):
 
 def cells(result):
     figures = result["figures"]
-    return [number(figures.get("step_mv"), 7), number(figures.get("drift_mv")), number(figures.get("vint_margin_mv")),
-            number(result["cpu"], 3), str(max(result["shared"] - 1, 0))]
+    return [number(figures.get(name), 7 if name == "step_mv" else 4) for name in FIGURES] + [
+        number(result["cpu"], 3), str(max(result["shared"] - 1, 0))]
 
 
 def change_cell(sweep, corner, setting, knob, result):
-    change = sweep.change_pct(corner, setting, knob)
-    text = f"{change:+.3f}" if change is not None else ""
+    texts = []
+    for name, (unit, _) in SPEC["limits"].items():
+        change = sweep.change(corner, setting, knob, name)
+        if change is not None:
+            texts.append(f"{change:+.3f}" if unit == "%" else f"{change:+.4f}")
+    text = " / ".join(texts)
     if result["errors"]:
         text += " error: " + "; ".join(result["errors"])
     return text
 
 
+def change_heading():
+    return " / ".join(f"{name} {unit}" for name, (unit, _) in SPEC["limits"].items())
+
+
 def table(sweep, corner):
     base = sweep.base
-    lines = ["| knob | value | step_mv | drift_mv | vint_margin_mv | CPU s | other ngspice runs "
-             "| change against the next tighter value, % |", "|---|---|---|---|---|---|---|---|"]
+    lines = ["| knob | value | " + " | ".join(FIGURES) + " | CPU s | other ngspice runs "
+             f"| change against the next tighter value ({change_heading()}) |",
+             "|---|---|" + "---|" * (len(FIGURES) + 3)]
     for knob, ladder in LADDERS.items():
         for value in ladder:
             setting = {**base, knob: value}
@@ -302,8 +343,8 @@ def one_knob_keys(sweep):
 
 def combination_table(sweep):
     extra = [entry for entry in dict.fromkeys(entry for _, entry in sweep.runs) if entry not in one_knob_keys(sweep)]
-    lines = ["| setting | corner | step_mv | drift_mv | vint_margin_mv | CPU s | other ngspice runs |",
-             "|---|---|---|---|---|---|---|"]
+    lines = ["| setting | corner | " + " | ".join(FIGURES) + " | CPU s | other ngspice runs |",
+             "|---|---|" + "---|" * (len(FIGURES) + 2)]
     for entry in extra:
         for corner in CORNERS:
             setting = dict(zip(LADDERS, entry))
@@ -312,13 +353,12 @@ def combination_table(sweep):
 
 
 def judgement_table(sweep):
-    lines = ["| candidate | corner | " + " | ".join(f"{knob} one value tighter, %" for knob in LADDERS) + " |",
-             "|---|---|" + "---|" * len(LADDERS)]
+    lines = ["| candidate | corner | " + " | ".join(f"{knob} one value tighter ({change_heading()})" for knob in LADDERS)
+             + " |", "|---|---|" + "---|" * len(LADDERS)]
     for candidate in sweep.candidates:
         for corner in CORNERS:
-            changes = [sweep.change_pct(corner, candidate, knob) for knob in LADDERS]
-            lines.append(f"| {label(candidate, sweep.base)} | {corner} | "
-                         + " | ".join(f"{change:+.3f}" if change is not None else "" for change in changes) + " |")
+            changes = [change_cell(sweep, corner, candidate, knob, {"errors": []}) for knob in LADDERS]
+            lines.append(f"| {label(candidate, sweep.base)} | {corner} | " + " | ".join(changes) + " |")
     return "\n".join(lines)
 
 
@@ -331,64 +371,81 @@ def describe(setting):
 
 
 def fails(sweep, setting, knob):
-    change = sweep.worst_change(setting, knob)
-    return change is None or change >= TOLERANCE_PCT
+    share = sweep.worst_share(setting, knob)
+    return share is None or share >= 1
+
+
+def criterion():
+    words = []
+    for name, (unit, limit) in SPEC["limits"].items():
+        words.append(f"{'the step' if name == 'step_mv' else 'the drift'} by less than {limit:g}{'' if unit == '%' else ' '}{unit}")
+    return joined(words)
+
+
+INTRODUCTION = {
+    "chan": "The pair and sink gates of the core are held only by capacitors and gates, so ngspice keeps their charge "
+            "to reltol·|V| + vntol at every time step, and the held step of the channel depends on the simulator's "
+            "tolerances. We take a transient figure of chan, ripple and the headroom and agreement runs with 150 mV "
+            "bursts only at a setting that the runs below show to hold the step within 0.1% at tt and at ff_cold.",
+    "zero": "With no echo the channel needs no time step short enough for the 4 MHz bursts, so the zero-input runs "
+            "(the zero bench, its mismatch samples and the model bench's zero-input channel) have a setting of their "
+            "own, benches/accuracy_zero.inc. What they must hold is the residual (the signed step at zero input) within "
+            "0.04 mV and the drift of either window within 2 mV, at tt and at ff_cold.",
+}
 
 
 def report(sweep, chosen):
     base = sweep.base
+    folder = sweep.generated["tt"].result()["folder"]
+    core = "extracted core" if "core, extracted" in (folder / "cells.spice").read_text() else "core's schematic"
     errors = sorted({line for result in sweep.runs.values() for line in result["errors"]})
-    out = ["# Convergence of the channel benches", "",
-           "The pair and sink gates of the core are held only by capacitors and gates, so ngspice keeps their charge "
-           "to reltol·|V| + vntol at every time step, and the held step of the channel depends on the simulator's "
-           "tolerances. We take a transient figure of chan, zero or ripple only at a setting that the runs below "
-           f"show to hold the step within {TOLERANCE_PCT}% at tt and at ff_cold. A setting holds when tightening any "
-           f"one of vntol, reltol and the maximum step by one value moves the step by less than {TOLERANCE_PCT}%.",
-           "", "## Result", ""]
+    out = [f"# Convergence of the {'channel' if BENCH == 'chan' else 'zero-input'} benches", "",
+           INTRODUCTION[BENCH] + " A setting holds when tightening any one of vntol, reltol and the maximum step by "
+           f"one value moves {criterion()}.", "", "## Result", ""]
     if chosen is None:
-        out += [f"No setting that was run holds the step within {TOLERANCE_PCT}% at both corners, so no transient "
-                "figure of the channel benches stands on these runs yet.", ""]
+        out += [f"No setting that was run holds, so no transient figure of the {BENCH} bench stands on these runs yet.", ""]
     else:
         tt = sweep.runs["tt", key(chosen)]
         failing = [knob for knob in LADDERS if fails(sweep, base, knob)]
         if key(chosen) == key(base):
-            note = "This is the present setting of benches/accuracy.inc."
+            note = f"This is the present setting of {SPEC['include']}."
         else:
-            note = (f"The setting that benches/accuracy.inc held when the sweep ran ({describe(base)}) fails on "
-                    f"{joined(failing)}, so the chosen one must replace it before a transient figure of the channel "
-                    "benches counts.")
+            note = (f"The setting that {SPEC['include']} held when the sweep ran ({describe(base)}) fails on "
+                    f"{joined(failing)}, so the chosen one must replace it before a transient figure of the {BENCH} "
+                    "bench counts.")
         out += [f"The chosen setting is {describe(chosen)}. It is the first setting of the search below that holds. "
                 f"{note}", "",
-                f"One chan run at tt at this setting took {tt['cpu']:.0f} s of CPU ({tt['folder']}), with at most "
+                f"One {BENCH} run at tt at this setting took {tt['cpu']:.0f} s of CPU, with at most "
                 f"{max(tt['shared'] - 1, 0)} other ngspice runs on the machine.", ""]
 
     out += ["## One-knob sweep", "",
-            f"The sweep starts from the setting of benches/accuracy.inc, with its other options unchanged, and moves "
+            f"The sweep starts from the setting of {SPEC['include']}, with its other options unchanged, and moves "
             "one knob at a time over "
             + joined([f"{knob} {values[0]} to {values[-1]}" for knob, values in sweep.grid().items()])
-            + ". Rows beyond those values were run by the search. Each row is one chan run on the schematic with "
-            "150 mV bursts. The run of the present setting is `signoff sim signoff/kenit.toml chan --corner C "
-            f"--samples 0 -j 1 --out {RUNS}/signoff-C`, and every other run reruns a copy of its folder (run.sp, "
-            "cells.spice and the sequencer link) with `ngspice -b run.sp`, in which only the .options line or "
-            f".param tmax differs. The copies are in {RUNS}, named by the corner and the changed knobs.", "",
+            + f". Rows beyond those values were run by the search. Each row is one {BENCH} run on the {core} with "
+            f"{SPEC['burst']}. The run of the present setting is `signoff sim signoff/kenit.toml {BENCH} --corner C "
+            "--samples 0 -j 1`, and every other run reruns a copy of its folder (run.sp, cells.spice and the "
+            "sequencer link) with `ngspice -b run.sp`, in which only the .options line or .param tmax differs. "
+            f"The runs were made by `make {SPEC['record']}` at commit {commit()}.", "",
             "CPU is ngspice's total analysis time of the run. The machine was shared, and CPU time grows on a full "
             "machine, so the most other ngspice runs seen on it during each run are given (this sweep's own "
-            "included). The drift of chan is that of the signal window, which holds the step itself. The last "
-            "column is the change of the step against the step with the same knob one value tighter.", ""]
+            "included). The drift is the larger of the two windows' (chan: the signal window, which holds the step "
+            "itself). The last column is the change of each judged figure against the run with the same knob one "
+            "value tighter.", ""]
     for corner in CORNERS:
         out += [f"### {corner}", "", table(sweep, corner), ""]
 
     out += ["## Search", "",
             "The knobs do not act alone, because the charge lost on the held gates depends on both the Newton "
             "tolerance and the number of time steps. The search therefore starts at the present setting, tightens "
-            "each knob by one value from it, and moves on to the setting with the knob that moved the step most (at "
-            "the worse corner) tightened by one value. It stops at the first setting that holds, or after "
-            f"{SEARCH_LIMIT} settings.", "", judgement_table(sweep), ""]
+            "each knob by one value from it, and moves on to the setting with the knob that moved a judged figure "
+            "most (as a share of its limit, at the worse corner) tightened by one value. It stops at the first "
+            f"setting that holds, or after {SEARCH_LIMIT} settings.", "", judgement_table(sweep), ""]
     extra = combination_table(sweep)
     if extra:
         out += ["The search ran these settings beyond the one-knob sweep, in the same way:", "", extra, ""]
 
-    out += messages(errors, "convergence", "python/convergence.py")
+    out += messages(errors, SPEC["record"], "python/convergence.py")
     return "\n".join(out)
 
 
@@ -404,6 +461,7 @@ def messages(errors, target, script):
 
 
 def main():
+    select(sys.argv[1] if len(sys.argv) > 1 else "chan")
     RUNS.mkdir(parents=True, exist_ok=True)
     sweep = Sweep()
     sweep.start()
@@ -411,7 +469,7 @@ def main():
     chosen = sweep.choose()
     text = report(sweep, chosen)
     (ROOT / "build").mkdir(exist_ok=True)
-    (ROOT / "build" / "convergence.md").write_text(text)
+    (ROOT / "build" / f"{SPEC['record']}.md").write_text(text)
     print(text)
     sweep.pool.shutdown()
 

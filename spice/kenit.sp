@@ -22,7 +22,9 @@ xinv in vss vss vdd vdd out_b sky130_fd_sc_hd__inv_2
 .ends driver
 
 * CHANNEL
-.subckt kenit vdd vss ibias vin vout clk rst_n start hold ref done
+* The dump node is a port of its own, so that a testbench can read the current that the dump path
+* carries. kenit joins it to the follower output.
+.subckt kenit_channel vdd vss ibias vin vout clk rst_n start hold ref done vdump
 xseq vdd vss clk rst_n start seq_init_split seq_init_bias seq_dump seq_null seq_rst_int seq_intg seq_hold seq_ref seq_done
 + sequencer_logic
 xdrv_split vdd vss seq_init_split init_split init_split_b driver
@@ -42,10 +44,6 @@ xcore vdd vss vpos vneg init_bias init_bias_b intg intg_b dump dump_b null_sink 
 + ibp_rep ibp_ncas ibn_pcas vint core
 xfollow vdd vss vint ibn_out vout follower
 
-* The dump node is the follower output. The meter reads the mirror minus sink current that the dump
-* path carries, the figure that the null sets to zero.
-vdump_meter vout vdump 0
-
 * wire loads of the control lines
 cw_split init_split vss 20f
 cw_split_b init_split_b vss 20f
@@ -59,4 +57,9 @@ cw_dump dump vss 20f
 cw_dump_b dump_b vss 20f
 cw_null null_sink vss 20f
 cw_null_b null_sink_b vss 20f
+.ends kenit_channel
+
+* TOP
+.subckt kenit vdd vss ibias vin vout clk rst_n start hold ref done
+xchannel vdd vss ibias vin vout clk rst_n start hold ref done vout kenit_channel
 .ends kenit
