@@ -10,7 +10,7 @@ CROSSING_BENCHES := chan zero stab noise
 CROSSINGS_OUT ?= build/crossings
 CROSSINGS_JOBS ?= 3
 
-.PHONY: all netlists rtl layout layout_plot chan seq signoff test margins crossings convergence transfer plots cases convergence_zero \
+.PHONY: all netlists rtl layout layout_plot chan seq signoff test margins crossings convergence transfer plots cases convergence_zero operating_point \
 	flow flow_plot tables ripple_sweep fast_clock sampled_noise model_record model_plots model_convergence error_budget clean
 
 all: netlists rtl layout
@@ -91,6 +91,12 @@ convergence: all
 convergence_zero: all
 	python3 python/convergence.py zero
 	cp build/convergence_zero.md doc/convergence_zero.md
+
+# chan and zero at tt and ff_cold started from a Newton operating point, against their own runs from the transient
+# fallback (doc/operating_point.md, generated); run folders in KENIT_RUNS, by default build/runs
+operating_point: all
+	python3 python/operating_point.py
+	cp build/operating_point.md doc/operating_point.md
 
 # Step against burst amplitude at tt and ff_cold at the setting that doc/convergence.md chose, fitted through the origin
 # (doc/transfer.md, generated)

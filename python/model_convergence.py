@@ -94,7 +94,7 @@ def record(folders):
     for folder in folders:
         data = json.loads((Path(folder) / "convergence.json").read_text())
         results = data["results"]
-        lines += ["", f"## {data['corner']}", "", f"Run folder {folder}, commit {data['commit']}.", "",
+        lines += ["", f"## {data['corner']}", "", f"`make model_convergence` at commit {data['commit']}.", "",
                   "| Setting | K (uA/V²) | table curvature (uA/V²) | Cout (pF) | Ires slope (nA/V) | model step (mV) | linearity (% FS) |",
                   "|---|---|---|---|---|---|---|"]
         for name, result in results.items():

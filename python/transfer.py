@@ -47,12 +47,11 @@ def report(results, setting, present):
            + ("It is the setting of benches/accuracy.inc. " if same else
               f"benches/accuracy.inc held {convergence.describe(present)} when these runs were made, so the copies "
               "change the .options line and .param tmax as well. ")
-           + "`signoff sim signoff/kenit.toml chan --corner C --samples 0 -j 1 --out "
-           f"{convergence.RUNS}/signoff-C` makes the run folder"
+           + "`signoff sim signoff/kenit.toml chan --corner C --samples 0 -j 1` makes the run folder"
            + (", and its own run is the 150 mV point. Every other point " if same else ". Every point ")
            + "reruns a copy of that folder with `ngspice -b run.sp`, with .param amp of the channel timeline changed, "
-           f"because chan.sp does not name {{amp}} itself. The copies are in {convergence.RUNS}, named by the corner, "
-           "the changed knobs and the amplitude.", "",
+           "because chan.sp does not name {amp} itself. The copies are named by the corner, the changed knobs and "
+           "the amplitude.", "",
            "The convergence sweep was run with 150 mV bursts only. The smaller amplitudes are taken at the same "
            "setting without a sweep of their own.", ""]
 

@@ -6,11 +6,11 @@ The pair and sink gates of the core are held only by capacitors and gates, so ng
 
 The chosen setting is vntol 1e-11, reltol 1e-6 and a maximum step of 2 ns. It is the first setting of the search below that holds. The setting that benches/accuracy.inc held when the sweep ran (vntol 1e-9, reltol 1e-5 and a maximum step of 2 ns) fails on vntol, reltol and tmax, so the chosen one must replace it before a transient figure of the channel benches counts.
 
-One chan run at tt at this setting took 112 s of CPU (/work/runs/conv/tt-vntol1e-11-reltol1e-6), with at most 3 other ngspice runs on the machine.
+One chan run at tt at this setting took 112 s of CPU, with at most 3 other ngspice runs on the machine.
 
 ## One-knob sweep
 
-The sweep starts from the setting of benches/accuracy.inc, with its other options unchanged, and moves one knob at a time over vntol 1e-8 to 1e-11, reltol 1e-4 to 1e-6 and tmax 5n to 0.5n. Rows beyond those values were run by the search. Each row is one chan run on the schematic with 150 mV bursts. The run of the present setting is `signoff sim signoff/kenit.toml chan --corner C --samples 0 -j 1 --out /work/runs/conv/signoff-C`, and every other run reruns a copy of its folder (run.sp, cells.spice and the sequencer link) with `ngspice -b run.sp`, in which only the .options line or .param tmax differs. The copies are in /work/runs/conv, named by the corner and the changed knobs.
+The sweep starts from the setting of benches/accuracy.inc, with its other options unchanged, and moves one knob at a time over vntol 1e-8 to 1e-11, reltol 1e-4 to 1e-6 and tmax 5n to 0.5n. Rows beyond those values were run by the search. Each row is one chan run on the schematic with 150 mV bursts. The run of the present setting is `signoff sim signoff/kenit.toml chan --corner C --samples 0 -j 1`, and every other run reruns a copy of its folder (run.sp, cells.spice and the sequencer link) with `ngspice -b run.sp`, in which only the .options line or .param tmax differs. The copies are named by the corner and the changed knobs.
 
 CPU is ngspice's total analysis time of the run. The machine was shared, and CPU time grows on a full machine, so the most other ngspice runs seen on it during each run are given (this sweep's own included). The drift of chan is that of the signal window, which holds the step itself. The last column is the change of the step against the step with the same knob one value tighter.
 

@@ -25,7 +25,7 @@ The ripple bench is left out because it is too long for this sweep. Each of its 
 
 ## Results
 
-The figures below come from `make crossings CROSSINGS_JOBS=3 CROSSINGS_OUT=/work/runs/cross_final` at commit aa5e4c7, so each one is in the run folder /work/runs/cross_final/CROSSING_BENCH (for example /work/runs/cross_final/ff_hot_1v62_chan). chan and zero simulate the extracted core with the other blocks as schematics, at the tolerances of benches/accuracy.inc (gear, reltol 1e-6, vntol 1e-11, 2 ns), and noise and stab hold only schematics. The table is taken from each run's spec/values.csv.
+The figures below come from `make crossings CROSSINGS_JOBS=3` at commit aa5e4c7, so each one is in the run folder CROSSING_BENCH under CROSSINGS_OUT (for example ff_hot_1v62_chan). chan and zero simulate the extracted core with the other blocks as schematics, at the tolerances of benches/accuracy.inc (gear, reltol 1e-6, vntol 1e-11, 2 ns), and noise and stab hold only schematics. The table is taken from each run's spec/values.csv.
 
 | Crossing | step (mV) | vint_margin (mV) | residual (mV) | drift (mV) | noise (uV rms) | pm_inv (deg) | pm_noninv (deg) | pm_buf (deg) | pm_vcm (deg) | Rows |
 |---|---|---|---|---|---|---|---|---|---|---|

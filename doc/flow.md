@@ -22,7 +22,7 @@ The final timing runs openroad once per corner on 6_final.odb, with one Liberty 
 
 ## Results
 
-The figures come from the routed layout, in `signoff sim signoff/kenit.toml flow --out /work/runs/flow_try` on the files of the commit that adds this note (run folder /work/runs/flow_try/spec/flow/tt). `make flow` gave the same figures in build/flow.
+The figures come from the routed layout, in `signoff sim signoff/kenit.toml flow` on the files of the commit that adds this note. `make flow` gave the same figures in build/flow.
 
 | Figure | Value | Limit | Path |
 |---|---|---|---|

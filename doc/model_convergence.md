@@ -6,7 +6,7 @@ The model's parameters K, the squarer table, Cout and Ires(V) come from one core
 
 ## tt
 
-Run folder /work/runs/mconv/model_convergence_tt/spec/model_convergence/tt, commit adb2b2f.
+`make model_convergence` at commit adb2b2f.
 
 | Setting | K (uA/V²) | table curvature (uA/V²) | Cout (pF) | Ires slope (nA/V) | model step (mV) | linearity (% FS) |
 |---|---|---|---|---|---|---|
@@ -20,7 +20,7 @@ The sweep does not hold at this corner, because reltol=1e-7 stopped.
 
 ## ff_cold
 
-Run folder /work/runs/mconv/model_convergence_ff_cold/spec/model_convergence/ff_cold, commit adb2b2f.
+`make model_convergence` at commit adb2b2f.
 
 | Setting | K (uA/V²) | table curvature (uA/V²) | Cout (pF) | Ires slope (nA/V) | model step (mV) | linearity (% FS) |
 |---|---|---|---|---|---|---|

@@ -15,6 +15,42 @@ All times are CPU seconds of one single-threaded ngspice run as ngspice reports 
 
 The 2 CPU minutes set for one chan transient at tt are met on the schematic and missed on the extracted core, whose wiring capacitance adds about 40% to the run. The setting is the one that the convergence sweep needs for the floating gates, and the miss is listed in signoff/pending as chan_cpu.
 
+## Profile of one chan run
+
+We profiled one chan run on the extracted core at tt before changing any knob. The run is `signoff sim signoff/kenit.toml chan --corner tt --samples 0` at commit d937fd5 (the circuits and benches of commit 5081a58), rerun from a copy of its run folder with `ngspice -b` and `.options acct` added, which prints ngspice's counts. Each variant below is another copy of the same folder with only the named change, and each ran beside two to seven other ngspice runs, so its CPU time is not compared. The counts do not depend on the load.
+
+| Quantity | Figure |
+|---|---|
+| accepted time points | 62,188 |
+| rejected time points | 1,724 |
+| Newton iterations of the transient | 171,121 (2.75 a point) |
+| CPU of the run, alone on one core of a full machine | 269.7 s |
+| operating point | 22.9 s (8%), reached only by the transient fallback |
+| transient | 246.9 s, of which device load 174.4 s (71%), factor 29.3 s, solve 10.3 s and truncation 9.6 s |
+| points at the 2 ns maximum step | 29,654 (48%) |
+| points with a step under 1 ns | 23,160 (37%) |
+| points within 1 ns after a CLK edge | about 12,900 (21%) |
+
+Nearly every point costs the same, because the load of the devices dominates, so the run time is the number of points times the Newton iterations at each. The maximum step sets half of the points, over the whole run and not only in SIG. The clock's edges are breakpoints of its pulse source, and after each one ngspice restarts at first order with a step of a tenth of the time to the next breakpoint, so every edge costs about ten points. The variants show how the rest divides:
+
+| Variant | Points | Iterations | Step or residual |
+|---|---|---|---|
+| the run as it is | 62,188 | 171,121 | step 298.61 mV |
+| sequencer replaced by sources that replay its nine outputs with 1 ns edges, CLK source still running | 62,186 | 160,822 | step 298.613 mV |
+| the same with the CLK source held at 0 | 49,822 | 130,947 | step 298.598 mV |
+| co-simulated sequencer, CLK with tanh edges of 1 ns (no breakpoints) and START 25 ns before the edge that takes it | 49,828 | 144,185 | not judged, see below |
+| zero input, 10 ns maximum step | 32,316 | 86,930 | residual 0.2506 mV, drift 6.810 mV |
+| zero input, 10 ns maximum step, tanh-edged CLK | 17,033 | 58,981 | residual −0.0205 mV, drift 1.863 mV |
+
+The co-simulation itself costs 6% of the iterations and no points. The clock's edges cost 20% of the points. A clock with smooth edges would remove them, but the sequencer then sees each crossing only at the next time point, so its control edges move by up to a time step. Around the null that moved the held sink-gate error (the sink minus mirror current over HOLD1 went from +1.6 to −3.4 nA at tt) and the zero-input drift from 6.81 to 1.86 mV, so the smooth clock was not adopted. The START edge of the benches lies on a CLK edge, which the pulse source resolves the same way in every run because both are breakpoints at the same instant; with the smooth clock START was taken one clock later, so that variant moved START 25 ns earlier.
+
+The profile therefore points at the maximum step outside the bursts and at the number of runs, and we changed these:
+
+- The zero-input runs have a setting of their own (benches/accuracy_zero.inc, a 10 ns maximum step), proven by its own sweep (doc/convergence_zero.md). At tt it halves the points and the iterations of a run, and the residual and drift move by 1 uV and 4 uV against the CI run of commit 21c3c64 at 2 ns.
+- headroom_mc runs a deck that stops after the HOLD1 sample (benches/headroom.sp, 45 of 79 us) instead of the whole chan.
+- The model bench keeps its block runs and the model sweep, and a separate agree bench runs the transistor channel, so the linearity fault reruns only the short bench.
+- The ripple bench is listed first in signoff/kenit.toml.
+
 ## Whole CI run
 
 `.ci/run` in a fresh clone, with an empty HOME and nothing beside the clone:

@@ -4,7 +4,7 @@ The squarer should make the held step proportional to the square of the burst am
 
 ## Runs
 
-The runs use vntol 1e-11, reltol 1e-6 and a maximum step of 2 ns, the setting chosen by the convergence sweep (see the note on convergence of the channel benches). benches/accuracy.inc held vntol 1e-9, reltol 1e-5 and a maximum step of 2 ns when these runs were made, so the copies change the .options line and .param tmax as well. `signoff sim signoff/kenit.toml chan --corner C --samples 0 -j 1 --out /work/runs/conv/transfer/signoff-C` makes the run folder. Every point reruns a copy of that folder with `ngspice -b run.sp`, with .param amp of the channel timeline changed, because chan.sp does not name {amp} itself. The copies are in /work/runs/conv/transfer, named by the corner, the changed knobs and the amplitude.
+The runs use vntol 1e-11, reltol 1e-6 and a maximum step of 2 ns, the setting chosen by the convergence sweep (see the note on convergence of the channel benches). benches/accuracy.inc held vntol 1e-9, reltol 1e-5 and a maximum step of 2 ns when these runs were made, so the copies change the .options line and .param tmax as well. `signoff sim signoff/kenit.toml chan --corner C --samples 0 -j 1` makes the run folder. Every point reruns a copy of that folder with `ngspice -b run.sp`, with .param amp of the channel timeline changed, because chan.sp does not name {amp} itself. The copies are named by the corner, the changed knobs and the amplitude.
 
 The convergence sweep was run with 150 mV bursts only. The smaller amplitudes are taken at the same setting without a sweep of their own.
 

@@ -9,4 +9,4 @@ The echo drives the two gates in antiphase, so the model walks the table along i
 ## Fix
 The model bench takes the table on the differential and common-mode axes at the Cc plates, vd = (vpos − vneg)/2 and vc = (vpos + vneg)/2, 17 points of vd from −0.2 to 0.2 V at three values of vc. The model interpolates along vd with a cubic Hermite rule whose end slopes are central differences (Catmull-Rom on the uniform axis), which reproduces a square law exactly, and linearly along vc. It scales the table so that its curvature at the origin is K from the 4 MHz core transient.
 
-On the hand-made square-law table of tests/cases/model_params_sample.txt the 150 mV step now lies 0.3% below the closed form, the share of the residual current's slope (seq bench, `make seq`). On the extracted core at tt the model gives 298.64 mV against the transistor channel's 298.61 mV (`signoff sim signoff/kenit.toml model --corner tt --samples 0 --out /work/runs/model_tt2`, commit 17975d9).
+On the hand-made square-law table of tests/cases/model_params_sample.txt the 150 mV step now lies 0.3% below the closed form, the share of the residual current's slope (seq bench, `make seq`). On the extracted core at tt the model gives 298.64 mV against the transistor channel's 298.61 mV (`signoff sim signoff/kenit.toml model --corner tt --samples 0`, commit 17975d9).
