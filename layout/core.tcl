@@ -360,6 +360,12 @@ set channel_nets(cout-1) {vint vss}
 # pitch away to keep kc up. The pseudo-resistors' midpoints are guarded too, because a control edge
 # coupled onto one drives the pseudo-resistor out of its high-resistance region and recharges the gate.
 set guarded {gp_pr gn_pr gp gs1 gs2 gn}
+
+# vcm_rst must sit at the same level at both reset releases, and isink steps when the dump path closes
+# before the first one. Each vcm_rst track therefore runs between two vss tracks on the far side of
+# its channel from the row, where no other net's stub crosses it.
+set shielded {vcm_rst}
+
 set nets $ports
 foreach name [array names channel_nets] {lappend nets {*}$channel_nets($name)}
 set others [lsearch -all -inline -not -regexp [lsort -unique $nets] {^(gp_pr|gn_pr|gp|gs1|gs2|gn|vpos|vneg|vss)$}]
@@ -373,7 +379,7 @@ foreach net [concat $others {vss gp_pr vss gn_pr vss gp vpos gs1 vss gs2 vneg gn
 set x_start [+ [* $k $pitch] 3]
 
 proc channel {name y} {
-    global channel_nets tracks pitch guarded
+    global channel_nets tracks pitch guarded shielded
     set nets $channel_nets($name)
     set block {}
     foreach net {gp_pr gn_pr gp vpos gs1 gs2 vneg gn} {
@@ -386,8 +392,12 @@ proc channel {name y} {
     } elseif {"vss" in $nets} {
         set block vss
     }
+    set order {}
+    foreach net [lsearch -all -inline -not -regexp $nets {^(gp_pr|gn_pr|gp|gs1|gs2|gn|vpos|vneg|vss)$}] {
+        if {$net in $shielded} {set order [concat vss $net vss $order]} else {lappend order $net}
+    }
     set k 0
-    foreach net [concat [lsearch -all -inline -not -regexp $nets {^(gp_pr|gn_pr|gp|gs1|gs2|gn|vpos|vneg|vss)$}] $block] {
+    foreach net [concat $order $block] {
         if {$net in $guarded} {incr k}
         lappend tracks($name) [list $net [+ $y 1.0 [* $pitch $k]]]
         incr k [expr {$net in $guarded ? 2 : 1}]
