@@ -22,6 +22,8 @@ Every row has a routing channel of m3 tracks on the side where its stubs leave i
 
 The gates of the pair and of the sink only hold charge, and any coupling from a node that follows vint (isink, iout, vdump) feeds the integration back into their currents. Their spines and tracks therefore have vss or their own input on either side, one free pitch away, and vss tracks run the full length of each channel as shields. The devices on these gates come first in their rows, next to the spines. Where a switch or pseudo-resistor has a gate net on one strip, its other strip leaves in m1 under the guard ring and drops to m2 1 um further out, so the two stubs do not run side by side. The midpoints of the pair gates' pseudo-resistors are guarded the same way, because a control edge coupled onto a midpoint drives the pseudo-resistor out of its high-resistance region (see the design failure note on pseudo-resistor midpoint coupling). In the extracted netlist each of these gates couples by at most 2.4 fF to any net other than vss, vpos and vneg, and by less than 1 fF to isink, and each midpoint by at most 0.33 fF to a control line.
 
+vcm_rst is Cout's reset level and must be the same at both reset releases. In RST1 the null and dump paths are both open for 0.1 us, so isink and iout run towards the rails, and they come back by almost 1 V when the dump path closes, 0.1 us before the release. Nothing moves before the RST2 release. Each vcm_rst track therefore runs between two vss tracks on the side of its channel away from the row, so no other net's stub crosses it. In the extracted netlist vcm_rst couples to isink by 0.13 fF (22.3 fF before the shield) and by at most 1.5 fF to any net other than vss and vint (vdd 21.7 fF, vdump 9.8 fF and ncas_low 6.9 fF before). The figures come from `signoff extract signoff/core.toml core` at commits 31cad20 and d937fd5. The kick that is left at ff_hot comes through the devices and not the wiring (see the design failure note on the vcm_rst kick at the dump close).
+
 ## Matching
 
 - The pair, replica and sink devices (W = 4.6 um, L = 13.1 um) keep the schematic's single finger, because a finger of 2.3 um would fall into another model bin (W of 1 to 3 um instead of 3 to 5 um). Each device sits in its own p+ ring to vss, and neighbouring rings share their sides. The upper row holds the partners of the lower row's devices in reverse order, so each pair (squarer, replica, sink) is point-symmetric about the middle of the array, and one dummy with gate, source and drain on vss ends each row.
@@ -38,7 +40,7 @@ The gates of the pair and of the sink only hold charge, and any coupling from a 
 
 ## Results
 
-From `signoff run signoff/core.toml` in the CI run of commit aa5e4c7 (a fresh clone, run folder build/signoff/core), on the extracted layout:
+From `signoff run signoff/core.toml` on commit 31cad20 (a clean tree), on the extracted layout:
 
 | Check | Result |
 |---|---|
@@ -46,8 +48,8 @@ From `signoff run signoff/core.toml` in the CI run of commit aa5e4c7 (a fresh cl
 | DRC, Magic full rules | 0 errors |
 | LVS | match, 57 devices and 20 ports |
 | core_idle.balance_pct, limit -2 to 2 % | 0.016 % to 0.520 % over tt, ss_cold and ff_hot (worst at ff_hot) |
-| wiring capacitance | 2436 fF |
-| area | 66698 um² |
+| wiring capacitance | 2491 fF |
+| area | 67296 um² |
 | layout fault (output cascode on the mirror gate) | caught by LVS |
 
 ## Parasitics
