@@ -34,8 +34,12 @@ module seq_lane #(
     localparam int DUMP_CLOSE = DUMP_CLOSE_NS * CLK_HZ / 1_000_000_000;
     localparam int MEASUREMENT = 2 * RESET + 2 * WINDOW + 2 * HOLD;
 
-    localparam int START_LIMIT = 5;      // clocks from START to the fall of DONE
-    localparam int LANE_LIMIT = 4 * WAKE + 4 * MEASUREMENT;
+    // START crosses two synchroniser flops and the output register, so DONE falls three clocks after it
+    // and SIG opens when RST1 has run its length from there.
+    localparam int START_TO_RST1 = 3;
+    localparam int START_TO_SIG = START_TO_RST1 + RESET;
+    localparam int START_LIMIT = 5;      // clocks the bench waits for DONE to fall
+    localparam int LANE_LIMIT = 6 * WAKE + 6 * MEASUREMENT;
 
     // Both windows start from vcm and integrate the same residual current, so the zero step is rounding
     // alone; one clock more in either window would show as 0.4 uV at 50 MHz on the sample parameters.
@@ -150,6 +154,8 @@ module seq_lane #(
         if (rst_n === 1'b1 && release_cycle >= 0) begin
             if (accepted_start < 0 || cycle - accepted_start > START_LIMIT)
                 fail($sformatf("DONE fell with no START before it, at %s", phase_name()));
+            else if (cycle - accepted_start != START_TO_RST1)
+                fail($sformatf("DONE fell %0d clocks after START, expected %0d", cycle - accepted_start, START_TO_RST1));
             rst1_cycle = cycle;
             accepted_start = -1;
         end
@@ -166,18 +172,11 @@ module seq_lane #(
         start = 0;
     endtask
 
-    // The microcontroller fires the transducer a fixed time after START, so every measurement must reach
-    // SIG the same number of clocks after its START.
-    int first_latency = -1;
-
-    always @(posedge dut.intg) begin
-        if (!ref_window && launch_cycle >= 0) begin
-            if (first_latency < 0) first_latency = cycle - launch_cycle;
-            else if (cycle - launch_cycle != first_latency)
-                fail($sformatf("SIG began %0d clocks after START, the first measurement after reset took %0d",
-                               cycle - launch_cycle, first_latency));
-        end
-    end
+    // The microcontroller fires the transducer a fixed time after START, so SIG must open exactly
+    // START_TO_SIG clocks after every START.
+    always @(posedge dut.intg)
+        if (!ref_window && launch_cycle >= 0 && cycle - launch_cycle != START_TO_SIG)
+            fail($sformatf("SIG began %0d clocks after START, expected %0d", cycle - launch_cycle, START_TO_SIG));
 
     // SWITCH OVERLAP
     // Each change is checked 1 ps later, when every register of that clock edge has been written.
@@ -351,6 +350,47 @@ module seq_lane #(
         launch_cycle = -1;
     endtask
 
+    // RST_N IN SIG
+    // RST_N falls a quarter clock after a falling edge, away from every register update, and every output
+    // must be at rest 1 ps later. After the release DONE stays low for the wake time, and a START 2 us in
+    // is ignored.
+    localparam logic [8:0] AT_REST = 9'b111_0_1_0_000;
+
+    task automatic reset_in_sig(input real volts);
+        bit reached;
+        amplitude = volts;
+        burst_start = -1.0;
+        pulse_start(500 * CLK_HZ / 1_000_000_000);
+        wait_done(0, START_LIMIT, reached);
+        if (!reached) begin
+            fail("START with DONE high did not start a measurement");
+            return;
+        end
+
+        repeat (RESET + WINDOW / 3 - (cycle - rst1_cycle)) @(negedge clk);
+        if (dut.intg !== 1'b1) fail($sformatf("SIG is not open before RST_N, at %s", phase_name()));
+        #(CLK_NS / 4.0);
+        rst_n = 0;
+        rst1_cycle = -1;
+        release_cycle = -1;
+        launch_cycle = -1;
+        accepted_start = -1;
+        amplitude = 0.0;
+        #0.001;
+        if (outputs !== AT_REST)
+            fail($sformatf("outputs %b 1 ps after RST_N fell in SIG, expected %b", outputs, AT_REST));
+
+        repeat (10) @(negedge clk);
+        rst_n = 1;
+        release_cycle = cycle;
+        repeat (2_000 * CLK_HZ / 1_000_000_000 - 1) @(negedge clk);
+        pulse_start(500 * CLK_HZ / 1_000_000_000);
+        wait_done(1, WAKE, reached);
+        if (!reached) fail("DONE did not rise after the RST_N release in SIG");
+        else if (cycle - release_cycle != WAKE)
+            fail($sformatf("DONE rose %0d clocks after the RST_N release in SIG, expected %0d", cycle - release_cycle, WAKE));
+    endtask
+
     // CLOSED FORM
     function automatic real follower_slope();
         return (dut.analog.follower(dut.analog.vcm + 0.01) - dut.analog.follower(dut.analog.vcm - 0.01)) / 0.02;
@@ -366,7 +406,7 @@ module seq_lane #(
     // SCENARIO
     initial begin
         bit reached;
-        real step_full, step_zero, step_again, energy_full, energy_zero, energy_again, closed;
+        real step_full, step_zero, step_again, step_reset, energy_full, energy_zero, energy_again, energy_reset, closed;
         failures = 0;
         finished = 0;
 
@@ -403,6 +443,12 @@ module seq_lane #(
             repeat (20_000 * CLK_HZ / 1_000_000_000) @(negedge clk);
             measure(0.150, 0, step_again, energy_again);
 
+            // RST_N in the SIG of a full-scale measurement, then full scale again
+            repeat (20) @(negedge clk);
+            reset_in_sig(0.150);
+            repeat (20) @(negedge clk);
+            measure(0.150, 0, step_reset, energy_reset);
+
             // The sample table is the square law in vd, which the model's cubic rule reproduces exactly, and
             // linear in vc, whose mean over a burst is zero; 2% either side holds the residual current
             // (1.1 mV) and the follower's slope against the closed form.
@@ -414,6 +460,8 @@ module seq_lane #(
                 fail($sformatf("the zero-input step is %.3e V, beyond %.1e V", step_zero, ZERO_STEP_LIMIT));
             if (step_again != step_full)
                 fail($sformatf("the 150 mV step after a long DONE is %.9f V, the first was %.9f V", step_again, step_full));
+            if (step_reset != step_full)
+                fail($sformatf("the 150 mV step after RST_N in SIG is %.9f V, the first was %.9f V", step_reset, step_full));
             $display("lane %0d MHz: step %.6f V at 150 mV (closed form %.6f V), %.3e V at zero input",
                      MHZ, step_full, closed, step_zero);
             finished = 1;

@@ -16,7 +16,7 @@ kenit integrates the energy of a 4 MHz ultrasonic echo. Ten bursts on VIN during
 
 ## Measurement sequence
 
-START is synchronised to CLK, and one measurement takes 68 us at 10 MHz. The ADC samples VOUT while HOLD is high, after SIG (REF low) and after REF (REF high). DONE stays high until the next START.
+START is synchronised to CLK by two flops. DONE falls on the third rising edge of CLK that samples START high and SIG opens 2.0 us later, so SIG opens 2.3 us after START at 10 MHz and 2.06 us at 50 MHz, to within one clock. One measurement takes 68 us at 10 MHz. The ADC samples VOUT while HOLD is high, after SIG (REF low) and after REF (REF high). DONE stays high until the next START.
 
 | Phase | Length | What happens |
 |---|---|---|
@@ -34,6 +34,7 @@ During RST1 the mirror output and the sink are first steered to the dump node (t
 ## Operating notes
 
 - After power-up or an RST_N release DONE stays low for 10 us while the references settle, and a START in that time is ignored. Wait for DONE, then raise START. A START 2 us after the RST_N release is ignored, and the next START after DONE measures normally (doc/cases.md).
+- RST_N low ends a measurement at once: every switch returns to its IDLE state and HOLD, REF and DONE go low without a clock. After the release DONE stays low for the 10 us wake time as after power-up, and the next measurement is normal.
 - VIN must be idle from START to the end of RST1, because the null stores whatever the input puts on the sink gates.
 - VIN must carry no DC step during a measurement. A DC step passes the input coupling and is squared like the echo (a 50 mV step halfway through SIG gave a 105 mV step in the review of the first channel).
 - After an overload of 1 V bursts the next measurement is normal: the step after a measurement of 1 V bursts is within 0.017% of the step after a normal measurement (doc/cases.md).
