@@ -51,6 +51,33 @@ def test_worst_of_unequal_deviations_in_either_order(offset, expected, reverse):
     assert fit(amplitudes, steps)[1] == pytest.approx(expected)
 
 
+# KNOWN ANSWERS
+# Both are on the square law of this file, 300 mV at 150 mV. A deviation d at one amplitude moves the
+# least-squares gain by d*A^2/sum(A^4), which sets the worst deviation and the full-scale step by hand.
+SWEEP = [0.01 * index for index in range(16)]
+
+
+def test_full_sweep_known_answer():
+    # 0 to 150 mV in 10 mV steps, sum(A^4) = 178312 (10 mV)^4, +3.0 mV at 150 mV
+    share = 15**4 / 178312
+    expected = 3.0 * (1 - share) / (300 + 3.0 * share) * 100
+    steps = [GAIN * amplitude**2 for amplitude in SWEEP]
+    steps[-1] += 3.0
+    assert expected == pytest.approx(0.714060, abs=1e-6)
+    assert fit(SWEEP, steps)[1] == pytest.approx(expected, rel=1e-9)
+
+
+def test_short_sweep_known_answer():
+    # 0, 50 and 100 mV, sum(A^4) = 17 (50 mV)^4, +1.2 mV at 50 mV: 1.2*16/17 mV off at 50 mV against a
+    # full-scale step of 300 + 1.2*9/17 mV, so the reference is not the 100 mV step
+    amplitudes = [0, 0.05, 0.1]
+    steps = [GAIN * amplitude**2 for amplitude in amplitudes]
+    steps[1] += 1.2
+    expected = 1.2 * 16 / 17 / (300 + 1.2 * 9 / 17) * 100
+    assert expected == pytest.approx(0.375675, abs=1e-6)
+    assert fit(amplitudes, steps)[1] == pytest.approx(expected, rel=1e-9)
+
+
 def test_negative_deviation_counts_as_its_magnitude():
     assert fit(AMPLITUDES, planted({0.05: -1.2, 0.1: 0.3}))[1] == pytest.approx(0.4)
 
