@@ -30,9 +30,11 @@ for file in "$results/6_final.odb" "$results/6_final.spef" "$route_log"; do
     [ -s "$file" ] || fail "missing $file"
 done
 [ -f "$reports/5_route_drc.rpt" ] || fail "missing $reports/5_route_drc.rpt"
+[ -s "$reports/6_finish.rpt" ] || fail "missing $reports/6_finish.rpt"
 
-# SIGNOFF TIMING AND ANTENNAS
-# The final database is timed with one Liberty corner loaded at a time.
+# SIGNOFF TIMING, DESIGN RULES, ANTENNAS AND POWER
+# The final database is timed with one Liberty corner loaded at a time. Power is taken at the typical
+# library, at the 20 ns clock of the SDC and again at the nominal 100 ns.
 cat >"$run/final_check.tcl" <<'TCL'
 read_db $::env(RESULTS)/6_final.odb
 if { $::env(CHECK) == "antennas" } {
@@ -46,6 +48,13 @@ set_timing_derate -late 1.05
 read_sdc $::env(SDC)
 set_propagated_clock [all_clocks]
 read_spef $::env(RESULTS)/6_final.spef
+if { $::env(CHECK) == "power" } {
+    report_power
+    create_clock -name clk -period 100.0 [get_ports clk]
+    set_propagated_clock [all_clocks]
+    report_power
+    exit
+}
 report_checks -path_delay max -format full_clock_expanded
 report_checks -path_delay min -format full_clock_expanded
 foreach check {max min} {
@@ -53,6 +62,10 @@ foreach check {max min} {
     if { abs($slack) > 1e6 } { error "no constrained path ($check)" }
     puts "worst_$check = [format %.4f $slack]"
 }
+report_check_types -max_slew -max_capacitance -max_fanout -violators
+puts "max_slew_violations = [sta::max_slew_violation_count]"
+puts "max_capacitance_violations = [sta::max_capacitance_violation_count]"
+puts "max_fanout_violations = [sta::max_fanout_violation_count]"
 exit
 TCL
 
@@ -72,6 +85,9 @@ for corner in slow fast; do
     [ -f "$lib" ] || fail "no Liberty file for the $corner corner"
     check "$corner" "$lib"
 done
+typical=$(dirname "$lib")/sky130_fd_sc_hd__tt_025C_1v80.lib
+[ -f "$typical" ] || fail "no typical Liberty file beside $lib"
+check power "$typical"
 
 # FIGURES
 antennas=$(figure antennas antenna_violations)
@@ -86,6 +102,31 @@ for corner in slow fast; do
     declare "slack_$corner=$(awk -v s="$setup" -v h="$hold" 'BEGIN { print (s < h) ? s : h }')"
 done
 
-echo "violations = $((drc + antennas))"
+# Slew, capacitance and fanout after routing, the most that either corner or the flow's own final
+# report counts, since all three see the same nets
+report_count() {
+    local count
+    count=$(sed -n "s/^max $1 violation count \([0-9]*\)$/\1/p" "$reports/6_finish.rpt")
+    [ "$(printf '%s\n' "$count" | grep -c '^[0-9]\+$')" = 1 ] || fail "no single max $1 violation count in $reports/6_finish.rpt"
+    echo "$count"
+}
+rules=0
+for kind in slew:slew capacitance:cap fanout:fanout; do
+    worst=$(report_count "${kind#*:}")
+    for corner in slow fast; do
+        count=$(figure "$corner" "max_${kind%:*}_violations")
+        [ -n "$count" ] || fail "no max ${kind%:*} count in $run/check_$corner.log"
+        if [ "$count" -gt "$worst" ]; then worst=$count; fi
+    done
+    rules=$((rules + worst))
+done
+
+# Total power of the typical library from each report_power table, first at 20 ns and then at 100 ns
+power=$(awk '$1 == "Total" && NF >= 5 && $5 ~ /^[0-9.]+e[-+][0-9]+$/ { printf "%.1f\n", $5 * 1e6 }' "$run/check_power.log")
+[ "$(printf '%s\n' "$power" | grep -c .)" = 2 ] || fail "no two report_power totals in $run/check_power.log"
+
+echo "violations = $((drc + antennas + rules))"
 echo "slack_slow_ns = $slack_slow"
 echo "slack_fast_ns = $slack_fast"
+echo "power_50mhz_uw = $(echo "$power" | sed -n 1p)"
+echo "power_10mhz_uw = $(echo "$power" | sed -n 2p)"
