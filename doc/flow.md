@@ -1,6 +1,6 @@
 # Sequencer through the stock flow
 
-The sequencer (rtl/sequencer.sv) is taken from RTL to a routed block by the stock OpenROAD-flow-scripts on sky130hd. We build it with CLK_HZ at 50 MHz, the highest clock, because its phase counters are sized from CLK_HZ (11 bits at 50 MHz against 9 at 10 MHz). flow/run_flow.sh runs the flow in a run folder of its own (by default $SIGNOFF_DIR), so two runs share no files and nothing of ORFS is copied into the repository. It then times the final database once per corner and prints the three figures of the specification's flow rows. The flow is the `flow` bench of signoff/kenit.toml, and `make flow` runs it into build/flow.
+The sequencer (rtl/sequencer.sv) is taken from RTL to a routed block by the stock OpenROAD-flow-scripts on sky130hd. We build it with CLK_HZ at 50 MHz, the highest clock, because its phase counters are sized from CLK_HZ (11 bits at 50 MHz against 9 at 10 MHz). flow/run_flow.sh runs the flow in a run folder of its own (by default $SIGNOFF_DIR), so two runs share no files and nothing of ORFS is copied into the repository. It then times the final database once per corner, takes its power at the typical library, and prints the three figures of the specification's flow rows and the two power figures. The flow is the `flow` bench of signoff/kenit.toml, and `make flow` runs it into build/flow.
 
 ## Settings
 
@@ -18,17 +18,27 @@ The sequencer (rtl/sequencer.sv) is taken from RTL to a routed block by the stoc
 
 At 1.60 V the -40 C slow library is slower than the 100 C one (dfrtp_1 clock-to-output 0.59 against 0.57 ns, nand2_1 0.049 against 0.038 ns, at the smallest slew and load), so it bounds ss_cold and ss_hot. The -40 C fast library has the faster register, so it bounds hold at ff_cold and ff_hot. Both START and RST_N come from the microcontroller on the same clock, and half a period covers its clock-to-output and the board. RST_N is asserted asynchronously, and its release is timed as recovery and removal at every register. The outputs drive kit buffers in the channel that switch untimed analog gates, so 5 ns is kept for the buffers and their wiring.
 
-The final timing runs openroad once per corner on 6_final.odb, with one Liberty corner loaded, the derate, the SDC, propagated clocks and the flow's RCX extraction (6_final.spef). The figure of a corner is the smaller of its worst setup slack and its worst hold slack (recovery and removal included). The violations are the detailed router's DRC count, from 5_route_drc.rpt checked against the router's last count in its log, plus the nets that check_antennas reports on the final database. The script exits non-zero when the flow or a check fails, a report is missing or a figure cannot be read.
+The final timing runs openroad once per corner on 6_final.odb, with one Liberty corner loaded, the derate, the SDC, propagated clocks and the flow's RCX extraction (6_final.spef). The figure of a corner is the smaller of its worst setup slack and its worst hold slack (recovery and removal included). The violations are the sum of three counts:
+
+- the detailed router's DRC count, from 5_route_drc.rpt checked against the router's last count in its log,
+- the nets that check_antennas reports on the final database,
+- the max slew, max capacitance and max fanout violations after routing, each the largest of three counts: the final timing at each corner (OpenROAD's violation counts on 6_final.odb with 6_final.spef) and the flow's own 6_finish.rpt.
+
+Power is report_power on the final database with the sky130_fd_sc_hd__tt_025C_1v80 library, the SDC and 6_final.spef, once at the SDC's 20 ns clock and once with the clock redefined to 100 ns, at OpenSTA's default activity on the inputs. The script exits non-zero when the flow or a check fails, a report or one of its count lines is missing, or a figure cannot be read.
 
 ## Results
 
-The figures come from the routed layout, in `signoff sim signoff/kenit.toml flow --out /work/runs/flow_try` on the files of the commit that adds this note (run folder /work/runs/flow_try/spec/flow/tt). `make flow` gave the same figures in build/flow.
+The figures come from the routed layout, in `make flow` at commit a7a9b34 with no local changes (build/flow of that checkout).
 
 | Figure | Value | Limit | Path |
 |---|---|---|---|
-| violations | 0 | at most 0 | router DRC 0 at its last iteration (21, 35, 21, 0), antennas 0 |
+| violations | 0 | at most 0 | router DRC 0 at its last iteration (21, 35, 21, 0), antennas 0, max slew, capacitance and fanout 0 at both corners and in 6_finish.rpt |
 | slack_slow_ns | 0.2609 | at least 0 | removal, rst_n to count[10] |
 | slack_fast_ns | 0.2080 | at least 0 | hold, start_sync[0] to start_sync[1] |
+| power_50mhz_uw | 97.8 | | typical library, 20 ns clock |
+| power_10mhz_uw | 21.0 | | typical library, 100 ns clock |
+
+The power is mostly internal power of the 26 registers and the clock tree (54% and 44% at 20 ns), so it scales with the clock. The 10 MHz figure is the 50 MHz build clocked at 100 ns, which has two more counter bits than the 10 MHz build that the channel benches co-simulate, so it slightly overstates that build. The flow's own report_power in 6_finish.rpt gives 74.4 uW at the slow corner (1.60 V, -40 C) and 112 uW at the fast one (1.95 V, -40 C), both at 20 ns. The worst capacitance slack is 10.8 fF against a 13.7 fF limit and the worst slew slack 0.635 ns against 1.47 ns, and the kit's Liberty sets no fanout limit, so the fanout count is always 0.
 
 The worst setup slack is 9.71 ns at the slow corner and 9.95 ns at the fast one, both on the input paths, whose 10 ns budget leaves the registers most of the period. The hold repair found no violation to fix.
 
