@@ -410,7 +410,8 @@ module seq_lane #(
         failures = 0;
         finished = 0;
 
-        if (WAKE * 64'd1_000_000_000 != WAKE_NS * CLK_HZ || BIAS * 64'd1_000_000_000 != BIAS_NS * CLK_HZ
+        if (WAKE * 64'd1_000_000_000 != WAKE_NS * CLK_HZ || RESET * 64'd1_000_000_000 != RESET_NS * CLK_HZ
+            || BIAS * 64'd1_000_000_000 != BIAS_NS * CLK_HZ
             || NULL_START * 64'd1_000_000_000 != NULL_START_NS * CLK_HZ
             || DUMP_CLOSE * 64'd1_000_000_000 != DUMP_CLOSE_NS * CLK_HZ
             || NULL_END * 64'd1_000_000_000 != NULL_END_NS * CLK_HZ)
