@@ -1,11 +1,12 @@
 * Phase splitter: inverting and non-inverting unity-gain stages with capacitive feedback
 
 * PSEUDO-RESISTOR
-* One pair: two diode-connected lvt PMOS back to back with their well at the midpoint, held off.
-* L = 20 is the longest that the kit's lvt models cover, about 2 Gohm a pair at ff_hot.
-.subckt pr_pair a b
-xa a a mid mid sky130_fd_pr__pfet_01v8_lvt L=20 W=0.42 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 sa=0 sb=0 sd=0 mult=1 m=1
-xb b b mid mid sky130_fd_pr__pfet_01v8_lvt L=20 W=0.42 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 sa=0 sb=0 sd=0 mult=1 m=1
+* Two diode-connected lvt PMOS back to back, held off, with their well at VDD as at the pair gates.
+* The well's body effect puts the pair above 20 Tohm at ff_hot, against the 8 Gohm that a 10 Hz
+* corner with 2 pF needs, without a series string that would add devices to every transient.
+.subckt pr_pair a b vdd
+xa mid mid a vdd sky130_fd_pr__pfet_01v8_lvt L=8 W=0.42 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 sa=0 sb=0 sd=0 mult=1 m=1
+xb mid mid b vdd sky130_fd_pr__pfet_01v8_lvt L=8 W=0.42 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 sa=0 sb=0 sd=0 mult=1 m=1
 .ends pr_pair
 
 * INVERTING STAGE
@@ -19,16 +20,8 @@ xcf out sum sky130_fd_pr__cap_mim_m3_1 W=31.6 L=31.6 MF=1 m=1
 * init switch, minimum lvt devices for little charge on the summing node
 xsn sum init out vss sky130_fd_pr__nfet_01v8_lvt L=0.35 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 mult=1 m=1
 xsp sum init_b out vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 mult=1 m=1
-* pseudo-resistor across Cf, eight pairs in series: about 16 Gohm at ff_hot, a 5.6 Hz corner with Cf
-* against the 10 Hz allowed, and each pair takes an eighth of the output swing
-xpr1 sum pr1 pr_pair
-xpr2 pr1 pr2 pr_pair
-xpr3 pr2 pr3 pr_pair
-xpr4 pr3 pr4 pr_pair
-xpr5 pr4 pr5 pr_pair
-xpr6 pr5 pr6 pr_pair
-xpr7 pr6 pr7 pr_pair
-xpr8 pr7 out pr_pair
+* pseudo-resistor across Cf
+xpr sum out vdd pr_pair
 * wire loads
 cw_sum sum vss 10f
 cw_out out vss 20f
@@ -42,14 +35,7 @@ xcin vin hi sky130_fd_pr__cap_mim_m3_1 W=31.6 L=31.6 MF=1 m=1
 xsn hi init vsplit vss sky130_fd_pr__nfet_01v8_lvt L=0.35 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 mult=1 m=1
 xsp hi init_b vsplit vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 mult=1 m=1
 * input pseudo-resistor as in the inverting stage, holding Cin at vsplit
-xpr1 hi pr1 pr_pair
-xpr2 pr1 pr2 pr_pair
-xpr3 pr2 pr3 pr_pair
-xpr4 pr3 pr4 pr_pair
-xpr5 pr4 pr5 pr_pair
-xpr6 pr5 pr6 pr_pair
-xpr7 pr6 pr7 pr_pair
-xpr8 pr7 vsplit pr_pair
+xpr hi vsplit vdd pr_pair
 cw_hi hi vss 10f
 cw_out out vss 20f
 .ends split_noninv

@@ -7,4 +7,16 @@ The pseudo_r bench (`signoff sim signoff/kenit.toml pseudo_r --corner ff_hot --s
 Each path was one pair of diode-connected lvt PMOS (L = 8 um, W = 0.42 um) held off at VGS = 0, with their well at the midpoint. The pair's resistance is set by the lvt device's subthreshold current at zero gate drive, which the fast process and 85 C raise together, so at ff_hot it was 330 times lower than at tt.
 
 ## Fix
-Each path is now eight such pairs in series, each device at L = 20 um, the longest that the kit's lvt models cover (pr_pair in spice/splitter.sp). One pair at L = 20 um gave 1.96 Gohm (45 Hz) at ff_hot in a trial run, and at commit d6a36e8 the eight pairs give 15.7 Gohm, 5.7 Hz across Cf and 5.6 Hz at the non-inverting input. The other corners are far lower (0.014 Hz at tt, 0.043 Hz at ss_hot, 0.0057 Hz at ff_cold and under 0.001 Hz at ss_cold, where leakage of the init switches and ngspice's gmin set the figure). The worst corner moves by 0.2% when the DC level across a path goes from 0 to 30 mV. Stacking rather than one longer device also divides the 4 MHz swing across the path by eight. At commit d6838f2 chan at tt (extracted core) gives a step of 299.5 mV against 298.6 mV with the splitter of commit a7a9b34, and stab and noise at tt and ff_hot (schematic) move by at most 0.014 degree and 0.12 uV rms (89.44 against 89.56 uV rms at ff_hot). The pair gates' pseudo-resistors in the core (body at VDD, 0.13 Hz at ff_hot) were left as drawn, and the sink gates have none.
+Each path is now one pair of the same devices (L = 8 um, W = 0.42 um) with their well at VDD, as the core's pair gates have had from the start (pr_pair in spice/splitter.sp). The well's body effect raises |Vth| by a few hundred mV, and at ff_hot the pseudo_r bench then gives 91 Tohm across Cf and 26 Tohm at the non-inverting input, corners of 0.001 and 0.003 Hz. The worst path of the channel is now the core's pair gates, at 0.127 Hz at ff_hot. At the other corners every path sits at the floor that leakage and ngspice's gmin of 1 fS set, near 0.0002 Hz, where the figure of the inverting path can come out slightly negative.
+
+A first fix stacked eight pairs of L = 20 um with their wells at their midpoints, which gave 5.7 Hz at ff_hot but added 32 devices and 16 nodes to every channel transient (chan at tt about 14% more CPU in a side-by-side run), so the well at VDD replaced it.
+
+Note that the splitter's held nodes then keep their DC level only through the init switches, which close in RST1 of every measurement and stay closed between measurements, so a node can move by leakage only within one measurement (under 1 uV at ff_hot). `signoff sim signoff/kenit.toml pseudo_r --samples 0` gives, at the splitter of this note:
+
+| Corner | pr_corner_hz | Worst path |
+|---|---|---|
+| tt | 0.00024 | non-inverting input |
+| ss_cold | 0.00021 | non-inverting input |
+| ff_hot | 0.127 | pair gate gn (core) |
+| ff_cold | 0.00026 | non-inverting input |
+| ss_hot | 0.00079 | pair gate gn (core) |
