@@ -11,7 +11,7 @@ Each path is now one pair of the same devices (L = 8 um, W = 0.42 um) with their
 
 A first fix stacked eight pairs of L = 20 um with their wells at their midpoints, which gave 5.7 Hz at ff_hot but added 32 devices and 16 nodes to every channel transient (chan at tt about 14% more CPU in a side-by-side run), so the well at VDD replaced it.
 
-Note that the splitter's held nodes then keep their DC level only through the init switches, which close in RST1 of every measurement and stay closed between measurements, so a node can move by leakage only within one measurement (under 1 uV at ff_hot). `signoff sim signoff/kenit.toml pseudo_r --samples 0` gives, at the splitter of this note:
+Note that the splitter's held nodes then keep their DC level only through the init switches, which close in RST1 of every measurement and stay closed between measurements, so a node can move by leakage only within one measurement (an estimate, not a run: 10 fA into 2 pF for 68 us is 0.3 uV). `signoff sim signoff/kenit.toml pseudo_r --samples 0` gives, at the splitter of this note:
 
 | Corner | pr_corner_hz | Worst path |
 |---|---|---|
