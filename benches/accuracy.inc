@@ -4,3 +4,5 @@
 * gmin stays under the 1 pS default, which would leak about 0.3 pA off every held gate.
 .options method=gear reltol=1e-6 vntol=1e-11 abstol=1e-14 gmin=1e-15
 .param tmax=2n
+* ngspice prints its counts of time points and iterations, which the run-time budget reads
+.options acct
