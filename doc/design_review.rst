@@ -189,8 +189,8 @@ Found in our own runs
    * - D7
      - chan on the schematic at ff_hot, at the converged setting, stopped 24.4 µs in with a time step too small at an inner node of the intg driver's sky130_fd_sc_hd__buf_2 (``signoff sim signoff/kenit.toml chan --samples 0 --schematic`` at commit aa5e4c7). The extracted runs at the same corner finish, and so did every run of the CI run.
      - low
-     - None yet. Only the extracted core is signed off, and the case has not been reduced to a cause. A signed-off run that stopped this way would be void, not passed.
-     - Listed in signoff/pending as schematic_ff_hot.
+     - None. The case was never reduced to a cause. Only the extracted core is signed off, and a signed-off run that stopped this way would be void, not passed.
+     - ``signoff sim signoff/kenit.toml chan --corner C --samples 0 --schematic`` at commit c1330e7 (the splitter's pseudo-resistors of G5 and the meter of G8 in place) finishes at all five corners, ff_hot with a step of 284.0 mV, so the case no longer occurs and has left signoff/pending. What removed it was not traced.
    * - D8
      - The null freezes the sink gates' noise, and each window drifts by gm·v·30 µs / Cout: 141 µV rms frozen on the gates at tt and 165 µV rms at ff_cold, so 33 mV and 60 mV rms of drift per window (``make sampled_noise``, schematic .noise at commit 8ab1527). Both windows hold the same sample, so the step keeps none of it, but three times the ff_cold figure is 181 mV against the 200 mV drift row, which the noiseless transient benches do not hold. The largest shares are the p-cascode bias leg's units (xbias.xmn5a and xmn5b, 66 µV each at tt) and the p-cascode bias diode (xrep.xm16, 47 µV).
      - medium
