@@ -80,6 +80,8 @@ These targets run outside CI, and their results are recorded in doc/:
 |---|---|---|
 | `make layout`, `make layout_plot` | the core's layout script, and the picture of the layout | doc/layout.md |
 | `make convergence` | chan at tt and ff_cold with each simulator tolerance tightened and loosened | doc/convergence.md |
+| `make convergence_zero` | zero at tt and ff_cold with each simulator tolerance tightened and loosened, for the zero-input runs' own setting | doc/convergence_zero.md |
+| `make operating_point` | chan and zero at tt and ff_cold started from a Newton operating point, against their runs from ngspice's transient fallback | doc/operating_point.md |
 | `make transfer` | chan at six amplitudes at tt and ff_cold, fitted through the origin | doc/transfer.md |
 | `make crossings` | the blocks' shortest benches at the corners that the locked ones leave out | doc/crossings.md |
 | `make cases` | an early START, and an overload followed by a normal measurement | doc/cases.md |
@@ -107,7 +109,7 @@ Layout
 | model/ | real-number SystemVerilog model of the channel |
 | tb/ | the model sweep, the sequencer's self-checking bench and its reset test |
 | flow/ | OpenROAD flow configuration, constraints and run script of the sequencer |
-| benches/ | ngspice decks: chan, zero, noise, stab, pseudo_r, reset_noise, bias_startup, the core's idle balance and the block runs |
+| benches/ | ngspice decks: chan, headroom, zero, noise, stab, pseudo_r, reset_noise, bias_startup, the core's idle balance and the block runs, with the accuracy settings of the channel and zero-input runs |
 | python/ | the ripple bench and its phase sweep, the fast clock, the corner runner, the convergence sweep, the transfer, the sampled noise, the linearity measure, the model bench, its record and convergence, the sequencer bench, the error budget and the results tables |
 | signoff/ | configurations (kenit and core), locked limits and the pending list |
 | crossings/ | configuration of the crossing corners, outside CI |
