@@ -164,6 +164,7 @@ sampled_noise: all
 MODEL_CORNERS := ff_cold ss_hot
 MODEL_RUNS = $(foreach corner,$(MODEL_CORNERS),$(RECORDS_OUT)/model_record_$(corner)/spec/model_record/$(corner))
 MODEL_TT = $(RECORDS_OUT)/model_tt/spec/model/tt
+AGREE_TT = $(RECORDS_OUT)/agree_tt/spec/agree/tt
 
 model_record: all
 	for corner in $(MODEL_CORNERS); do $(call sim,$(RECORDS),model_record,$$corner,model_record_$$corner); done
@@ -172,11 +173,13 @@ model_record: all
 	cat doc/model_record.md
 
 # Transfer and linearity of the model at tt and the record corners (doc/plots/model_*.png, shown in
-# doc/model_record.md). It needs the runs of model_record in RECORDS_OUT.
+# doc/model_record.md). It needs the runs of model_record in RECORDS_OUT. The model and agree benches run one
+# after the other, because each runs up to three ngspice runs at once.
 model_plots: all
 	$(call sim,signoff/kenit.toml,model,tt,model_tt)
-	python3 python/plot_model.py $(MODEL_TT) $(MODEL_RUNS)
-	python3 python/model_record.py --tt $(MODEL_TT) $(MODEL_RUNS) >$(RECORDS_OUT)/model_record.md
+	$(call sim,signoff/kenit.toml,agree,tt,agree_tt)
+	python3 python/plot_model.py --agree $(AGREE_TT) $(MODEL_TT) $(MODEL_RUNS)
+	python3 python/model_record.py --tt $(MODEL_TT) --agree $(AGREE_TT) $(MODEL_RUNS) >$(RECORDS_OUT)/model_record.md
 	cp $(RECORDS_OUT)/model_record.md doc/model_record.md
 
 # The model bench's core run with each tolerance one value tighter, at tt and ff_cold (doc/model_convergence.md)
@@ -187,7 +190,7 @@ model_convergence: all
 	cat doc/model_convergence.md
 
 # ERROR BUDGET
-# The model rerun in Icarus from one model bench's parameter file PARAMS, with one effect taken out at a time, beside
+# The model rerun in Icarus from one agree bench's parameter file PARAMS, with one effect taken out at a time, beside
 # the figures of a whole signoff run of signoff/kenit.toml (its spec folder CI) and the records (doc/error_budget.md).
 # MODEL_RUN and CI_RUN name the runs behind PARAMS and CI. They reach the script through the environment, because
 # their text quotes commands in backticks, which the shell would run if make pasted them into the recipe.

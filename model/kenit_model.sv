@@ -16,15 +16,15 @@ module kenit_analog #(
 
     // PARAMETERS
     string corner;
-    real gain_pos, gain_neg, k, k_table, cout, vcm;
+    real gain_pos, gain_neg, k, k_table, quartic, cout, vcm;
     real sq_vd[];                 // squarer differential axis, vd = (vpos - vneg)/2 at the Cc plates
     real sq_vc[];                 // squarer common-mode axis, vc = (vpos + vneg)/2
     real sq_i[];                  // current into the integrating node, row vc, column vd
-    // Ires against vint, and the follower's output against its input, kept as two piecewise-linear lines
-    // in one store, each from line_first to line_last
-    localparam int RESIDUAL = 0, FOLLOWER = 1;
+    // Ires against vint, the follower's output against its input and K's ratio to its value at vcm against
+    // vint, kept as three piecewise-linear lines in one store, each from line_first to line_last
+    localparam int RESIDUAL = 0, FOLLOWER = 1, K_NODE = 2;
     real line_x[], line_y[];
-    int line_first[2], line_last[2], line_cell[2];
+    int line_first[3], line_last[3], line_cell[3];
     real table_origin;            // T(0, 0), the current that the null takes away
 
     real vpos, vneg, vd, vc, isq, ires;
@@ -100,7 +100,7 @@ module kenit_analog #(
         real value;
         int which;
         string given[$];
-        string keys[10];
+        string keys[12];
 
         if (!$value$plusargs("kenit_params=%s", path))
             $fatal(1, "kenit_analog: no parameter file, +kenit_params=FILE is missing");
@@ -116,14 +116,15 @@ module kenit_analog #(
             given.push_back(key);
             if (key == "corner") begin
                 next_token("the corner name", corner);
-            end else if (key == "gain_pos" || key == "gain_neg" || key == "k" || key == "k_table" || key == "cout"
-                         || key == "vcm") begin
+            end else if (key == "gain_pos" || key == "gain_neg" || key == "k" || key == "k_table" || key == "quartic"
+                         || key == "cout" || key == "vcm") begin
                 next_number(key, value);
                 // Icarus compares strings in a case statement as bit vectors, so this is an if chain
                 if (key == "gain_pos") gain_pos = value;
                 else if (key == "gain_neg") gain_neg = value;
                 else if (key == "k") k = value;
                 else if (key == "k_table") k_table = value;
+                else if (key == "quartic") quartic = value;
                 else if (key == "cout") cout = value;
                 else vcm = value;
             end else if (key == "squarer") begin
@@ -144,8 +145,8 @@ module kenit_analog #(
                     next_number("a squarer current", value);
                     sq_i[i] = value;
                 end
-            end else if (key == "residual" || key == "follower") begin
-                which = key == "residual" ? RESIDUAL : FOLLOWER;
+            end else if (key == "residual" || key == "follower" || key == "k_node") begin
+                which = key == "residual" ? RESIDUAL : key == "follower" ? FOLLOWER : K_NODE;
                 next_count(key, n);
                 m = line_x.size();
                 line_x = new[m + n](line_x);
@@ -165,7 +166,8 @@ module kenit_analog #(
         end
         $fclose(file);
 
-        keys = '{"corner", "gain_pos", "gain_neg", "k", "k_table", "cout", "vcm", "squarer", "residual", "follower"};
+        keys = '{"corner", "gain_pos", "gain_neg", "k", "k_table", "quartic", "cout", "vcm", "squarer", "residual",
+                 "follower", "k_node"};
         foreach (keys[j]) begin
             bit found;
             found = 0;
@@ -238,6 +240,10 @@ module kenit_analog #(
         return line(FOLLOWER, v);
     endfunction
 
+    function real k_ratio(input real v);
+        return line(K_NODE, v);
+    endfunction
+
     // TABLE CHECKS AND THE ORIGIN
     task automatic check_tables();
         int n, zero, origin_row;
@@ -250,7 +256,11 @@ module kenit_analog #(
             for (int i = line_first[which] + 1; i <= line_last[which]; i++)
                 if (!(line_x[i] > line_x[i-1]))
                     $fatal(1, "kenit_analog: %s: %s axis does not increase at point %0d", path,
-                           which == RESIDUAL ? "residual" : "follower", i - line_first[which]);
+                           which == RESIDUAL ? "residual" : which == FOLLOWER ? "follower" : "k_node",
+                           i - line_first[which]);
+        for (int i = line_first[K_NODE]; i <= line_last[K_NODE]; i++)
+            if (!(line_y[i] > 0.0))
+                $fatal(1, "kenit_analog: %s: k_node ratio %0d is not positive", path, i - line_first[K_NODE]);
         if (n % 2 == 0 || sq_vd[zero] != 0.0)
             $fatal(1, "kenit_analog: %s: the squarer's vd axis does not have 0 at its centre", path);
         h = sq_vd[1] - sq_vd[0];
@@ -289,8 +299,10 @@ module kenit_analog #(
                 vneg = -gain_neg * vin;
                 vd = (vpos - vneg) / 2.0;
                 vc = (vpos + vneg) / 2.0;
-                // the table scaled so that its curvature at the origin is K, the 4 MHz figure
-                isq = k / k_table * (squarer_table(vd, vc) - table_origin);
+                // The table is scaled so that its curvature at the origin is K, the 4 MHz figure, and the
+                // quartic term brings its mean over a full-scale 4 MHz sine to the core run's. Both follow K's
+                // ratio at the node voltage.
+                isq = k_ratio(vint) * (k / k_table * (squarer_table(vd, vc) - table_origin) + quartic * vd * vd * vd * vd);
                 ires = residual(vint);
                 vint = vint + (isq + ires) * STEP_NS * 1e-9 / cout;
             end

@@ -24,7 +24,8 @@ FREQUENCY = 4e6
 BURST = 3e-6
 BURSTS = 10
 
-SCALARS = ["gain_pos", "gain_neg", "k", "k_table", "cout", "vcm"]
+SCALARS = ["gain_pos", "gain_neg", "k", "k_table", "quartic", "cout", "vcm"]
+LINES = ["residual", "follower", "k_node"]
 
 
 class ParameterError(Exception):
@@ -73,12 +74,12 @@ def read_parameters(path):
             vc = [number("a squarer vc point") for _ in range(count("the squarer's vc axis"))]
             table = [[number("a squarer current") for _ in vd] for _ in vc]
             parameters[key] = {"vd": vd, "vc": vc, "table": table}
-        elif key in ("residual", "follower"):
+        elif key in LINES:
             parameters[key] = [(number(f"a {key} point"), number(f"a {key} point")) for _ in range(count(key))]
         else:
             raise ParameterError(f"{path}: unknown key '{key}'")
 
-    missing = [key for key in ["corner", *SCALARS, "squarer", "residual", "follower"] if key not in parameters]
+    missing = [key for key in ["corner", *SCALARS, "squarer", *LINES] if key not in parameters]
     if missing:
         raise ParameterError(f"{path}: {', '.join(missing)} missing")
     if 0.0 not in parameters["squarer"]["vd"] or 0.0 not in parameters["squarer"]["vc"]:
@@ -93,7 +94,7 @@ def write_parameters(path, parameters):
     lines.append(f"squarer {len(squarer['vd'])} " + " ".join(f"{vd:g}" for vd in squarer["vd"])
                  + f" {len(squarer['vc'])} " + " ".join(f"{vc:g}" for vc in squarer["vc"]))
     lines += [" ".join(f"{current:.9e}" for current in row) for row in squarer["table"]]
-    for key in ("residual", "follower"):
+    for key in LINES:
         lines.append(f"{key} {len(parameters[key])}")
         lines += [f"{x:.9e} {y:.9e}" for x, y in parameters[key]]
     Path(path).write_text("\n".join(lines) + "\n")
@@ -127,11 +128,16 @@ def linear_residual(parameters):
 
 
 def square_law(parameters):
-    """Each row becomes its own value at vd = 0 plus k_table*vd^2, so the common-mode part is kept."""
+    """Each row becomes its own value at vd = 0 plus k_table*vd^2, so the common-mode part is kept, and the quartic
+    term is dropped."""
     squarer = parameters["squarer"]
     centre = squarer["vd"].index(0.0)
     table = [[row[centre] + parameters["k_table"] * vd * vd for vd in squarer["vd"]] for row in squarer["table"]]
-    return {**parameters, "squarer": {**squarer, "table": table}}
+    return {**parameters, "squarer": {**squarer, "table": table}, "quartic": 0.0}
+
+
+def flat_k_node(parameters):
+    return {**parameters, "k_node": [(voltage, 1.0) for voltage, _ in parameters["k_node"]]}
 
 
 def mean_gains(parameters):
@@ -143,7 +149,8 @@ def unity_follower(parameters):
     return {**parameters, "follower": [(0.0, 0.0), (2.0, 2.0)]}
 
 
-REMOVALS = {"residual": without_residual, "squarer": square_law, "splitter": mean_gains, "follower": unity_follower}
+REMOVALS = {"residual": without_residual, "squarer": square_law, "splitter": mean_gains, "follower": unity_follower,
+            "k_node": flat_k_node}
 
 
 def ideal(parameters, keep=None):
@@ -159,9 +166,10 @@ VARIANTS = {
     "baseline": ("parameter file as written by the bench", lambda parameters: parameters),
     "no_residual": ("Ires(V) set to zero", without_residual),
     "linear_residual": ("Ires(V) replaced by its value and slope at vcm_rst", linear_residual),
-    "square_law": ("squarer rows replaced by their vd = 0 values plus k_table·vd²", square_law),
+    "square_law": ("squarer rows replaced by their vd = 0 values plus k_table·vd², with no quartic term", square_law),
     "mean_gains": ("both splitter gains at their mean", mean_gains),
     "unity_follower": ("follower at unity gain", unity_follower),
+    "flat_k_node": ("K's ratio against the node voltage set to 1", flat_k_node),
     "ideal": ("all of the above at once", ideal),
     "only_residual_slope": ("ideal with Ires(V) as its value and slope at vcm_rst",
                             lambda parameters: linear_residual(ideal(parameters, "residual"))),
@@ -169,6 +177,8 @@ VARIANTS = {
     "only_squarer": ("ideal with the squarer table as written", lambda parameters: ideal(parameters, "squarer")),
     "only_splitter": ("ideal with the splitter gains as written", lambda parameters: ideal(parameters, "splitter")),
     "only_follower": ("ideal with the follower as written", lambda parameters: ideal(parameters, "follower")),
+    "only_k_node": ("ideal with K's ratio against the node voltage as written",
+                    lambda parameters: ideal(parameters, "k_node")),
 }
 
 # EFFECTS: the run that the baseline is compared with for the step, and the run that holds the effect alone
@@ -178,6 +188,7 @@ EFFECTS = {
     "squarer": ("baseline", "square_law", "only_squarer"),
     "splitter": ("baseline", "mean_gains", "only_splitter"),
     "follower": ("baseline", "unity_follower", "only_follower"),
+    "k_node": ("baseline", "flat_k_node", "only_k_node"),
 }
 
 
@@ -239,7 +250,7 @@ def need(figures, name, where):
 
 
 def model_run_figures(parameter_path):
-    """The model bench's own printout beside its parameter file, if it is there."""
+    """The agree bench's own printout beside its parameter file, if it is there."""
     log = Path(parameter_path).parent / "command.log"
     return log_figures(log) if log.exists() else {}
 
@@ -303,6 +314,7 @@ LABELS = {
     "squarer": "squarer table against a square law of the same curvature",
     "splitter": "splitter gains against their mean",
     "follower": "follower against unity gain",
+    "k_node": "K against the node voltage",
 }
 
 
@@ -313,6 +325,7 @@ ALONE = {
     "only_squarer": "squarer table as written, alone",
     "only_splitter": "splitter gains as written, alone",
     "only_follower": "follower as written, alone",
+    "only_k_node": "K against the node voltage as written, alone",
 }
 
 
@@ -363,7 +376,7 @@ def write_document(path, context, sweeps, target, ci, records):
         "",
         "The channel's ideal step is K·g²·∫vin² dt / Cout, where g is the mean of the two splitter gains and "
         f"∫vin² dt is {burst_integral() * 1e9:.3f}e-9 V²s for the ten 150 mV bursts of the channel benches. K, g, Cout "
-        f"and the model's tables come from the block runs of one model bench at {context['corner']}, which simulates "
+        f"and the model's tables come from the block runs of one agree bench at {context['corner']}, which simulates "
         f"the extracted core and the other blocks as schematics. With them the ideal step is {target * 1000:.2f} mV. The "
         f"model gives {baseline * 1000:.2f} mV and a linearity of {signed_linearity(sweeps['baseline'])[0]:+.4f}% of "
         f"full scale, and the transistor channel run of the same bench gives {context['transistor_step']}.",
@@ -372,7 +385,7 @@ def write_document(path, context, sweeps, target, ci, records):
         "",
         "| Run | Command and run folder |",
         "|---|---|",
-        f"| model bench | {context['model_source']} |",
+        f"| agree bench | {context['model_source']} |",
         f"| model runs | `{context['command']}` on a copy of that bench's parameter file, in {context['out']} |",
         f"| CI run | {context['ci_source']} |",
         f"| sampled-noise record | {context['sampled_source']} |",
@@ -434,7 +447,7 @@ def write_document(path, context, sweeps, target, ci, records):
     lines += [
         f"| | the effects together, beyond the sum of their shares | {together * 1000:+.3f} mV | {model} |",
         f"| | integration of the model | {remainder * 1000:+.1e} mV | {model} |",
-        f"| | model against the transistor channel | {context['agreement']} | model and extracted core, model bench |",
+        f"| | model against the transistor channel | {context['agreement']} | model and extracted core, agree bench |",
         f"| linearity, 0 to 150 mV | all sources in the model | {linearity_text(sweeps['baseline'])} | {model} |",
     ]
     for name, label in ALONE.items():
@@ -496,7 +509,7 @@ def write_document(path, context, sweeps, target, ci, records):
         "- The continuous noise of the splitter and of the follower at the ADC samples is in no record.",
         "- The model has no supply, so the ripple comes from the channel runs alone.",
         "- The spread over the corners and under mismatch moves K, Cout and the gains together. The model's split holds "
-        f"at {context['corner']} only, because the model bench has been run here at no other corner.",
+        f"at {context['corner']} only, because the agree bench has been run here at no other corner.",
         "",
     ]
     Path(path).write_text("\n".join(lines))
@@ -520,7 +533,7 @@ def write_datasheet(path, table, context):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("parameters", help="model_params.txt of a model bench run")
+    parser.add_argument("parameters", help="model_params.txt of an agree bench run")
     parser.add_argument("--model-run", required=True, help="the command, commit and run folder that wrote the file")
     parser.add_argument("--ci", required=True, help="spec folder of a whole signoff run of signoff/kenit.toml")
     parser.add_argument("--ci-run", required=True, help="the run that made that folder")

@@ -1,7 +1,8 @@
-"""Model bench: the model's parameters from block runs at one corner, its step over 16 amplitudes, and one
-transistor channel run at 150 mV for the agreement."""
+"""Model bench: the model's parameters from block runs at one corner, the channel's zero-input step on
+transistors, and the model's step over 16 amplitudes with that step added, fitted for the linearity."""
 
 import concurrent.futures
+import math
 import os
 import re
 import subprocess
@@ -33,13 +34,25 @@ LEVEL = 0.3e-6
 CHARGE_TIME = 0.2e-6
 COUT_SPAN = (0.0, 0.45)  # offsets over which a full-scale step moves the node
 
+# K AGAINST THE NODE VOLTAGE, and one full-scale sine for the squarer's quartic term, each a block of a
+# settled node, an idle average, twelve cycles, the mirror's tail and another idle average. The tail of a
+# full-scale sine is within 0.1 nA of idle 0.5 us after its end.
+NODE_OFFSETS = [-0.1, 0.0, 0.15, 0.3, 0.45]
+FULL_SCALE_AMPLITUDE = 0.15
+CYCLES = 12
+BLOCK_SETTLE = 0.5e-6
+IDLE = 0.3e-6
+TAIL = 0.6e-6
+BLOCK = BLOCK_SETTLE + 2 * IDLE + TAIL + CYCLES / FREQUENCY
+
 # TIMELINE of the core run, from the end of RST1 (t0 + 2 us in benches/model_core.inc)
 T0 = 3e-6
 T_INTG = T0 + 2e-6
 T_SINE = T_INTG + 1e-6
 T_TABLE = T_INTG + 5e-6
 T_LEVELS = T_TABLE + len(COMMON) * (2 * MOVE + SETTLE + 2 * RAMP) + 1e-6
-T_STOP = T_LEVELS + len(OFFSETS) * LEVEL + 50e-9
+T_BLOCKS = T_LEVELS + len(OFFSETS) * LEVEL
+T_STOP = T_BLOCKS + (len(NODE_OFFSETS) + 1) * BLOCK + 50e-9
 
 AMPLITUDES = [0.01 * index for index in range(16)]
 MODEL_SOURCES = ["rtl/sequencer.sv", "model/kenit_model.sv", "tb/model_sweep_tb.sv"]
@@ -57,6 +70,19 @@ def ramp_times(start):
         fraction = (vd - DIFFERENTIAL[0]) / (DIFFERENTIAL[-1] - DIFFERENTIAL[0])
         times[vd] = (up + fraction * RAMP, up + RAMP + (1 - fraction) * RAMP)
     return up, times
+
+
+def sine_blocks():
+    """(name, node offset, sine amplitude, start) of each block after the levels: K at each node offset, then the
+    full-scale sine at vcm_rst."""
+    blocks = [(f"knode_{index}", offset, SINE_AMPLITUDE) for index, offset in enumerate(NODE_OFFSETS)]
+    blocks.append(("full", 0.0, FULL_SCALE_AMPLITUDE))
+    return [(name, offset, amplitude, T_BLOCKS + index * BLOCK) for index, (name, offset, amplitude) in enumerate(blocks)]
+
+
+def sine_term(start, amplitude):
+    end = start + CYCLES / FREQUENCY
+    return f"((time >= {start:.6e} && time < {end:.6e}) ? {amplitude:g}*sin(2*pi*{FREQUENCY:g}*(time - {start:.6e})) : 0)"
 
 
 def core_stimulus():
@@ -80,13 +106,24 @@ def core_stimulus():
         measures.append(f".meas tran node_{index} avg v(vint) from={start + CHARGE_TIME:.6e} to={start + LEVEL:.6e}")
         measures.append(f".meas tran charge_{index} integ i(vmeter) from={start:.6e} to={start + CHARGE_TIME:.6e}")
 
-    cycles = 12
-    sine_end = T_SINE + cycles / FREQUENCY
+    sines = [sine_term(T_SINE, SINE_AMPLITUDE)]
+    for name, value, amplitude, start in sine_blocks():
+        offset += [(start + 10e-9, value), (start + BLOCK, value)]
+        sine_start = start + BLOCK_SETTLE + IDLE
+        sine_end = sine_start + CYCLES / FREQUENCY
+        sines.append(sine_term(sine_start, amplitude))
+        measures += [
+            f".meas tran {name}_node avg v(vint) from={start + BLOCK_SETTLE:.6e} to={start + BLOCK:.6e}",
+            f".meas tran {name}_before avg i(vmeter) from={start + BLOCK_SETTLE:.6e} to={sine_start:.6e}",
+            f".meas tran {name}_sine avg i(vmeter) from={sine_start + 4 / FREQUENCY:.6e} to={sine_end:.6e}",
+            f".meas tran {name}_after avg i(vmeter) from={sine_end + TAIL:.6e} to={start + BLOCK:.6e}",
+        ]
+
+    sine_end = T_SINE + CYCLES / FREQUENCY
     lines = [
         f"vcommon common 0 {pwl(common)}",
         f"vdifferential differential 0 {pwl(differential)}",
-        f"bsine sine 0 v = (time >= {T_SINE:.6e} && time < {sine_end:.6e}) ? "
-        f"{SINE_AMPLITUDE}*sin(2*pi*{FREQUENCY:g}*(time - {T_SINE:.6e})) : 0",
+        "bsine sine 0 v = " + " + ".join(sines),
         f"voffset vint_force vint_ref {pwl(offset)}",
         ".save i(vmeter) v(vint) v(vcm_rst)",
         f".tran 2n {T_STOP:.6e} 0 {{tmax}}",
@@ -134,7 +171,18 @@ def core_run(folder, accuracy=None, name="core"):
         if COUT_SPAN[0] < offset <= COUT_SPAN[1]:
             capacitances.append(charge / (offset - previous))
         previous = offset
-    return {"k": k, "idle": idle, "table": table, "residual": residual,
+
+    # mean signal current of each sine block, from the current into the node less its idle average
+    signal, nodes = {}, {}
+    for block, _, amplitude, _ in sine_blocks():
+        idle_block = -(need(values, f"{block}_before", name) + need(values, f"{block}_after", name)) / 2
+        signal[block] = -need(values, f"{block}_sine", name) - idle_block
+        nodes[block] = need(values, f"{block}_node", name)
+    reference = signal[f"knode_{NODE_OFFSETS.index(0.0)}"]
+    k_node = [(nodes[f"knode_{index}"], signal[f"knode_{index}"] / reference) for index in range(len(NODE_OFFSETS))]
+    row = table[COMMON.index(0.0)]
+    return {"k": k, "idle": idle, "table": table, "residual": residual, "k_node": k_node,
+            "quartic": quartic(k, curvature(row), row, FULL_SCALE_AMPLITUDE, signal["full"]),
             "cout": sum(capacitances) / len(capacitances), "vcm": need(values, "vcm_release", name)}
 
 
@@ -177,6 +225,36 @@ def curvature(table_row):
     return normal[2][5] / normal[2][2]
 
 
+def squarer_row(row, vd):
+    """The vc = 0 row at vd as the model reads it: Catmull-Rom along the uniform DIFFERENTIAL axis, extended
+    past either end by its last chord."""
+    step = DIFFERENTIAL[1] - DIFFERENTIAL[0]
+    cell = min(max(int((vd - DIFFERENTIAL[0]) // step), 0), len(DIFFERENTIAL) - 2)
+    t = min(max((vd - DIFFERENTIAL[cell]) / step, 0.0), 1.0)
+    p1, p2 = row[cell], row[cell + 1]
+    p0 = row[cell - 1] if cell > 0 else 2 * p1 - p2
+    p3 = row[cell + 2] if cell + 2 < len(row) else 2 * p2 - p1
+    m1, m2 = (p2 - p0) / 2, (p3 - p1) / 2
+    return ((2 * t**3 - 3 * t**2 + 1) * p1 + (t**3 - 2 * t**2 + t) * m1
+            + (-2 * t**3 + 3 * t**2) * p2 + (t**3 - t**2) * m2)
+
+
+def quartic(k, k_table, row, amplitude, measured, points=720):
+    """The coefficient q (A/V^4) that, added as q*vd^4 to the row scaled to K, makes the model's mean current over
+    a sine of the given amplitude equal the measured one. The mean of vd^4 over a sine is 3*A^4/8."""
+    for name, value in (("k", k), ("k_table", k_table), ("amplitude", amplitude), ("measured", measured)):
+        if not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise ValueError(f"{name} is {value!r}, not a finite number")
+    if k <= 0 or k_table <= 0 or amplitude <= 0:
+        raise ValueError("k, k_table and the amplitude must be positive")
+    if len(row) != len(DIFFERENTIAL):
+        raise ValueError(f"the row has {len(row)} points, not {len(DIFFERENTIAL)}")
+    origin = row[DIFFERENTIAL.index(0.0)]
+    mean = sum(squarer_row(row, amplitude * math.sin(2 * math.pi * (index + 0.5) / points)) - origin
+               for index in range(points)) / points
+    return (measured - k / k_table * mean) / (3 * amplitude**4 / 8)
+
+
 def write_parameters(path, corner, parameters):
     table = parameters["table"]
     lines = [f"corner {corner}",
@@ -184,6 +262,7 @@ def write_parameters(path, corner, parameters):
              f"gain_neg {parameters['gain_neg']:.9e}",
              f"k {parameters['k']:.9e}",
              f"k_table {curvature(table[COMMON.index(0.0)]):.9e}",
+             f"quartic {parameters['quartic']:.9e}",
              f"cout {parameters['cout']:.9e}",
              f"vcm {parameters['vcm']:.9e}",
              f"squarer {len(DIFFERENTIAL)} " + " ".join(f"{vd:g}" for vd in DIFFERENTIAL) + f" {len(COMMON)} "
@@ -193,6 +272,8 @@ def write_parameters(path, corner, parameters):
     lines += [f"{voltage:.9e} {current:.9e}" for voltage, current in sorted(parameters["residual"])]
     lines.append(f"follower {len(parameters['follower'])}")
     lines += [f"{vint:.9e} {vout:.9e}" for vint, vout in parameters["follower"]]
+    lines.append(f"k_node {len(parameters['k_node'])}")
+    lines += [f"{vint:.9e} {ratio:.9e}" for vint, ratio in sorted(parameters["k_node"])]
     path.write_text("\n".join(lines) + "\n")
 
 
@@ -225,35 +306,62 @@ def model_steps(folder, parameters):
     return [float(step) for *_, step in found]
 
 
-def main():
-    folder = Path(os.environ["SIGNOFF_DIR"])
-    corner = os.environ["SIGNOFF_CORNER"]
+def linearity_with_zero_step(amplitudes, steps, zero_step):
+    """linearity_pct of the model's steps with the channel's zero-input step added to each.
 
-    # the block runs and the channel run are independent, so they go side by side, one ngspice thread each
-    with concurrent.futures.ThreadPoolExecutor(max_workers=4) as pool:
-        channel = pool.submit(run_channel, folder, "chan", os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], 0, 0)
-        runs = [pool.submit(block, folder) for block in (core_run, splitter_run, follower_run)]
-        parameters = {key: value for future in runs for key, value in future.result().items()}
-        transistor_step = channel.result()
+    Both windows of the model reset to one vcm, so its own zero-input step is exactly 0, while the fit through the
+    origin counts the channel's as nonlinearity."""
+    if isinstance(zero_step, bool) or not isinstance(zero_step, (int, float)) or not math.isfinite(zero_step):
+        raise ValueError(f"the zero-input step is {zero_step!r}, not a finite number")
+    _, worst = linearity.fit(amplitudes, [step + zero_step for step in steps])
+    return worst
 
-    path = folder / "model_params.txt"
-    write_parameters(path, corner, parameters)
-    steps = model_steps(folder, path)
-    _, linearity_pct = linearity.fit(AMPLITUDES, steps)
-    agree_pct = abs(steps[-1] - transistor_step) / abs(transistor_step) * 100
 
-    for amplitude, step in zip(AMPLITUDES, steps):
-        print(f"model_step_{round(amplitude * 1000):03d}mv = {step * 1000:.6g}")
+def block_parameters(pool, folder):
+    """The model's parameters from the core, splitter and follower runs, submitted to pool."""
+    runs = [pool.submit(block, folder) for block in (core_run, splitter_run, follower_run)]
+    return {key: value for future in runs for key, value in future.result().items()}
+
+
+def print_parameters(parameters):
     print(f"k_ua_per_v2 = {parameters['k'] * 1e6:.6g}")
+    # the quartic term's share of the mean signal current of a full-scale sine at the Cc plates
+    share = parameters["quartic"] * 3 * FULL_SCALE_AMPLITUDE**4 / 8 / (parameters["k"] * FULL_SCALE_AMPLITUDE**2 / 2)
+    print(f"quartic_pct = {share * 100:.6g}")
+    # K's ratio at each node offset from vcm_rst, m for minus and p for plus
+    for vint, ratio in sorted(parameters["k_node"]):
+        offset = round((vint - parameters["vcm"]) * 1000)
+        print(f"k_node_{'m' if offset < 0 else 'p'}{abs(offset):03d}mv = {ratio:.6g}")
     ires, slope = residual_at(parameters["residual"], parameters["vcm"])
     print(f"ires_vcm_na = {ires * 1e9:.6g}")
     print(f"ires_slope_na_per_v = {slope * 1e9:.6g}")
     print(f"cout_pf = {parameters['cout'] * 1e12:.6g}")
     print(f"gain_pos = {parameters['gain_pos']:.6g}")
     print(f"gain_neg = {parameters['gain_neg']:.6g}")
-    print(f"transistor_step_mv = {transistor_step * 1000:.6g}")
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    corner = os.environ["SIGNOFF_CORNER"]
+
+    # The zero-input channel run is the longest, so it starts first. Three ngspice runs at most, one thread each.
+    with concurrent.futures.ThreadPoolExecutor(max_workers=3) as pool:
+        zero = pool.submit(run_channel, folder, "zero", os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], 0, 0,
+                           ".param amp=0\n")
+        parameters = block_parameters(pool, folder)
+        zero_step = zero.result()
+
+    path = folder / "model_params.txt"
+    write_parameters(path, corner, parameters)
+    steps = model_steps(folder, path)
+
+    linearity_pct = linearity_with_zero_step(AMPLITUDES, steps, zero_step)
+
+    for amplitude, step in zip(AMPLITUDES, steps):
+        print(f"model_step_{round(amplitude * 1000):03d}mv = {step * 1000:.6g}")
+    print(f"zero_step_mv = {zero_step * 1000:.6g}")
+    print_parameters(parameters)
     print(f"linearity_pct = {linearity_pct:.6g}")
-    print(f"agree_pct = {agree_pct:.6g}")
 
 
 if __name__ == "__main__":

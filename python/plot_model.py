@@ -1,5 +1,6 @@
-"""Plot the model's transfer and linearity from a model bench run at tt and model record runs into doc/plots/."""
+"""Plot the model's transfer and linearity from model and agree bench runs at tt and model record runs into doc/plots/."""
 
+import argparse
 import json
 import re
 import sys
@@ -16,26 +17,34 @@ PLOTS = ROOT / "doc" / "plots"
 COLOURS = ["tab:green", "tab:blue", "tab:red"]
 
 
-def points(folder):
-    """Corner, model points and transistor points of a run folder, amplitudes in V and steps in mV."""
+def figures(folder):
+    return dict(re.findall(r"(?m)^(\w+) = (\S+)$", (folder / "command.log").read_text()))
+
+
+def points(folder, agree=None):
+    """Corner, model points and transistor points of a run folder, amplitudes in V and steps in mV. A model bench
+    folder takes its transistor point from the agree bench folder agree."""
     record = folder / "model_points.json"
     if record.exists():
         run = json.loads(record.read_text())
         return (run["corner"], run["amplitudes"], [step * 1000 for step in run["model_steps"]],
                 run["transistor_amplitudes"], [step * 1000 for step in run["transistor_steps"]])
 
-    # the model bench prints its sweep and its one channel run at 150 mV
-    figures = dict(re.findall(r"(?m)^(\w+) = (\S+)$", (folder / "command.log").read_text()))
+    # the model bench prints its sweep, and the agree bench its one channel run at 150 mV
+    if agree is None:
+        raise RuntimeError(f"{folder} is a model bench run, and no agree bench run is given for its transistor point")
+    model, transistor = figures(folder), figures(agree)
     sweep = sorted((int(millivolts), float(step)) for millivolts, step in
-                   ((name[11:14], value) for name, value in figures.items() if re.fullmatch(r"model_step_\d{3}mv", name)))
-    if len(sweep) != 16 or "transistor_step_mv" not in figures:
-        raise RuntimeError(f"{folder / 'command.log'} holds {len(sweep)} model steps of 16, or no transistor step")
+                   ((name[11:14], value) for name, value in model.items() if re.fullmatch(r"model_step_\d{3}mv", name)))
+    if len(sweep) != 16 or "transistor_step_mv" not in transistor:
+        raise RuntimeError(f"{folder / 'command.log'} holds {len(sweep)} model steps of 16, or "
+                           f"{agree / 'command.log'} no transistor step")
     return (folder.name, [millivolts / 1000 for millivolts, _ in sweep], [step for _, step in sweep],
-            [linearity.FULL_SCALE], [float(figures["transistor_step_mv"])])
+            [linearity.FULL_SCALE], [float(transistor["transistor_step_mv"])])
 
 
-def main(folders):
-    runs = [points(Path(folder)) for folder in folders]
+def main(folders, agree=None):
+    runs = [points(Path(folder), agree and Path(agree)) for folder in folders]
     transfer, transfer_axes = plt.subplots(figsize=(6, 3.8))
     deviation, deviation_axes = plt.subplots(figsize=(6, 3.2))
     fine = [index * linearity.FULL_SCALE / 100 for index in range(101)]
@@ -78,4 +87,8 @@ def main(folders):
 
 
 if __name__ == "__main__":
-    main(sys.argv[1:])
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("folders", nargs="+", help="a model bench run folder at tt, then model record run folders")
+    parser.add_argument("--agree", help="agree bench run folder at tt, for the transistor point of the model bench run")
+    arguments = parser.parse_args()
+    sys.exit(main(arguments.folders, arguments.agree))

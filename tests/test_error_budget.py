@@ -66,6 +66,8 @@ def test_ideal_takes_every_effect_out_but_one():
     assert every["gain_pos"] == every["gain_neg"] == pytest.approx(0.9925)
     assert all(current == 0.0 for _, current in every["residual"])
     assert every["follower"] == [(0.0, 0.0), (2.0, 2.0)]
+    assert every["quartic"] == 0.0
+    assert all(ratio == 1.0 for _, ratio in every["k_node"])
     kept = error_budget.ideal(parameters, "splitter")
     assert (kept["gain_pos"], kept["gain_neg"]) == (0.995, 0.990)
     assert all(current == 0.0 for _, current in kept["residual"])
@@ -99,13 +101,14 @@ def test_garbled_file_fails(tmp_path, change):
 # SHARES
 def test_shares_and_what_is_left():
     steps = {"baseline": 0.290, "no_residual": 0.305, "linear_residual": 0.291, "square_law": 0.289,
-             "mean_gains": 0.2899, "unity_follower": 0.2901, "ideal": 0.3051}
+             "mean_gains": 0.2899, "unity_follower": 0.2901, "flat_k_node": 0.2903, "ideal": 0.3051}
     shares, remainder, together = error_budget.budget_shares(steps, 0.3050)
     assert shares["residual_slope"] == pytest.approx(-0.014)
     assert shares["residual_bend"] == pytest.approx(-0.001)
     assert shares["squarer"] == pytest.approx(0.001)
     assert shares["splitter"] == pytest.approx(0.0001)
     assert shares["follower"] == pytest.approx(-0.0001)
+    assert shares["k_node"] == pytest.approx(-0.0003)
     assert remainder == pytest.approx(0.0001)
     assert sum(shares.values()) + together == pytest.approx(steps["baseline"] - steps["ideal"])
 
