@@ -23,7 +23,8 @@ def main():
 
     path = folder / "model_params.txt"
     model_bench.write_parameters(path, corner, parameters)
-    model_step = model_bench.model_steps(folder, path)[model_bench.AMPLITUDES.index(0.15)]
+    # the model runs the 150 mV measurement alone
+    model_step, = model_bench.model_steps(folder, path, model_bench.AMPLITUDES.index(0.15))
 
     print(f"model_step_mv = {model_step * 1000:.6g}")
     print(f"transistor_step_mv = {transistor_step * 1000:.6g}")

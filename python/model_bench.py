@@ -287,21 +287,22 @@ def residual_at(residual, voltage):
     raise RuntimeError(f"the residual table does not reach {voltage:.3f} V")
 
 
-def model_steps(folder, parameters):
-    """The model's step at each amplitude, in volts, from the sweep testbench in Icarus."""
+def model_steps(folder, parameters, first=0):
+    """The model's step at each amplitude from AMPLITUDES[first] on, in volts, from the sweep testbench in Icarus."""
+    expected = AMPLITUDES[first:]
     binary = folder / "model_sweep.vvp"
     compiled = subprocess.run(["iverilog", "-g2012", "-Wall", "-o", str(binary), *MODEL_SOURCES], capture_output=True, text=True)
     if compiled.returncode:
         raise RuntimeError(f"the model did not compile:\n{compiled.stdout}{compiled.stderr}")
-    done = subprocess.run(["vvp", "-n", str(binary), f"+kenit_params={parameters}"], cwd=folder, capture_output=True, text=True,
-                          timeout=1800)
+    done = subprocess.run(["vvp", "-n", str(binary), f"+kenit_params={parameters}", f"+kenit_first={first}"], cwd=folder,
+                          capture_output=True, text=True, timeout=1800)
     log = done.stdout + done.stderr
     (folder / "model_sweep.log").write_text(log)
     found = re.findall(rf"(?m)^step amp=({NUMBER}) sig=({NUMBER}) ref=({NUMBER}) step=({NUMBER})\s*$", log)
-    if done.returncode or re.search(r"(?im)fatal|error", log) or len(found) != len(AMPLITUDES):
-        raise RuntimeError(f"the model sweep failed or printed {len(found)} of {len(AMPLITUDES)} steps; see {folder / 'model_sweep.log'}")
+    if done.returncode or re.search(r"(?im)fatal|error", log) or len(found) != len(expected):
+        raise RuntimeError(f"the model sweep failed or printed {len(found)} of {len(expected)} steps; see {folder / 'model_sweep.log'}")
     amplitudes = [float(amplitude) for amplitude, *_ in found]
-    if any(abs(amplitude - expected) > 1e-9 for amplitude, expected in zip(amplitudes, AMPLITUDES)):
+    if any(abs(amplitude - value) > 1e-9 for amplitude, value in zip(amplitudes, expected)):
         raise RuntimeError(f"the model sweep ran the amplitudes {amplitudes}")
     return [float(step) for *_, step in found]
 

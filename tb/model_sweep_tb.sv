@@ -36,13 +36,18 @@ module model_sweep_tb;
 
     // SWEEP
     // RST_N falls after a #0, so that the sequencer's reset process is already waiting for the edge.
+    // +kenit_first=N starts the sweep at amplitude index N.
     initial begin
+        int first;
+        first = 0;
+        if ($value$plusargs("kenit_first=%d", first) && (first < 0 || first >= AMPLITUDES))
+            $fatal(1, "model_sweep_tb: +kenit_first=%0d is outside 0 to %0d", first, AMPLITUDES - 1);
         #0 rst_n = 0;
         repeat (5) @(negedge clk);
         rst_n = 1;
         wait_done(1, WAKE_LIMIT, "of the RST_N release");
 
-        for (int index = 0; index < AMPLITUDES; index++) begin
+        for (int index = first; index < AMPLITUDES; index++) begin
             amplitude = index * AMPLITUDE_STEP;
             sampled_sig = 0;
             sampled_ref = 0;
