@@ -92,11 +92,13 @@ def record(folders, tt=None, agree=None):
         "model over its 16 amplitudes from 0 to 150 mV in Icarus, and run the channel on transistors (the extracted "
         "core, the other blocks as schematics, at the tolerances of benches/accuracy.inc) at 50, 100 and 150 mV. The "
         "difference is the model step minus the transistor step, in % of the transistor step. The linearity is the "
-        "model's, the worst deviation from its fit through the origin against A², in % of the fitted 150 mV step.",
+        "model's, the worst deviation from its fit through the origin against A², in % of the fitted 150 mV step. "
+        "These runs take no zero-input step on transistors, so neither the model steps nor the linearity here hold the "
+        "channel's zero-input step, which the model bench adds before its fit.",
         "",
         "The specification's agreement row compares the two on the 150 mV step, within 3%, and its linearity row "
-        "allows 1.5% of full scale (0.8% as the stretch goal). CI runs the model bench at every corner. This record "
-        "adds the two smaller amplitudes.",
+        "allows 1.5% of full scale (0.8% as the stretch goal). CI runs the model and agree benches at every corner. "
+        "This record adds the two smaller amplitudes.",
     ]
     for run in runs:
         model = dict(zip((millivolts(amplitude) for amplitude in run["amplitudes"]), run["model_steps"]))
