@@ -84,7 +84,7 @@ The schematic column of the step table is the step that each corner's chan log o
 
 The real-number model (model/kenit_model.sv) takes its parameters from block runs on the extracted core at each corner: the splitter's two gains, the squarer's DC table scaled to K at 4 MHz with a quartic term fitted to a full-scale 4 MHz sine, K against the integrating node's voltage, Cout, the residual current Ires(V) after the null and the follower's transfer. Both windows of the model reset to one vcm, so its own zero-input step is exactly 0. The model bench of CI therefore runs the transistor channel with no input, adds that zero-input step to each of the model's steps over 16 amplitudes and fits them for the linearity row. The agree bench repeats the block runs and compares the model's 150 mV step with a transistor channel run for the agreement row.
 
-The model's step follows its fit through the origin against A² within 0.040% of full scale at tt, 0.198% at ff_cold and 0.035% at ss_hot, against the specification's 1.5%. Model and transistors (extracted core) agree within 0.62% at 50, 100 and 150 mV at ff_cold and ss_hot, and within 0.01% on the 150 mV step at tt. The runs are named in doc/model_record.md. They were made before the capacitor on the p-cascode bias line (design review, D8), and the model bench of the CI run named in the table repeats the tt and corner figures with it. All of these are figures of the model before its quartic term, K against the node voltage and the added zero-input step.
+The model's own step follows its fit through the origin against A² within 0.029% of full scale at tt, 0.286% at ff_cold and 0.019% at ss_hot, against the specification's 1.5%. With the channel's zero-input step added, as the model bench does, the linearity is 0.084% at tt and 0.313% at ff_cold. Model and transistors (extracted core) agree within 0.58% at 50, 100 and 150 mV at ff_cold and ss_hot, and within 0.22% on the 150 mV step at tt. These are model runs on the extracted core at commits d47c5a0 (`make model_record`) and 0553da8 (`make model_plots`), named in doc/model_record.md, apart from the ff_cold linearity with the zero-input step, which comes from `signoff sim signoff/kenit.toml model --corner ff_cold --samples 0` at commit 7ed1b21.
 
 ![Model step against burst amplitude at tt, ff_cold and ss_hot, with its fit through the origin against A² and the transistor steps of the extracted core marked](plots/model_transfer.png)
 
