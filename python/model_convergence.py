@@ -18,7 +18,7 @@ KNOBS = {
     "reltol": (r"reltol=\S+", "reltol=1e-6", "reltol=1e-7"),
     "tmax": (r"tmax=\S+", "tmax=2n", "tmax=1n"),
 }
-FIGURES = ["k", "k_table", "cout", "ires_slope", "step_150", "linearity"]
+FIGURES = ["k", "k_table", "quartic_pct", "k_node_top", "cout", "ires_slope", "step_150", "linearity"]
 LIMIT_PCT = 0.1
 
 
@@ -41,7 +41,10 @@ def figures(folder, name, accuracy, fixed):
     # slope of Ires over the node's range in a full-scale window, vcm to vcm + 0.45 V
     points = [(voltage, current) for voltage, current in core["residual"] if 0 <= voltage - core["vcm"] <= 0.45]
     slope = (points[-1][1] - points[0][1]) / (points[-1][0] - points[0][0])
+    amplitude = model_bench.FULL_SCALE_AMPLITUDE
     return {"k": core["k"], "k_table": model_bench.curvature(core["table"][model_bench.COMMON.index(0.0)]),
+            "quartic_pct": core["quartic"] * 3 * amplitude**4 / 8 / (core["k"] * amplitude**2 / 2) * 100,
+            "k_node_top": max(core["k_node"])[1],
             "cout": core["cout"], "ires_slope": slope, "step_150": steps[-1], "linearity": linearity_pct}
 
 
@@ -85,24 +88,29 @@ def record(folders):
         "from `signoff sim records/kenit_records.toml model_convergence --corner CORNER --samples 0 --out OUT` "
         "with the extracted core and the other blocks as schematics.",
         "",
-        "The model's parameters K, the squarer table, Cout and Ires(V) come from one core transient at the tolerances of "
+        "The model's parameters K, the squarer table and its quartic term, K against the node voltage, Cout and Ires(V) "
+        "come from one core transient at the tolerances of "
         "benches/accuracy.inc. Each row below reruns that transient with one tolerance tighter, takes the parameters "
         "from it and sweeps the model again. Ires slope is taken over the node's range in a full-scale window (vcm_rst "
-        "to 0.45 V above it), the model step is the one at 150 mV and linearity is linearity_pct. A setting whose "
+        "to 0.45 V above it), the quartic term is its share of the mean current of a full-scale sine, K at +0.45 V is "
+        "K's ratio there to its value at vcm_rst, the model step is the one at 150 mV and linearity is the model's own "
+        "(without the zero-input step). A setting whose "
         "core transient stopped is listed with ngspice's message, and the sweep does not hold while it stands.",
     ]
     for folder in folders:
         data = json.loads((Path(folder) / "convergence.json").read_text())
         results = data["results"]
-        lines += ["", f"## {data['corner']}", "", f"Run folder {folder}, commit {data['commit']}.", "",
-                  "| Setting | K (uA/V²) | table curvature (uA/V²) | Cout (pF) | Ires slope (nA/V) | model step (mV) | linearity (% FS) |",
-                  "|---|---|---|---|---|---|---|"]
+        lines += ["", f"## {data['corner']}", "", f"Commit {data['commit']}.", "",
+                  "| Setting | K (uA/V²) | table curvature (uA/V²) | quartic (%) | K at +0.45 V | Cout (pF) | Ires slope (nA/V) "
+                  "| model step (mV) | linearity (% FS) |",
+                  "|---|---|---|---|---|---|---|---|---|"]
         for name, result in results.items():
             label = "present" if name == "present" else KNOBS[name][2]
             if "error" in result:
-                lines.append(f"| {label} | stopped: {result['error']} | | | | | |")
+                lines.append(f"| {label} | stopped: {result['error']} | | | | | | | |")
                 continue
-            lines.append(f"| {label} | {result['k'] * 1e6:.4f} | {result['k_table'] * 1e6:.4f} | {result['cout'] * 1e12:.4f} | "
+            lines.append(f"| {label} | {result['k'] * 1e6:.4f} | {result['k_table'] * 1e6:.4f} | {result['quartic_pct']:+.4f} | "
+                         f"{result['k_node_top']:.5f} | {result['cout'] * 1e12:.4f} | "
                          f"{result['ires_slope'] * 1e9:.3f} | {result['step_150'] * 1e3:.3f} | {result['linearity']:.4f} |")
         step, k = changes(results)
         stopped = [KNOBS[name][2] for name, result in results.items() if "error" in result]
