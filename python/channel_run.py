@@ -26,15 +26,16 @@ def flatten(path, seen=()):
     return "\n".join(lines)
 
 
-def run(folder, name, header, netlist, ripple, edge, extra=""):
-    """One channel run, optionally with VDD ripple, returning the step in volts. extra, whole lines, goes in after the ripple setting."""
+def run(folder, name, header, netlist, ripple, edge, extra="", accuracy="benches/accuracy.inc"):
+    """One channel run, optionally with VDD ripple, returning the step in volts. extra, whole lines, goes in after the ripple
+    setting, and accuracy names the include with the simulator's settings."""
     folder = folder / name
     folder.mkdir(parents=True, exist_ok=True)
     link = folder / "sequencer.vvp"
     link.unlink(missing_ok=True)
     link.symlink_to(ROOT / SEQUENCER)
     log = ngspice(folder, name, f"* kenit channel run {name}\n.include {header}\n.include {netlist}\n{flatten('benches/channel.inc')}\n"
-                  f".param rip={ripple} tedge={edge}\n{extra}{flatten('benches/accuracy.inc')}\n{MEASURES}\n.end\n")
+                  f".param rip={ripple} tedge={edge}\n{extra}{flatten(accuracy)}\n{MEASURES}\n.end\n")
     values = dict(re.findall(r"(?m)^(vout_sig|vout_ref)\s*=\s*(\S+)", log))
     if len(values) != 2:
         raise RuntimeError(f"channel run {name} printed no step; see {folder / (name + '.log')}")

@@ -348,7 +348,7 @@ def main():
     # The zero-input channel run is the longest, so it starts first. Three ngspice runs at most, one thread each.
     with concurrent.futures.ThreadPoolExecutor(max_workers=3) as pool:
         zero = pool.submit(run_channel, folder, "zero", os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], 0, 0,
-                           ".param amp=0\n")
+                           ".param amp=0\n", "benches/accuracy_zero.inc")
         parameters = block_parameters(pool, folder)
         zero_step = zero.result()
 
