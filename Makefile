@@ -10,7 +10,7 @@ CROSSING_BENCHES := chan zero stab noise
 CROSSINGS_OUT ?= build/crossings
 CROSSINGS_JOBS ?= 3
 
-.PHONY: all netlists rtl layout layout_plot chan seq signoff test margins crossings convergence transfer plots cases convergence_zero operating_point \
+.PHONY: all netlists rtl layout layout_plot chan seq signoff test margins crossings convergence transfer plots cases convergence_zero operating_point run_budget \
 	flow flow_plot tables ripple_sweep fast_clock sampled_noise model_record model_plots model_convergence error_budget clean
 
 all: netlists rtl layout
@@ -129,6 +129,12 @@ flow_plot: flow
 	python3 -c 'from PIL import Image; image = Image.open("$(FLOW_REPORTS)/final_routing.webp.png").convert("RGB"); \
 	image = image.resize((image.width * 2 // 3, image.height * 2 // 3), Image.LANCZOS); \
 	image.quantize(colors=64).save("doc/plots/sequencer_routed.png", optimize=True)'
+
+# Per-bench budget in chan-equivalents of a whole signoff run of signoff/kenit.toml, from its out folder OUT
+# (the table in doc/run_times.md)
+BUDGET_RUN ?= build/signoff/kenit
+run_budget:
+	python3 python/run_budget.py $(BUDGET_RUN) --reference $(BUDGET_RUN)/spec/chan/tt/run.log
 
 # Results tables of the README and the datasheet from the values of a whole signoff run, named by RUN
 # (make tables RUN="the CI run of commit abc1234 on 2026-12-24"), and optionally the step of a chan run on
