@@ -121,18 +121,19 @@ def watch(process):
             most = max(most, ngspice_count())
 
 
-def generate(corner):
+def generate(corner, bench=None):
     """signoff's own run folder of the bench at a corner, which is also the run of the present setting."""
-    out = RUNS / f"signoff-{corner}"
+    bench = bench or BENCH
+    out = RUNS / f"signoff-{bench}-{corner}"
     with slots:
-        log = (RUNS / f"signoff-{corner}.log").open("w")
-        process = subprocess.Popen(["signoff", "sim", "signoff/kenit.toml", BENCH, "--corner", corner, "--samples", "0",
+        log = open(f"{out}.log", "w")
+        process = subprocess.Popen(["signoff", "sim", "signoff/kenit.toml", bench, "--corner", corner, "--samples", "0",
                                     "-j", "1", "--out", str(out)], cwd=ROOT, stdout=log, stderr=subprocess.STDOUT)
         shared = watch(process)
         log.close()
-    folder = out / "spec" / BENCH / corner
+    folder = out / "spec" / bench / corner
     if not (folder / "run.log").exists():
-        raise RuntimeError(f"signoff sim of {BENCH} at {corner} left no run; see {RUNS / f'signoff-{corner}.log'}")
+        raise RuntimeError(f"signoff sim of {bench} at {corner} left no run; see {out}.log")
     result = read_log((folder / "run.log").read_text())
     result.update(folder=folder, shared=shared, init=out / "spice" / ".spiceinit")
     return result
@@ -169,19 +170,23 @@ def edit(deck, setting, amp=None):
     return deck
 
 
-def simulate(base_run, name, setting, amp=None):
-    """One run in a copy of signoff's run folder, with ngspice's own start-up file."""
-    folder = RUNS / name
+def copy_run(base_run, folder):
+    """A copy of signoff's run folder (cells, sequencer link and ngspice's start-up file), without its deck."""
     shutil.rmtree(folder, ignore_errors=True)
-    source = base_run["folder"]
     folder.mkdir(parents=True)
-    for entry in source.iterdir():
+    for entry in base_run["folder"].iterdir():
         if entry.is_symlink():
             (folder / entry.name).symlink_to(os.readlink(entry))
         elif entry.name == "cells.spice":
             shutil.copyfile(entry, folder / entry.name)
     shutil.copyfile(base_run["init"], folder / ".spiceinit")
-    (folder / "run.sp").write_text(edit((source / "run.sp").read_text(), setting, amp))
+
+
+def simulate(base_run, name, setting, amp=None):
+    """One run in a copy of signoff's run folder, with only its tolerances, maximum step or amplitude changed."""
+    folder = RUNS / name
+    copy_run(base_run, folder)
+    (folder / "run.sp").write_text(edit((base_run["folder"] / "run.sp").read_text(), setting, amp))
 
     environment = {**os.environ, "SPICE_USERINIT_DIR": str(folder)}
     with slots:

@@ -3,7 +3,6 @@
 import concurrent.futures
 import os
 import re
-import shutil
 import subprocess
 import sys
 
@@ -16,37 +15,6 @@ STEP_LIMIT_PCT = 0.1
 RESIDUAL_LIMIT_MV = 0.04
 FALLBACK = "Transient op started"
 STEPPING = re.compile(r"(Dynamic gmin stepping|True gmin stepping|source stepping) completed")
-
-
-def generate(bench, corner):
-    """signoff's run of the bench at a corner, which starts from ngspice's transient fallback."""
-    out = convergence.RUNS / f"{bench}-{corner}"
-    with convergence.slots:
-        with open(f"{out}.log", "w") as log:
-            process = subprocess.Popen(["signoff", "sim", "signoff/kenit.toml", bench, "--corner", corner, "--samples", "0",
-                                        "-j", "1", "--out", str(out)], cwd=convergence.ROOT, stdout=log,
-                                       stderr=subprocess.STDOUT)
-            process.wait()
-    folder = out / "spec" / bench / corner
-    if not (folder / "run.log").exists():
-        raise RuntimeError(f"signoff sim of {bench} at {corner} left no run; see {out}.log")
-    text = (folder / "run.log").read_text()
-    result = convergence.read_log(text)
-    result.update(folder=folder, init=out / "spice" / ".spiceinit", fallback=FALLBACK in text)
-    return result
-
-
-def copy_run(source, folder, init):
-    shutil.rmtree(folder, ignore_errors=True)
-    folder.mkdir(parents=True)
-    for entry in source.iterdir():
-        if entry.is_symlink():
-            (folder / entry.name).symlink_to(os.readlink(entry))
-        elif entry.name == "cells.spice":
-            shutil.copyfile(entry, folder / entry.name)
-    shutil.copyfile(init, folder / ".spiceinit")
-    with open(folder / ".spiceinit", "a") as handle:
-        handle.write("set filetype=ascii\n")
 
 
 def ngspice(folder, arguments):
@@ -84,7 +52,9 @@ def direct(reference, name):
         raise RuntimeError(f"{reference['folder']} has no single .options line and .tran line")
 
     folder = convergence.RUNS / f"{name}-op"
-    copy_run(reference["folder"], folder, reference["init"])
+    convergence.copy_run(reference, folder)
+    with open(folder / ".spiceinit", "a") as handle:
+        handle.write("set filetype=ascii\n")
     point = convergence.OPTIONS_LINE.sub(".options method=gear gmin=1e-15", deck)
     point = re.sub(r"(?m)^\.(tran|meas|save) .*$", "", point).replace("\n.end\n", "\n.op\n.end\n")
     (folder / "run.sp").write_text(point)
@@ -94,7 +64,7 @@ def direct(reference, name):
     stepping = STEPPING.search(log)
 
     folder_ic = convergence.RUNS / f"{name}-uic"
-    copy_run(reference["folder"], folder_ic, reference["init"])
+    convergence.copy_run(reference, folder_ic)
     start = "\n".join(f".ic v({node})={value:.12g}" for node, value in node_voltages((folder / "op.raw").read_text()).items())
     (folder_ic / "run.sp").write_text(deck.replace(tran[0], f"{start}\n{tran[0]} uic"))
     result = convergence.read_log(ngspice(folder_ic, ["run.sp"]))
@@ -106,7 +76,7 @@ def main():
     convergence.RUNS = convergence.RUNS / "operating_point"
     convergence.RUNS.mkdir(parents=True, exist_ok=True)
     with concurrent.futures.ThreadPoolExecutor(max_workers=8) as pool:
-        references = {(bench, corner): pool.submit(generate, bench, corner) for bench in BENCHES for corner in CORNERS}
+        references = {(bench, corner): pool.submit(convergence.generate, corner, bench) for bench in BENCHES for corner in CORNERS}
         starts = {entry: pool.submit(lambda entry: direct(references[entry].result(), "-".join(entry)), entry)
                   for entry in references}
         runs = {entry: (references[entry].result(), starts[entry].result()) for entry in references}
@@ -132,7 +102,8 @@ def main():
             change = after - before
             holds, text = abs(change) < RESIDUAL_LIMIT_MV, f"{change * 1000:+.2f} uV"
         verdicts.append(holds)
-        lines.append(f"| {bench} | {corner} | {'yes' if reference['fallback'] else 'no'} | {started['route']} | "
+        fallback = FALLBACK in (reference["folder"] / "run.log").read_text()
+        lines.append(f"| {bench} | {corner} | {'yes' if fallback else 'no'} | {started['route']} | "
                      f"{before:.6g} | {after:.6g} | {text} | {reference['figures']['drift_mv']:.5g} | "
                      f"{started['figures']['drift_mv']:.5g} | {'yes' if holds else 'no'} |")
     lines += ["", ("Every start holds, so IDLE sets every node that the fallback leaves before START, and the benches "
