@@ -311,6 +311,13 @@ module seq_lane #(
         endcase
     endfunction
 
+    // A 500 ns START with DONE high, which must take DONE low
+    task automatic start_measurement(output bit reached);
+        pulse_start(500 * CLK_HZ / 1_000_000_000);
+        wait_done(0, START_LIMIT, reached);
+        if (!reached) fail("START with DONE high did not start a measurement");
+    endtask
+
     task automatic measure(input real volts, input bit extra_starts, output real step, output real burst_energy);
         bit reached;
         int elapsed;
@@ -321,12 +328,8 @@ module seq_lane #(
         step = 0.0;
 
         energy = 0.0;
-        pulse_start(500 * CLK_HZ / 1_000_000_000);
-        wait_done(0, START_LIMIT, reached);
-        if (!reached) begin
-            fail("START with DONE high did not start a measurement");
-            return;
-        end
+        start_measurement(reached);
+        if (!reached) return;
 
         if (extra_starts) begin
             elapsed = cycle - rst1_cycle;
@@ -360,12 +363,8 @@ module seq_lane #(
         bit reached;
         amplitude = volts;
         burst_start = -1.0;
-        pulse_start(500 * CLK_HZ / 1_000_000_000);
-        wait_done(0, START_LIMIT, reached);
-        if (!reached) begin
-            fail("START with DONE high did not start a measurement");
-            return;
-        end
+        start_measurement(reached);
+        if (!reached) return;
 
         repeat (RESET + WINDOW / 3 - (cycle - rst1_cycle)) @(negedge clk);
         if (dut.intg !== 1'b1) fail($sformatf("SIG is not open before RST_N, at %s", phase_name()));
