@@ -273,11 +273,11 @@ def ci_figures(spec):
                         ("residual_mv", "vout_sig_start", "vout_ref_start", "drift_sig_mv", "drift_ref_mv", "vcm_rst_diff_uv")}
 
     samples = []
-    for log in sorted((spec / "chan").glob("ff_cold_sample_*/run.log")):
-        samples.append(need(log_figures(log), "step_mv", log))
+    for log in sorted((spec / "headroom").glob("ff_cold_sample_*/run.log")):
+        samples.append(need(log_figures(log), "rise_mv", log))
     if not samples:
-        raise ParameterError(f"{spec}/chan holds no mismatch sample at ff_cold")
-    return {"rows": rows, "zero": zero, "mismatch_steps": samples}
+        raise ParameterError(f"{spec}/headroom holds no mismatch sample at ff_cold")
+    return {"rows": rows, "zero": zero, "mismatch_rises": samples}
 
 
 def document_row(path, label):
@@ -477,12 +477,13 @@ def write_document(path, context, sweeps, target, ci, records):
         f"{corner_steps[high]:.1f} mV ({high}), {percent(corner_steps[low] - typical, typical):+.1f}% to "
         f"{percent(corner_steps[high] - typical, typical):+.1f}% of tt | {extracted}, chan |",
     ]
-    mismatch = ci["mismatch_steps"]
-    nominal = corner_steps["ff_cold"]
+    mismatch = ci["mismatch_rises"]
+    mean = statistics.mean(mismatch)
     sigma = statistics.stdev(mismatch) if len(mismatch) > 1 else 0.0
-    lines.append(f"| step under mismatch | {len(mismatch)} fixed-seed samples at ff_cold | {min(mismatch):.1f} to "
-                     f"{max(mismatch):.1f} mV, sigma {sigma:.2f} mV ({percent(sigma, nominal):.2f}% of {nominal:.1f} mV) | "
-                     f"{extracted}, chan samples of headroom_mc |")
+    lines.append(f"| signal-window rise under mismatch (the step less the idle reference window's result) | "
+                 f"{len(mismatch)} fixed-seed samples at ff_cold | {min(mismatch):.1f} to {max(mismatch):.1f} mV, sigma "
+                 f"{sigma:.2f} mV ({percent(sigma, mean):.2f}% of the mean {mean:.1f} mV) | {extracted}, headroom samples of "
+                 "headroom_mc |")
     table = lines[lines.index(BUDGET_HEAD[0]):]
     largest = max(EFFECTS, key=lambda name: abs(shares[name]))
     bends = sorted(ALONE, key=lambda name: -abs(signed_linearity(sweeps[name])[0]))[:2]
