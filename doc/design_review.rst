@@ -144,6 +144,91 @@ The first channel was reviewed in three parts (ordinary operation and energy lin
      - START is ignored, not held, while DONE is low after reset, and DONE high means ready for START.
      - The early-START case of E5 shows SIG where the normal START puts it. seq (CI): the self-checking bench raises START before DONE after the RST_N release and in every phase of a measurement, at 10 and 50 MHz, and checks that each is ignored and that SIG follows the first START after DONE by the same number of clocks; failures 0. The fault tests/faults/null_in_rst2.patch gives 24 failures.
 
+Review of the first release and the second release plan
+-------------------------------------------------------
+
+The first release (the channel on transistors at five corners, the core drawn and extracted, the model, the sequencer and the flow) was read and run in three parts, each in its own copy at one corner at a time: the circuit on the extracted core, the layout, and the model with the logic. The plan of the second release (power-down and wake-up, the window length, CI back to 30 minutes, the rest of the channel drawn) was then read against the specification and the plan. Rows G1 to G9 are the first release's cases and P1 to P5 the plan's. Rows whose part belongs to a later release name the test that will cover it, and their parts are listed in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 30 29
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Test or run, and what it shows now
+   * - G1
+     - One m5 wire routed over the core's Cc arrays couples into both sink gates: −63 nA of idle current, about −209 mV of drift in a 30 µs window (extracted core_idle at tt with a wire added). Nothing in the cell stops a parent from routing there.
+     - high
+     - A grounded m5 shield over the Cc and Cout arrays (or an m5 obstruction in the LEF), with the step re-centred for the shield's plate capacitance. It is drawn with the rest of the channel, and listed in signoff/pending (core_shield) until then.
+     - Planned: a core run with a wire over the arrays (drift change under 1 mV at tt) and the step at tt.
+   * - G2
+     - vcm_rst at the two reset releases was 40 to 299 µV apart over the corners, against the plan's 50 µV. The extracted isink to vcm_rst was 22 fF, and isink steps when the dump path closes at 1.9 µs.
+     - medium
+     - Each vcm_rst track of the core runs between two vss tracks, and isink to vcm_rst fell from 22.3 to 0.13 fF (extracted). What is left at ff_hot is a kick through the devices around vint when the dump path closes. Closing it 0.1 µs earlier gave 32.7 µV at ff_hot but raised the residual there from 0.157 to 0.422 mV, so the sequencer was left as it is (doc/failures, the note on the vcm_rst kick).
+     - Project row vcm_rst_diff on zero at every corner, and the residual rows. VCM_RST_FIGURES
+   * - G3
+     - The model had no zero-input step: both windows reset to one vcm and share Ires(V), so A = 0 gave exactly 0, while the transistors give −0.59 mV (schematic) and +0.25 mV (extracted) at tt. Linearity through the origin then read 0.20% and 0.084% on transistors against the model's 0.040%.
+     - medium
+     - The model bench runs one zero-input channel beside its block runs and the model adds that step to every step before the fit.
+     - model bench at every corner (linearity). G3_FIGURES
+   * - G4
+     - The model's K ignored the node voltage (on transistors K falls 0.59% at tt and 0.70% at ff_cold at +0.45 V on the node), and its squarer table was scaled only at the origin, which misread the 4 MHz bend at 150 mV.
+     - medium
+     - K against the node voltage as a third table from the core run, and the table's quartic term fitted to one full-scale point at 4 MHz.
+     - ``make model_record`` (doc/model_record.md) at ff_cold and ss_hot, 50, 100 and 150 mV (commit d47c5a0): at ff_cold the model lies −0.58, −0.46 and −0.14% from the transistors, against −0.62, −0.34 and +0.19% before the change (commit f6317a0, before D8), and at ss_hot +0.21, −0.15 and −0.15%. Between 100 and 150 mV the transistors at ff_cold still compress 0.32 points more than the model, against 0.53 before. The model bench gives K at +0.45 V as 0.994 of K at vcm_rst at tt and 0.993 at ff_cold, and a quartic term of −0.13% and −0.10%.
+   * - G5
+     - The splitter's pseudo-resistors were about 0.72 Gohm at ff_hot, a corner of 124 Hz against the plan's 10 Hz, so frozen offsets relaxed 2.4% between the windows.
+     - low
+     - Each splitter path is one pair of lvt PMOS with its well at VDD, as at the pair gates (doc/failures, the note on the splitter's pseudo-resistors).
+     - Project row pseudo_r_corner (pseudo_r bench, every corner). G5_FIGURES
+   * - G6
+     - The core has no LEF, its 20 pins are m2 labels inside the cell, and it has no vdd or vss straps and single vias, so a parent cannot place it. The Cc arrays have no dummies and a smaller unit than Cout.
+     - medium
+     - Edge pins, straps, doubled vias and a LEF abstract, with Cc dummies and one unit size. Drawn with the rest of the channel, and listed in signoff/pending (core_lef) until then.
+     - Planned: the core's LEF through its lef key, DRC and LVS in signoff/core.toml.
+   * - G7
+     - The sequencer bench checked that every START had the latency of the first, not its value, so an extra synchroniser stage passed. No bench asserted RST_N during a measurement. The linearity tests passed when the reference step was the largest measured step or the fitted step at the largest amplitude.
+     - low
+     - The bench checks START to the fall of DONE (3 clocks) and START to SIG (3 clocks plus RST1 from its time parameter, 23 clocks at 10 MHz and 103 at 50 MHz), and asserts RST_N once a third of the way into SIG (every output at rest at once, DONE low for exactly the wake time, an early START ignored, the next step equal to the first). Two known answers pin the reference step.
+     - seq (CI): failures 0. On patched copies outside CI an extra synchroniser stage gives 20 failures and a wake one clock short 6. tests/test_linearity.py: +1.2 mV at 50 mV on 0, 50 and 100 mV gives 0.375675%, and +3.0 mV at 150 mV on the 16 amplitudes gives 0.714060% on the 300 mV square law (the figure of 0.427642% in the review needs a 501.5 mV full-scale step and was not used).
+   * - G8
+     - Records cited machine paths and a commit with local changes, a 0 V meter source sat in the product netlist, and active power left out the logic.
+     - low
+     - Records and their generators name the make target and a commit. The meter is in benches/channel.inc, which takes the channel one level below kenit. The flow counts max slew, capacitance and fanout with its DRC and antennas, and the datasheet adds the sequencer's power from report_power.
+     - G8_FIGURES
+   * - G9
+     - The chan and zero operating points converge only by ngspice's transient fallback, at every corner.
+     - low
+     - None in the circuit. At the benches' tolerances (reltol 1e-6, vntol 1e-11, abstol 1e-14) Newton does not converge from gmin stepping either, and with the default tolerances true gmin stepping reaches the point. The question is whether a start from the fallback differs from a start from that point once IDLE has run.
+     - ``make operating_point`` (doc/operating_point.md, commit 05c51fe): started from the true-gmin-stepping point with every node set, chan moves by +0.022% (tt) and −0.001% (ff_cold) and the zero-input residual by +14 and −6 µV, against 0.1% and 0.04 mV, so IDLE sets every node before START and the benches keep the fallback.
+   * - P1
+     - Splitting the model bench into model and agree broke the locked agreement row, which read model.agree_pct.
+     - high
+     - The lock now reads agree.agree_pct with the same 3%. The model bench keeps the block runs and the model sweep (linearity), and the agree bench repeats the block runs and runs the model and the transistor channel at 150 mV.
+     - agreement row on the agree bench at every corner. P1_FIGURES
+   * - P2
+     - A 60 µs window doubles the sampled sink-gate drift (21 to 32 mV rms at 30 µs from .noise, so 43 to 64 mV rms), and three sigma of it plus the worst simulated drift is about 267 mV against 200 mV. At ff_cold the node's 50 mV margin is lost on about one part in five.
+     - high
+     - Code 11 of WIN gives 60 µs only with a sink redesigned to hold both, otherwise the longest window that does (at least 45 µs). Built with the window length, and listed in signoff/pending (window_length) until then.
+     - Planned: zero and the node margin at the longest window at ff_cold and ff_hot, recorded with the sampled drift added.
+   * - P3
+     - The CI budget did not close: counted in chan-equivalents the second release's benches are about 60 plus the zero runs, and each drawn block adds to every run.
+     - medium
+     - The run-time profile and a per-bench budget from the CI run (doc/run_times.md). Zero-input runs at their own 10 ns setting, a headroom deck that stops after HOLD1, the model and agree benches, the ripple bench first.
+     - P3_FIGURES
+   * - P4
+     - The power-down budget took the logic's leakage from the flow's −40 °C corners and counted too little lvt PMOS.
+     - low
+     - Logic leakage from report_power at ff_100C_1v95 and tt_025C_1v80, and an analog budget of up to about 3 µA at ff_hot. Built with the power-down, and listed in signoff/pending (power_down) until then.
+     - Planned: the pd bench at every corner and the datasheet.
+   * - P5
+     - A switch across each filter resistor cannot give a 5 µs wake, because the divider's Thevenin resistance equals the filter's. vcm_rst and the integrating node float in power-down.
+     - low
+     - Low-impedance precharge of each filter capacitor for a 5 µs wake, else 10 µs stays, and vcm_rst pulled to VSS in power-down. Built with the power-down, and listed in signoff/pending (wake) until then.
+     - Planned: the wake bench at tt, ss_cold and ff_hot.
+
 Found in our own runs
 ---------------------
 

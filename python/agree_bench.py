@@ -9,14 +9,14 @@ from pathlib import Path
 import agreement
 import model_bench
 from channel_run import run as run_channel
+from spice_run import RUNS_AT_ONCE
 
 
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     corner = os.environ["SIGNOFF_CORNER"]
 
-    # The channel run is the longest, so it starts first. Three ngspice runs at most, one thread each.
-    with concurrent.futures.ThreadPoolExecutor(max_workers=3) as pool:
+    with concurrent.futures.ThreadPoolExecutor(max_workers=RUNS_AT_ONCE) as pool:
         channel = pool.submit(run_channel, folder, "chan", os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], 0, 0)
         parameters = model_bench.block_parameters(pool, folder)
         transistor_step = channel.result()

@@ -11,7 +11,7 @@ from pathlib import Path
 
 import linearity
 from channel_run import flatten, run as run_channel
-from spice_run import ngspice
+from spice_run import RUNS_AT_ONCE, ngspice
 
 ROOT = Path.cwd()
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?"
@@ -345,8 +345,7 @@ def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     corner = os.environ["SIGNOFF_CORNER"]
 
-    # The zero-input channel run is the longest, so it starts first. Three ngspice runs at most, one thread each.
-    with concurrent.futures.ThreadPoolExecutor(max_workers=3) as pool:
+    with concurrent.futures.ThreadPoolExecutor(max_workers=RUNS_AT_ONCE) as pool:
         zero = pool.submit(run_channel, folder, "zero", os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], 0, 0,
                            ".param amp=0\n", "benches/accuracy_zero.inc")
         parameters = block_parameters(pool, folder)

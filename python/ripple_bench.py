@@ -10,6 +10,7 @@ from pathlib import Path
 
 import channel_timeline
 from channel_run import run
+from spice_run import RUNS_AT_ONCE
 
 # Instants that freeze a ripple error: the RST1 and RST2 releases (the starts of the windows) and
 # the two ADC samples, read from the benches' own timeline
@@ -33,9 +34,8 @@ def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
 
-    # the five runs are independent, so they go side by side, one ngspice thread each
     runs = {"clean": (0, 0), **{name: (RIPPLE_PP, instant - EDGE_LEAD) for name, instant in TARGETS.items()}}
-    with concurrent.futures.ThreadPoolExecutor(max_workers=len(runs)) as pool:
+    with concurrent.futures.ThreadPoolExecutor(max_workers=RUNS_AT_ONCE) as pool:
         futures = {name: pool.submit(run, folder, name, header, netlist, *setting) for name, setting in runs.items()}
         steps = {name: future.result() for name, future in futures.items()}
 

@@ -3,6 +3,11 @@
 import re
 import subprocess
 
+# signoff counts a command bench as one job of its -j cores, so a command bench runs its ngspice runs one
+# at a time. With the ripple, agree and model runs side by side, a whole signoff run put up to 31 runs on
+# 8 cores, and one chan run at tt took 579 s of CPU against 145 s alone.
+RUNS_AT_ONCE = 1
+
 # Any of these in a log fails the run, whatever ngspice's exit code says.
 FAILURE = re.compile(r"^\s*(error|fatal)|simulation\(s\) aborted|timestep too small", re.I | re.M)
 
