@@ -49,7 +49,11 @@ The profile therefore points at the maximum step outside the bursts and at the n
 - The zero-input runs have a setting of their own (benches/accuracy_zero.inc, a 10 ns maximum step), proven by its own sweep (doc/convergence_zero.md). At tt it halves the points and the iterations of a run, and the residual and drift move by 1 uV and 4 uV against the CI run of commit 21c3c64 at 2 ns.
 - headroom_mc runs a deck that stops after the HOLD1 sample (benches/headroom.sp, 45 of 79 us) instead of the whole chan.
 - The model bench keeps its block runs and the model sweep, and a separate agree bench runs the transistor channel, so the linearity fault reruns only the short bench.
-- The ripple bench is listed first in signoff/kenit.toml.
+- Command benches (ripple, model and agree) run their ngspice runs one at a time, because signoff counts each of them as one job of its 8.
+
+We meant to start the five ripple commands first, the longest of the run, by listing their bench first in signoff/kenit.toml. signoff starts the benches in the order of the rows that read them, with the locked rows first (chan, model, zero, ripple, noise, agree, stab, then the logic and the project's rows), so the listing did not move them.
+
+The fresh-clone CI run of commit d7bd7f1 ran the ripple, model and agree benches with their runs side by side (five, three and three). With up to 31 ngspice runs on the 8 cores for half an hour, the load average stayed near 28, one chan run at tt took 579 s of CPU (145 s alone) and each ripple run about 1470 s, and after 64 minutes the spec group was still in the ripple and headroom runs. We stopped that run there. Its figures of chan, zero and model at the five corners, read from its logs, equal the later run's. The commands then took one run at a time (commit e5b2d8a).
 
 ## Whole CI run
 
