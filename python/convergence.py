@@ -48,6 +48,8 @@ def select(bench):
     if bench not in BENCHES:
         sys.exit(f"convergence: no bench {bench}; give one of {', '.join(BENCHES)}")
     BENCH, SPEC, FIGURES, RUNS = bench, BENCHES[bench], BENCHES[bench]["figures"], RUNS / bench
+
+
 FAILURE = re.compile(r"(?im)^.*(\berror\b\s*:|^\s*error\b|^\s*fatal\b|simulation\(s\) aborted"
                      r"|timestep too small|time reversal).*$")
 OPTIONS_LINE = re.compile(r"(?m)^\.options method=gear .*$")
