@@ -34,7 +34,7 @@ First review
      - RST2 was not the same reset as RST1.
      - high
      - Cout is reset from its own buffer vcm_rst, which the splitter and VB never see. Phase lengths are set in time. The buffer's input filter is 0.3 µs so the kick of each reset is gone within the 2 µs reset, and the benches start after the power-up transient has settled.
-     - chan and zero print vcm_rst at both releases. In the CI run of commit 21c3c64 they are 124 µV apart at tt, 44 µV at ss_cold, 101 µV at ff_cold, 96 µV at ss_hot and 299 µV at ff_hot, above the plan's 50 µV; the cause is not traced yet and it is listed in signoff/pending (vcm_rst_releases). The residual row holds at 0.25 mV at most over the corners against 4 mV. ``make fast_clock`` (doc/fast_clock.md, extracted core at ss_cold with the sequencer and CLK at 50 MHz): vcm_rst 41.8 µV apart in chan and 38.4 µV in zero, step 355.1 mV against 355.0 mV at 10 MHz, residual 0.114 mV.
+     - chan and zero print vcm_rst at both releases, and the project row vcm_rst_diff holds their difference to the plan's 50 µV at every corner (G2). In the CI run of commit 21c3c64 they were 124 µV apart at tt and 299 µV at ff_hot, from the core's isink coupling. With vcm_rst shielded, the CI run of commit e5b2d8a gives −29.0 to −3.7 µV at four corners and 127.9 µV at ff_hot, which stands in signoff/pending. The residual row holds at 0.202 mV at most over the corners against 4 mV. ``make fast_clock`` (doc/fast_clock.md, extracted core at ss_cold with the sequencer and CLK at 50 MHz): vcm_rst 41.8 µV apart in chan and 38.4 µV in zero, step 355.1 mV against 355.0 mV at 10 MHz, residual 0.114 mV.
    * - R5
      - Per-window resets sample kT/C and VDD ripple.
      - high
@@ -167,12 +167,12 @@ The first release (the channel on transistors at five corners, the core drawn an
      - vcm_rst at the two reset releases was 40 to 299 µV apart over the corners, against the plan's 50 µV. The extracted isink to vcm_rst was 22 fF, and isink steps when the dump path closes at 1.9 µs.
      - medium
      - Each vcm_rst track of the core runs between two vss tracks, and isink to vcm_rst fell from 22.3 to 0.13 fF (extracted). What is left at ff_hot is a kick through the devices around vint when the dump path closes. Closing it 0.1 µs earlier gave 32.7 µV at ff_hot but raised the residual there from 0.157 to 0.422 mV, so the sequencer was left as it is (doc/failures, the note on the vcm_rst kick).
-     - Project row vcm_rst_diff on zero at every corner, and the residual rows. VCM_RST_FIGURES
+     - Project row vcm_rst_diff on zero at every corner, and the residual rows. CI run of commit e5b2d8a (zero, extracted core): −4.6 µV at tt, −29.0 µV at ss_cold, +127.9 µV at ff_hot, −3.7 µV at ff_cold and −28.1 µV at ss_hot, so the row is met at four corners and stands in signoff/pending at ff_hot. The residual is 0.126 mV at tt (0.252 mV before) and at most 0.202 mV (ss_hot).
    * - G3
      - The model had no zero-input step: both windows reset to one vcm and share Ires(V), so A = 0 gave exactly 0, while the transistors give −0.59 mV (schematic) and +0.25 mV (extracted) at tt. Linearity through the origin then read 0.20% and 0.084% on transistors against the model's 0.040%.
      - medium
      - The model bench runs one zero-input channel beside its block runs and the model adds that step to every step before the fit.
-     - model bench at every corner (linearity). G3_FIGURES
+     - model bench at every corner (linearity). CI run of commit e5b2d8a: the channel's zero-input step is +0.126 mV at tt and −0.202 to +0.102 mV over the corners, and the linearity with it is 0.053% at tt and at most 0.301% (ff_cold), against 0.20% (tt) and 0.26% (ff_cold) from the transistor transfer on the schematic (doc/transfer.md).
    * - G4
      - The model's K ignored the node voltage (on transistors K falls 0.59% at tt and 0.70% at ff_cold at +0.45 V on the node), and its squarer table was scaled only at the origin, which misread the 4 MHz bend at 150 mV.
      - medium
@@ -197,7 +197,7 @@ The first release (the channel on transistors at five corners, the core drawn an
      - Records cited machine paths and a commit with local changes, a 0 V meter source sat in the product netlist, and active power left out the logic.
      - low
      - Records and their generators name the make target and a commit. The meter is in benches/channel.inc, which takes the channel one level below kenit. The flow counts max slew, capacitance and fanout with its DRC and antennas, and the datasheet adds the sequencer's power from report_power.
-     - G8_FIGURES
+     - Reading every record, the pending list and the datasheet: no project file names a machine path, apart from the default of $PDK_ROOT in three scripts. The error budget, made at a commit with local changes, is remade from the CI run of commit e5b2d8a. flow (CI): violations 0 with the new counts. The datasheet gives 21.0 µW at 10 MHz and 97.8 µW at 50 MHz for the sequencer (``make flow`` at commit a7a9b34).
    * - G9
      - The chan and zero operating points converge only by ngspice's transient fallback, at every corner.
      - low

@@ -1,6 +1,6 @@
 # Run times
 
-All times are CPU seconds of one single-threaded ngspice run as ngspice reports them ("Total analysis time"), on the 8-core machine the project is built on, measured on 2026-12-23 and 24. A run's CPU time grows when the machine is full, so each row says how many other ngspice runs shared it.
+All times are CPU seconds of one single-threaded ngspice run as ngspice reports them ("Total analysis time"), on the 8-core machine the project is built on, measured on 2026-12-23 to 25. A run's CPU time grows when the machine is full, so each row says how many other ngspice runs shared it.
 
 ## One chan transient at tt
 
@@ -12,6 +12,8 @@ All times are CPU seconds of one single-threaded ngspice run as ngspice reports 
 | the same, with other benches running | extracted | the same | two to four | 151 to 160 s |
 | whole `signoff run`, CI run of commit aa5e4c7 | extracted | the same | seven or more | 128.8 s |
 | whole `signoff run`, CI run of commit 21c3c64 | extracted | the same | seven or more | 159.0 s |
+| whole `signoff run`, CI run of commit d7bd7f1 | extracted | the same | up to 30 | 578.9 s |
+| whole `signoff run`, CI run of commit e5b2d8a | extracted | the same | seven | 399.2 s |
 
 The 2 CPU minutes set for one chan transient at tt are met on the schematic and missed on the extracted core, whose wiring capacitance adds about 40% to the run. The setting is the one that the convergence sweep needs for the floating gates, and the miss is listed in signoff/pending as chan_cpu.
 
@@ -68,5 +70,15 @@ The fresh-clone CI run of commit d7bd7f1 ran the ripple, model and agree benches
 | commit c9a0067, the same circuits and benches | extracted | 31.4 min (spec group 1746 s) | the same verdicts and figures, exit 0 |
 | commit 21c3c64, with the model bench, the sequencer's bench and flow, and three faults | extracted | 48.7 min (spec group 2283 s, faults 620 s) | SIGNOFF PASS for core.toml and kenit.toml, exit 0 |
 | commit 86d868d, documents changed only | extracted | 46.0 min (spec group 2154 s, faults 585 s) | the same verdicts, exit 0 |
+| commit d7bd7f1, with the agree bench, the zero-input setting, the headroom deck, the new pseudo-resistors and the shielded vcm_rst, command benches running their runs side by side | extracted | stopped after 64 min, in the ripple and headroom runs | none |
+| commit e5b2d8a, command benches running one run at a time | extracted | CI_TOTAL (spec group SPEC_S, faults FAULT_S) | CI_VERDICT |
+
+## Budget of the CI run of commit e5b2d8a
+
+`make run_budget BUDGET_RUN=OUT` (python/run_budget.py) reads ngspice's counts from every log of that run's signoff out folder. A chan-equivalent is the Newton iterations of the chan run at tt (171,081), so the column does not depend on the load. The CPU column is what the runs took with eight of them side by side. Runs that print no transient counts (the .ac and .noise benches, the follower's DC sweep) are counted in CPU only.
+
+BUDGET_TABLE
+
+Of that work the rows themselves fix most: 40 zero-input mismatch samples at 0.5 chan-equivalents each, 20 headroom samples at 0.64 and 25 ripple runs at 1.4 make about 68 chan-equivalents before any other bench. One chan-equivalent took 145 s of CPU alone in this session and 399 s with eight runs side by side in this CI run, while the CI run of commit 21c3c64, on an earlier session's machine, took 159 s with eight. Even at 159 s the whole budget needs BUDGET_MIN minutes of simulation on 8 cores, before the build, the DRC, LVS and extraction of the core and the flow. The 30 minutes aimed at are therefore out of reach without fewer samples, fewer ripple runs or a looser setting than the convergence sweeps hold, none of which the rows allow. ci_time stays in signoff/pending with the figure of this run.
 
 The whole run takes longer than the 30 minutes aimed at. In the run of commit 21c3c64 the model bench runs one chan and the block runs at each corner, and the linearity fault reruns it at every corner. About 100 channel transients (chan 25, zero 45, ripple 25 and the fault's five reruns of zero) at 94 to 880 s each share the 8 cores (chan 115 to 606 s, zero 94 to 477 s, ripple 586 to 880 s in the CI run of commit aa5e4c7), and they are most of it. The miss is listed in signoff/pending as ci_time.
