@@ -49,7 +49,7 @@ First review
      - The model had no coupling gain and could not show the nonlinear terms.
      - high
      - The model takes K from a core transient, Ires(V) as a table, the follower's transfer and a squarer table.
-     - model bench (CI, every corner): block runs on the extracted core, the model swept over 16 amplitudes in Icarus and one transistor chan at 150 mV. CI run of commit 21c3c64: agreement at most 0.37% (ss_cold), 0.023% at tt; linearity at most 0.197% of full scale (ff_cold), 0.040% at tt. ``make model_record`` (doc/model_record.md) adds 50 and 100 mV at ff_cold and ss_hot: within 0.62%. The fault tests/faults/pcas_leg_width.patch moves the cascode bias so that Ires(V) falls away at the top of the node's range, and gives 2.65% at ff_cold against the 1.5% row (faults check of the same CI run passed).
+     - model and agree benches (CI, every corner): block runs on the extracted core, the model swept over 16 amplitudes in Icarus with the channel's zero-input step added (model), and the model's 150 mV step beside one transistor chan (agree). CI run of commit e5b2d8a: linearity at most 0.301% of full scale (ff_cold), 0.053% at tt; agreement at most 0.159% (tt). In the CI run of commit 21c3c64, before the model's zero-input step, quartic term and K against the node voltage (G3, G4), agreement was at most 0.37% and linearity at most 0.197%. ``make model_record`` (doc/model_record.md, commit d47c5a0) adds 50 and 100 mV at ff_cold and ss_hot: within 0.58%. The fault tests/faults/pcas_leg_width.patch moves the cascode bias so that Ires(V) falls away at the top of the node's range, and gives 2.65% at ff_cold against the 1.5% row (faults check of the same CI run passed).
    * - R8
      - The ripple budget aimed at a term that cancels.
      - medium
@@ -182,7 +182,7 @@ The first release (the channel on transistors at five corners, the core drawn an
      - The splitter's pseudo-resistors were about 0.72 Gohm at ff_hot, a corner of 124 Hz against the plan's 10 Hz, so frozen offsets relaxed 2.4% between the windows.
      - low
      - Each splitter path is one pair of lvt PMOS with its well at VDD, as at the pair gates (doc/failures, the note on the splitter's pseudo-resistors).
-     - Project row pseudo_r_corner (pseudo_r bench, every corner). G5_FIGURES
+     - Project row pseudo_r_corner (pseudo_r bench, every corner). CI run of commit e5b2d8a: at most 0.127 Hz (ff_hot, the core's pair gate gn), and 0.0002 to 0.0008 Hz at the other corners, where leakage and ngspice's gmin set the figure. chan at tt gives 299.6 mV.
    * - G6
      - The core has no LEF, its 20 pins are m2 labels inside the cell, and it has no vdd or vss straps and single vias, so a parent cannot place it. The Cc arrays have no dummies and a smaller unit than Cout.
      - medium
@@ -207,7 +207,7 @@ The first release (the channel on transistors at five corners, the core drawn an
      - Splitting the model bench into model and agree broke the locked agreement row, which read model.agree_pct.
      - high
      - The lock now reads agree.agree_pct with the same 3%. The model bench keeps the block runs and the model sweep (linearity), and the agree bench repeats the block runs and runs the model and the transistor channel at 150 mV.
-     - agreement row on the agree bench at every corner. P1_FIGURES
+     - agreement row on the agree bench at every corner. CI run of commit e5b2d8a: at most 0.159% (tt, 299.13 mV from the model against 299.61 mV from the transistors), 0.009 to 0.121% at the other corners. The linearity fault still reruns only the model bench.
    * - P2
      - A 60 µs window doubles the sampled sink-gate drift (21 to 32 mV rms at 30 µs from .noise, so 43 to 64 mV rms), and three sigma of it plus the worst simulated drift is about 267 mV against 200 mV. At ff_cold the node's 50 mV margin is lost on about one part in five.
      - high

@@ -88,6 +88,7 @@ These targets run outside CI, and their results are recorded in doc/:
 | `make margins` | the core's coupling gain and operating margins and each OTA's range at tt and the 1.62 V corners | doc/margins.md |
 | `make plots` | one measurement at tt | doc/plots/chan_tt.png |
 | `make flow`, `make flow_plot` | the sequencer through the stock OpenROAD sky130hd flow, and the picture of the routed block | doc/flow.md |
+| `make run_budget BUDGET_RUN=...` | the work of a whole `signoff run` by bench, in chan-equivalents, from ngspice's counts in its logs | doc/run_times.md |
 | `make tables RUN="..."` | the results tables of this README and the datasheet, from the values of a whole `signoff run` | the tables themselves |
 | `make ripple_sweep` | the ripple at twelve phases over one period at ff_cold, against a clean run | doc/ripple_sweep.md |
 | `make fast_clock` | chan and zero at ss_cold with the sequencer and CLK at 50 MHz | doc/fast_clock.md |
