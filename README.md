@@ -111,7 +111,7 @@ Layout
 | tb/ | the model sweep, the sequencer's self-checking bench and its reset test |
 | flow/ | OpenROAD flow configuration, constraints and run script of the sequencer |
 | benches/ | ngspice decks: chan, headroom, zero, noise, stab, pseudo_r, reset_noise, bias_startup, the core's idle balance and the block runs, with the accuracy settings of the channel and zero-input runs |
-| python/ | the ripple bench and its phase sweep, the fast clock, the corner runner, the convergence sweep, the transfer, the sampled noise, the linearity measure, the model and agree benches, the model's record and convergence, the sequencer bench, the error budget and the results tables |
+| python/ | the ripple bench and its phase sweep, the fast clock, the corner runner, the convergence sweeps, the operating-point record, the run-time budget, the transfer, the sampled noise, the linearity measure, the model and agree benches, the model's record and convergence, the sequencer bench, the error budget and the results tables |
 | signoff/ | configurations (kenit and core), locked limits and the pending list |
 | crossings/ | configuration of the crossing corners, outside CI |
 | records/ | configuration of the ripple sweep, the fast clock, the sampled noise, the bias line's start-up and the model records, outside CI |
