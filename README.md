@@ -60,7 +60,7 @@ Every row of the specification is met in that run. The project row vcm_rst_diff 
 Use
 ---
 
-The build needs ngspice, xschem, Magic, Icarus Verilog, OpenROAD-flow-scripts with OpenROAD and Yosys (in $FLOW_HOME) and Python 3 with pytest, and the sign-off command `signoff`, which the project needs and does not contain. Only a last line of SIGNOFF PASS from `signoff run` is signed off; SIGNOFF OPEN means that every failing item is on the pending list. The CI runs of commits 21c3c64 and 86d868d each ended with the line `SIGNOFF PASS kenit: 2 passed; not applicable: lock, logic, liberty, arcs, reference, rebuilt, goals`, after `SIGNOFF PASS core: 5 passed; not applicable: lock, lef, rebuilt, goals`.
+The build needs ngspice, xschem, Magic, Icarus Verilog, OpenROAD-flow-scripts with OpenROAD and Yosys (in $FLOW_HOME) and Python 3 with pytest, and the sign-off command `signoff`, which the project needs and does not contain. Only a last line of SIGNOFF PASS from `signoff run` is signed off; SIGNOFF OPEN means that every failing item is on the pending list. The CI runs of commits 21c3c64 and 86d868d each ended with the line `SIGNOFF PASS kenit: 2 passed; not applicable: lock, logic, liberty, arcs, reference, rebuilt, goals`, after `SIGNOFF PASS core: 5 passed; not applicable: lock, lef, rebuilt, goals`. The CI run of commit e5b2d8a ended with `SIGNOFF FAIL kenit (not signed off): 2 passed; failed: spec`, because the ripple command at tt passed its 45 minutes once its five runs went one after the other; that command now has 90 minutes, and the run's other items passed or stood on the pending list.
 
 Run the channel at the typical corner, printing the step:
 

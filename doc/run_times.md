@@ -71,14 +71,25 @@ The fresh-clone CI run of commit d7bd7f1 ran the ripple, model and agree benches
 | commit 21c3c64, with the model bench, the sequencer's bench and flow, and three faults | extracted | 48.7 min (spec group 2283 s, faults 620 s) | SIGNOFF PASS for core.toml and kenit.toml, exit 0 |
 | commit 86d868d, documents changed only | extracted | 46.0 min (spec group 2154 s, faults 585 s) | the same verdicts, exit 0 |
 | commit d7bd7f1, with the agree bench, the zero-input setting, the headroom deck, the new pseudo-resistors and the shielded vcm_rst, command benches running their runs side by side | extracted | stopped after 64 min, in the ripple and headroom runs | none |
-| commit e5b2d8a, command benches running one run at a time | extracted | CI_TOTAL (spec group SPEC_S, faults FAULT_S) | CI_VERDICT |
+| commit e5b2d8a, command benches running one run at a time | extracted | 93.0 min (spec group 4441 s, faults 1098 s) | SIGNOFF PASS for core.toml. SIGNOFF FAIL for kenit.toml, exit 2: the ripple command at tt, its runs now one after the other, passed its 45 minutes in its fifth run. Every other item passed or stood on the pending list, and the faults check passed 3 of 3. The ripple command now has 90 minutes (commit 2976a16). |
 
 ## Budget of the CI run of commit e5b2d8a
 
 `make run_budget BUDGET_RUN=OUT` (python/run_budget.py) reads ngspice's counts from every log of that run's signoff out folder. A chan-equivalent is the Newton iterations of the chan run at tt (171,081), so the column does not depend on the load. The CPU column is what the runs took with eight of them side by side. Runs that print no transient counts (the .ac and .noise benches, the follower's DC sweep) are counted in CPU only.
 
-BUDGET_TABLE
+| Group | Bench | ngspice runs | runs with counts | chan-equivalents | CPU, s |
+|---|---|---|---|---|---|
+| spec | ripple | 24 | 24 | 35.4 | 12504 |
+| spec | zero | 45 | 45 | 22.8 | 9502 |
+| spec | headroom | 20 | 20 | 12.8 | 5069 |
+| spec | agree | 10 | 10 | 8.0 | 2361 |
+| spec | chan | 5 | 5 | 5.0 | 2025 |
+| faults | faults | 15 | 15 | 8.2 | 1852 |
+| spec | model | 10 | 10 | 5.6 | 1594 |
+| all | | 129 | | 97.7 | 34906 |
 
-Of that work the rows themselves fix most: 40 zero-input mismatch samples at 0.5 chan-equivalents each, 20 headroom samples at 0.64 and 25 ripple runs at 1.4 make about 68 chan-equivalents before any other bench. One chan-equivalent took 145 s of CPU alone in this session and 399 s with eight runs side by side in this CI run, while the CI run of commit 21c3c64, on an earlier session's machine, took 159 s with eight. Even at 159 s the whole budget needs BUDGET_MIN minutes of simulation on 8 cores, before the build, the DRC, LVS and extraction of the core and the flow. The 30 minutes aimed at are therefore out of reach without fewer samples, fewer ripple runs or a looser setting than the convergence sweeps hold, none of which the rows allow. ci_time stays in signoff/pending with the figure of this run.
+The ripple bench's count holds 24 of its 25 runs, because the fifth run at tt was stopped by the time-out. A separate `signoff sim signoff/kenit.toml ripple --corner tt --samples 0` at the same commit gives the tt figure that the tables use.
 
-The whole run takes longer than the 30 minutes aimed at. In the run of commit 21c3c64 the model bench runs one chan and the block runs at each corner, and the linearity fault reruns it at every corner. About 100 channel transients (chan 25, zero 45, ripple 25 and the fault's five reruns of zero) at 94 to 880 s each share the 8 cores (chan 115 to 606 s, zero 94 to 477 s, ripple 586 to 880 s in the CI run of commit aa5e4c7), and they are most of it. The miss is listed in signoff/pending as ci_time.
+Of that work the rows themselves fix most: 40 zero-input mismatch samples at 0.5 chan-equivalents each, 20 headroom samples at 0.64 and 25 ripple runs at 1.4 make about 68 chan-equivalents before any other bench. One chan-equivalent took 145 s of CPU alone in this session and 399 s with eight runs side by side in this CI run, while the CI run of commit 21c3c64, on an earlier session's machine, took 159 s with eight. Even at 159 s the whole budget needs about 33 minutes of simulation on 8 cores, before the build, the DRC, LVS and extraction of the core and the flow. The 30 minutes aimed at are therefore out of reach without fewer samples, fewer ripple runs or a looser setting than the convergence sweeps hold, none of which the rows allow. ci_time stays in signoff/pending with the figure of this run.
+
+Before this release the whole run also took longer than the 30 minutes aimed at. In the run of commit 21c3c64 the model bench runs one chan and the block runs at each corner, and the linearity fault reruns it at every corner. About 100 channel transients (chan 25, zero 45, ripple 25 and the fault's five reruns of zero) at 94 to 880 s each share the 8 cores (chan 115 to 606 s, zero 94 to 477 s, ripple 586 to 880 s in the CI run of commit aa5e4c7), and they are most of it.
