@@ -49,7 +49,7 @@ First review
      - The model had no coupling gain and could not show the nonlinear terms.
      - high
      - The model takes K from a core transient, Ires(V) as a table, the follower's transfer and a squarer table.
-     - model and agree benches (CI, every corner): block runs on the extracted core, the model swept over 16 amplitudes in Icarus with the channel's zero-input step added (model), and the model's 150 mV step beside one transistor chan (agree). CI run of commit e5b2d8a: linearity at most 0.301% of full scale (ff_cold), 0.053% at tt; agreement at most 0.159% (tt). In the CI run of commit 21c3c64, before the model's zero-input step, quartic term and K against the node voltage (G3, G4), agreement was at most 0.37% and linearity at most 0.197%. ``make model_record`` (doc/model_record.md, commit d47c5a0) adds 50 and 100 mV at ff_cold and ss_hot: within 0.58%. The fault tests/faults/pcas_leg_width.patch moves the cascode bias so that Ires(V) falls away at the top of the node's range, and gives 2.65% at ff_cold against the 1.5% row (faults check of the same CI run passed).
+     - model and agree benches (CI, every corner): block runs on the extracted core, the model swept over 16 amplitudes in Icarus with the channel's zero-input step added (model), and the model's 150 mV step beside one transistor chan (agree). CI run of commit e5b2d8a: linearity at most 0.301% of full scale (ff_cold), 0.053% at tt; agreement at most 0.159% (tt). In the CI run of commit 21c3c64, before the model's zero-input step, quartic term and K against the node voltage (G3, G4), agreement was at most 0.37% and linearity at most 0.197%. ``make model_record`` (doc/model_record.md, commit d47c5a0) adds 50 and 100 mV at ff_cold and ss_hot: within 0.58%. The fault tests/faults/pcas_leg_width.patch moves the cascode bias so that Ires(V) falls away at the top of the node's range, and gave 2.65% at ff_cold in the CI run of commit 21c3c64 and 2.74% in the CI run of commit e5b2d8a against the 1.5% row (faults check of each run passed).
    * - R8
      - The ripple budget aimed at a term that cancels.
      - medium
@@ -217,7 +217,7 @@ The first release (the channel on transistors at five corners, the core drawn an
      - The CI budget did not close: counted in chan-equivalents the second release's benches are about 60 plus the zero runs, and each drawn block adds to every run.
      - medium
      - The run-time profile and a per-bench budget from the CI run (doc/run_times.md). Zero-input runs at their own 10 ns setting, a headroom deck that stops after HOLD1, the model and agree benches, the ripple bench first.
-     - P3_FIGURES
+     - doc/run_times.md: the profile of one chan run, and the budget of the CI run of commit e5b2d8a, 98 chan-equivalents in 93 minutes (it ended SIGNOFF FAIL when the ripple command at tt passed its 45 minutes with its runs one after the other, and the command now has 90). The rows' own mismatch samples and ripple runs are about 68 of them, so 30 minutes is out of reach on 8 cores at any CPU time per run seen, and ci_time stays in signoff/pending.
    * - P4
      - The power-down budget took the logic's leakage from the flow's −40 °C corners and counted too little lvt PMOS.
      - low
