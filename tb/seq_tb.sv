@@ -311,6 +311,16 @@ module seq_lane #(
         endcase
     endfunction
 
+    // RST_N released after 10 clocks, a START 2 us later that must be ignored, and DONE awaited
+    task automatic release_with_early_start(output bit reached);
+        repeat (10) @(negedge clk);
+        rst_n = 1;
+        release_cycle = cycle;
+        repeat (2_000 * CLK_HZ / 1_000_000_000 - 1) @(negedge clk);
+        pulse_start(500 * CLK_HZ / 1_000_000_000);
+        wait_done(1, WAKE, reached);
+    endtask
+
     // A 500 ns START with DONE high, which must take DONE low
     task automatic start_measurement(output bit reached);
         pulse_start(500 * CLK_HZ / 1_000_000_000);
@@ -379,12 +389,7 @@ module seq_lane #(
         if (outputs !== AT_REST)
             fail($sformatf("outputs %b 1 ps after RST_N fell in SIG, expected %b", outputs, AT_REST));
 
-        repeat (10) @(negedge clk);
-        rst_n = 1;
-        release_cycle = cycle;
-        repeat (2_000 * CLK_HZ / 1_000_000_000 - 1) @(negedge clk);
-        pulse_start(500 * CLK_HZ / 1_000_000_000);
-        wait_done(1, WAKE, reached);
+        release_with_early_start(reached);
         if (!reached) fail("DONE did not rise after the RST_N release in SIG");
         else if (cycle - release_cycle != WAKE)
             fail($sformatf("DONE rose %0d clocks after the RST_N release in SIG, expected %0d", cycle - release_cycle, WAKE));
@@ -420,12 +425,7 @@ module seq_lane #(
         #0 rst_n = 0;
 
         // Reset, and a START before DONE that must be ignored
-        repeat (10) @(negedge clk);
-        rst_n = 1;
-        release_cycle = cycle;
-        repeat (2_000 * CLK_HZ / 1_000_000_000 - 1) @(negedge clk);
-        pulse_start(500 * CLK_HZ / 1_000_000_000);
-        wait_done(1, WAKE, reached);
+        release_with_early_start(reached);
         if (!reached) begin
             fail("DONE did not rise after the RST_N release");
             finished = 1;
