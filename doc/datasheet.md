@@ -113,32 +113,34 @@ At tt the model splits the 150 mV step's error against its ideal value K·g²·�
 
 | Error | Source | Figure | Comes from |
 |---|---|---|---|
-| step at 150 mV, against the ideal 314.86 mV | all sources in the model | -16.19 mV (-5.14%) | model, model runs |
-| | residual bias current Ires(V), its slope at vcm_rst | -16.426 mV (-5.217%) | model, model runs |
-| | residual bias current Ires(V), its bend away from that slope | -0.374 mV (-0.119%) | model, model runs |
-| | squarer table against a square law of the same curvature | +0.553 mV (+0.176%) | model, model runs |
-| | splitter gains against their mean | +0.080 mV (+0.025%) | model, model runs |
+| step at 150 mV, against the ideal 316.12 mV | all sources in the model | -16.98 mV (-5.37%) | model, model runs |
+| | residual bias current Ires(V), its slope at vcm_rst | -16.444 mV (-5.202%) | model, model runs |
+| | residual bias current Ires(V), its bend away from that slope | -0.383 mV (-0.121%) | model, model runs |
+| | squarer table against a square law of the same curvature | +0.371 mV (+0.117%) | model, model runs |
+| | splitter gains against their mean | +0.084 mV (+0.026%) | model, model runs |
 | | follower against unity gain | +0.006 mV (+0.002%) | model, model runs |
-| | the effects together, beyond the sum of their shares | -0.025 mV | model, model runs |
-| | integration of the model | -1.1e-08 mV | model, model runs |
-| | model against the transistor channel | +0.023% | model and extracted core, model bench |
-| linearity, 0 to 150 mV | all sources in the model | -0.0397% FS at 70 mV | model, model runs |
+| | K against the node voltage | -0.532 mV (-0.168%) | model, model runs |
+| | the effects together, beyond the sum of their shares | -0.085 mV | model, model runs |
+| | integration of the model | -2.4e-08 mV | model, model runs |
+| | model against the transistor channel | -0.159% | model and extracted core, agree bench |
+| linearity, 0 to 150 mV | all sources in the model | -0.0296% FS at 150 mV | model, model runs |
 | | residual bias current Ires(V), its slope at vcm_rst alone | below 0.0001% FS | model, model runs |
-| | residual bias current Ires(V) as written, alone | -0.0466% FS at 150 mV | model, model runs |
-| | squarer table as written, alone | +0.0761% FS at 150 mV | model, model runs |
-| | splitter gains as written, alone | -0.0013% FS at 150 mV | model, model runs |
+| | residual bias current Ires(V) as written, alone | -0.0471% FS at 150 mV | model, model runs |
+| | squarer table as written, alone | +0.0609% FS at 150 mV | model, model runs |
+| | splitter gains as written, alone | -0.0014% FS at 150 mV | model, model runs |
 | | follower as written, alone | +0.0012% FS at 150 mV | model, model runs |
-| zero-input residual | all sources | 0.252 mV at tt, at most 0.252 mV (tt), at most 0.266 mV in 40 mismatch samples at tt and ff_cold | extracted core, CI run, zero |
-| | reset levels, signal window less reference window | +0.258 mV at tt, +0.603 mV at ff_hot | extracted core, CI run, zero |
-| | of which vcm_rst at the two releases | +0.122 mV at tt, +0.298 mV at ff_hot | extracted core, CI run, zero |
-| | drift, signal window less reference window | -0.006 mV at tt, -0.602 mV at ff_hot | extracted core, CI run, zero |
+| | K against the node voltage as written, alone | -0.0448% FS at 150 mV | model, model runs |
+| zero-input residual | all sources | 0.126 mV at tt, at most 0.202 mV (ss_hot), at most 0.135 mV in 40 mismatch samples at tt and ff_cold | extracted core, CI run, zero |
+| | reset levels, signal window less reference window | -0.002 mV at tt, +0.262 mV at ff_hot | extracted core, CI run, zero |
+| | of which vcm_rst at the two releases | -0.005 mV at tt, +0.128 mV at ff_hot | extracted core, CI run, zero |
+| | drift, signal window less reference window | +0.128 mV at tt, -0.421 mV at ff_hot | extracted core, CI run, zero |
 | sampled noise on the 150 mV step | Cout samples and the pair gates' frozen difference | 77.4 uV rms (0.026%) at tt, 78.0 uV rms at ff_cold | schematic, .noise estimate, sampled-noise record |
-| VDD ripple, 30 mV pp at 3.3 MHz | edges 10 ns before each release and sample | 0.32% at tt, at most 0.70% (ff_cold) | extracted core, CI run, ripple |
+| VDD ripple, 30 mV pp at 3.3 MHz | edges 10 ns before each release and sample | 0.36% at tt, at most 0.88% (ff_cold) | extracted core, CI run, ripple |
 | | twelve phases over one period at ff_cold | at most 0.714% (phase 08) | extracted core, ripple phase sweep record |
-| step over the corners | process, supply, temperature and passives | 209.3 mV (ss_hot) to 419.6 mV (ff_cold), -29.9% to +40.5% of tt | extracted core, CI run, chan |
-| step under mismatch | 20 fixed-seed samples at ff_cold | 411.2 to 431.7 mV, sigma 4.32 mV (1.03% of 419.6 mV) | extracted core, CI run, chan samples of headroom_mc |
+| step over the corners | process, supply, temperature and passives | 209.8 mV (ss_hot) to 421.2 mV (ff_cold), -30.0% to +40.6% of tt | extracted core, CI run, chan |
+| signal-window rise under mismatch (the step less the idle reference window's result) | 20 fixed-seed samples at ff_cold | 409.6 to 424.4 mV, sigma 3.68 mV (0.88% of the mean 417.7 mV) | extracted core, CI run, headroom samples of headroom_mc |
 
-Generated by python/error_budget.py (`make error_budget PARAMS=/work/runs/ci1_spec/model/tt/model_params.txt CI=/work/runs/ci1_spec BUDGET_OUT=/work/runs/budget_ci1`, commit 94e536d with local changes); the runs behind each figure are named in doc/error_budget.md.
+Generated by python/error_budget.py (`make error_budget PARAMS=build/signoff/kenit/spec/agree/tt/model_params.txt CI=build/signoff/kenit/spec BUDGET_OUT=build/error_budget`, commit 9f7d516); the runs behind each figure are named in doc/error_budget.md.
 <!-- generated by python/error_budget.py end -->
 
 ## Layout
