@@ -197,7 +197,7 @@ The first release (the channel on transistors at five corners, the core drawn an
      - Records cited machine paths and a commit with local changes, a 0 V meter source sat in the product netlist, and active power left out the logic.
      - low
      - Records and their generators name the make target and a commit. The meter is in benches/channel.inc, which takes the channel one level below kenit. The flow counts max slew, capacitance and fanout with its DRC and antennas, and the datasheet adds the sequencer's power from report_power.
-     - Reading every record, the pending list and the datasheet: no project file names a machine path, apart from the default of $PDK_ROOT in three scripts. The error budget, made at a commit with local changes, is remade from the CI run of commit e5b2d8a. flow (CI): violations 0 with the new counts. The datasheet gives 21.0 µW at 10 MHz and 97.8 µW at 50 MHz for the sequencer (``make flow`` at commit a7a9b34).
+     - Reading every record, the pending list and the datasheet: no project file names a machine path, apart from the default of $PDK_ROOT in three scripts. The error budget, first made from an uncommitted tree, is remade from the CI run of commit e5b2d8a. flow (CI): violations 0 with the new counts. The datasheet gives 21.0 µW at 10 MHz and 97.8 µW at 50 MHz for the sequencer (``make flow`` at commit a7a9b34).
    * - G9
      - The chan and zero operating points converge only by ngspice's transient fallback, at every corner.
      - low
