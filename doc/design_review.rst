@@ -194,7 +194,7 @@ The first release (the channel on transistors at five corners, the core drawn an
      - The bench checks START to the fall of DONE (3 clocks) and START to SIG (3 clocks plus RST1 from its time parameter, 23 clocks at 10 MHz and 103 at 50 MHz), and asserts RST_N once a third of the way into SIG (every output at rest at once, DONE low for exactly the wake time, an early START ignored, the next step equal to the first). Two known answers pin the reference step.
      - seq (CI): failures 0. On patched copies outside CI an extra synchroniser stage gives 20 failures and a wake one clock short 6. tests/test_linearity.py: +1.2 mV at 50 mV on 0, 50 and 100 mV gives 0.375675%, and +3.0 mV at 150 mV on the 16 amplitudes gives 0.714060% on the 300 mV square law (the figure of 0.427642% in the review needs a 501.5 mV full-scale step and was not used).
    * - G8
-     - Records cited machine paths and a commit with local changes, a 0 V meter source sat in the product netlist, and active power left out the logic.
+     - Records cited machine paths and a commit that had uncommitted changes, a 0 V meter source sat in the product netlist, and active power left out the logic.
      - low
      - Records and their generators name the make target and a commit. The meter is in benches/channel.inc, which takes the channel one level below kenit. The flow counts max slew, capacitance and fanout with its DRC and antennas, and the datasheet adds the sequencer's power from report_power.
      - Reading every record, the pending list and the datasheet: no project file names a machine path, apart from the default of $PDK_ROOT in three scripts. The error budget, first made from an uncommitted tree, is remade from the CI run of commit e5b2d8a. flow (CI): violations 0 with the new counts. The datasheet gives 21.0 µW at 10 MHz and 97.8 µW at 50 MHz for the sequencer (``make flow`` at commit a7a9b34).
