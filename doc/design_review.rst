@@ -217,7 +217,7 @@ The first release (the channel on transistors at five corners, the core drawn an
      - The CI budget did not close: counted in chan-equivalents the second release's benches are about 60 plus the zero runs, and each drawn block adds to every run.
      - medium
      - The run-time profile and a per-bench budget from the CI run (doc/run_times.md). Zero-input runs at their own 10 ns setting, a headroom deck that stops after HOLD1, the model and agree benches, the ripple bench first.
-     - doc/run_times.md: the profile of one chan run, and the budget of the CI run of commit e5b2d8a, 98 chan-equivalents in 93 minutes (it ended SIGNOFF FAIL when the ripple command at tt passed its 45 minutes with its runs one after the other, and the command now has 90). The rows' own mismatch samples and ripple runs are about 68 of them, so 30 minutes is out of reach on 8 cores at any CPU time per run seen, and ci_time stays in signoff/pending.
+     - doc/run_times.md: the profile of one chan run, and the budget of the CI run of commit e5b2d8a, 98 chan-equivalents in 93 minutes (it ended SIGNOFF FAIL when the ripple command at tt passed its 45 minutes with its runs one after the other, and the command now has 90), and the three recorded runs, the best 87.1 minutes at commit ee9a622. The rows' own mismatch samples and ripple runs are about 68 of them, and eight runs side by side cost each about 1.3 times its CPU alone, so 30 minutes is out of reach on 8 cores and ci_time stays in signoff/pending with 87.1 minutes.
    * - P4
      - The power-down budget took the logic's leakage from the flow's −40 °C corners and counted too little lvt PMOS.
      - low

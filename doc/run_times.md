@@ -72,6 +72,7 @@ The fresh-clone CI run of commit d7bd7f1 ran the ripple, model and agree benches
 | commit 86d868d, documents changed only | extracted | 46.0 min (spec group 2154 s, faults 585 s) | the same verdicts, exit 0 |
 | commit d7bd7f1, with the agree bench, the zero-input setting, the headroom deck, the new pseudo-resistors and the shielded vcm_rst, command benches running their runs side by side | extracted | stopped after 64 min, in the ripple and headroom runs | none |
 | commit e5b2d8a, command benches running one run at a time | extracted | 93.0 min (spec group 4441 s, faults 1098 s) | SIGNOFF PASS for core.toml. SIGNOFF FAIL for kenit.toml, exit 2: the ripple command at tt, its runs now one after the other, passed its 45 minutes in its fifth run. Every other item passed or stood on the pending list, and the faults check passed 3 of 3. The ripple command now has 90 minutes (commit 2976a16). |
+| commit ee9a622, the ripple command given 90 minutes, nothing else that CI runs changed in its circuits or settings | extracted | 87.1 min (5224 s), the run on landing | passed, exit 0 |
 
 ## Budget of the CI run of commit e5b2d8a
 
@@ -91,5 +92,18 @@ The fresh-clone CI run of commit d7bd7f1 ran the ripple, model and agree benches
 The ripple bench's count holds 24 of its 25 runs, because the fifth run at tt was stopped by the time-out. A separate `signoff sim signoff/kenit.toml ripple --corner tt --samples 0` at the same commit gives the tt figure that the tables use.
 
 Of that work the rows themselves fix most: 40 zero-input mismatch samples at 0.5 chan-equivalents each, 20 headroom samples at 0.64 and 25 ripple runs at 1.4 make about 68 chan-equivalents before any other bench. One chan-equivalent took 145 s of CPU alone in this session and 399 s with eight runs side by side in this CI run, while the CI run of commit 21c3c64, on an earlier session's machine, took 159 s with eight. Even at 159 s the whole budget needs about 33 minutes of simulation on 8 cores, before the build, the DRC, LVS and extraction of the core and the flow. The 30 minutes aimed at are therefore out of reach without fewer samples, fewer ripple runs or a looser setting than the convergence sweeps hold, none of which the rows allow. ci_time stays in signoff/pending with the figure of this run.
+
+## Three recorded runs
+
+The three whole runs of this release are the attempts that ci_time is judged by: the command benches' runs side by side (commit d7bd7f1, stopped after 64 min with the load near 28), one after the other (commit e5b2d8a, 93.0 min, stopped by the ripple time-out) and the same with the ripple command's time-out raised (commit ee9a622, 87.1 min, passed). The best is 87.1 min. ci_time stays in signoff/pending with that figure.
+
+We checked whether the run is bound by its work or by the runs getting in each other's way, at commit ee9a622 on 2026-12-25. `signoff sim signoff/kenit.toml zero --corner tt` ran its 21 zero-input runs (core schematic) eight at a time in 153 to 192 s of CPU each, and one of them rerun alone took 120 to 134 s, so eight runs side by side cost each about 1.3 times its CPU alone. signoff gives every ngspice run `set num_threads=1`, including those of the command benches. The run is bound by its work, and the budget above stands.
+
+Two further knobs were measured on that zero run and not taken:
+
+| Knob | Effect on the run alone | Why not taken |
+|---|---|---|
+| `.options noopiter gminsteps=0 srcsteps=0`, straight to the transient operating point | operating point 9.0 to 4.9 s, the run about 3% shorter; residual 0.2514 to 0.2527 mV, drift 6.8104 to 6.8100 mV | 3% of the run against the 67% cut that 30 minutes needs |
+| the clock moved into the logic's own event domain | removes the clock's edges, a fifth of a chan run's points and half of a zero run's | the benches feed every clock through a real source impedance with real edges |
 
 Before this release the whole run also took longer than the 30 minutes aimed at. In the run of commit 21c3c64 the model bench runs one chan and the block runs at each corner, and the linearity fault reruns it at every corner. About 100 channel transients (chan 25, zero 45, ripple 25 and the fault's five reruns of zero) at 94 to 880 s each share the 8 cores (chan 115 to 606 s, zero 94 to 477 s, ripple 586 to 880 s in the CI run of commit aa5e4c7), and they are most of it.
