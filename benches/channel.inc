@@ -30,6 +30,15 @@ vstart start_src 0 pwl(0 0 2.5u 0 2.501u {early*vdd} 3u {early*vdd} 3.001u 0
 + {tstart} 0 {tstart+1n} {vdd} {tstart+500n} {vdd} {tstart+501n} 0)
 rstart start_src start 50
 
+* POWER-DOWN AND WINDOW LENGTH, static through 50 ohm: PD low, WIN code win (0 gives 30 us)
+.param win=0
+vpd pd_src 0 0
+rpd pd_src pd 50
+vwin1 win1_src 0 {vdd*floor(win/2)}
+rwin1 win1_src win1 50
+vwin0 win0_src 0 {vdd*(win - 2*floor(win/2))}
+rwin0 win0_src win0 50
+
 * ECHO: ten bursts of A*exp(-alpha*tau)*sin(2*pi*f*tau), tau restarting every 3 us, through 1 kohm
 .param amp=0.15
 bburst vin_src 0 v = (time >= tsig && time < tsig + 30u) ?
@@ -40,6 +49,6 @@ rsrc vin_src vin 1k
 * The channel is taken one level below kenit so that the meter can join the dump node to the
 * follower output. It reads the mirror minus sink current that the dump path carries, the figure
 * that the null sets to zero.
-xdut vdd 0 ibias vin vout clk rst_n start hold ref done vdump kenit_channel
+xdut vdd 0 ibias vin vout clk rst_n start pd win1 win0 hold ref done vdump kenit_channel
 vdump_meter vout vdump 0
 xadc vout 0 sky130_fd_pr__cap_mim_m3_1 W=31.6 L=31.6 MF=1 m=1

@@ -335,6 +335,8 @@ module kenit_model #(
         .clk(clk),
         .rst_n(rst_n),
         .start(start),
+        .pd(1'b0),
+        .win(2'b00),
         .init_split(init_split),
         .init_bias(init_bias),
         .dump(dump),

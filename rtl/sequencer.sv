@@ -15,6 +15,8 @@ module sequencer #(
     input  logic clk,
     input  logic rst_n,
     input  logic start,
+    input  logic pd,
+    input  logic [1:0] win,
     output logic init_split,
     output logic init_bias,
     output logic dump,
@@ -59,9 +61,13 @@ module sequencer #(
     logic [2:0] start_sync;
     logic start_rise;
 
+    // RESET: RST_N low or PD high
+    logic arst_n;
+    assign arst_n = rst_n && !pd;
+
     // START SYNCHRONISER
-    always_ff @(posedge clk or negedge rst_n)
-        if (!rst_n) start_sync <= '0;
+    always_ff @(posedge clk or negedge arst_n)
+        if (!arst_n) start_sync <= '0;
         else        start_sync <= {start_sync[1:0], start};
 
     assign start_rise = start_sync[1] && !start_sync[2];
@@ -87,8 +93,8 @@ module sequencer #(
         end
     end
 
-    always_ff @(posedge clk or negedge rst_n)
-        if (!rst_n) begin
+    always_ff @(posedge clk or negedge arst_n)
+        if (!arst_n) begin
             phase <= IDLE;
             count <= '0;
         end else begin
@@ -102,8 +108,8 @@ module sequencer #(
     assign resting = phase_next == IDLE || phase_next == DONE;
     assign in_rst1 = phase_next == RST1;
 
-    always_ff @(posedge clk or negedge rst_n)
-        if (!rst_n) begin
+    always_ff @(posedge clk or negedge arst_n)
+        if (!arst_n) begin
             init_split <= 1'b1;
             init_bias  <= 1'b1;
             dump       <= 1'b1;

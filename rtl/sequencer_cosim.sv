@@ -3,20 +3,24 @@
 // near control edges, which would void the run at a finer precision.
 `timescale 1ns / 1ns
 module sequencer_cosim (
-    input  wire [2:0] pins_in,   // clk, rst_n, start
+    input  wire [5:0] pins_in,   // clk, rst_n, start, pd, win[1:0]
     output wire [8:0] pins_out   // init_split, init_bias, dump, null, rst_int, intg, hold, ref, done
 );
 
     // ngspice can reject a time step after Icarus has taken an input edge from it, and then sends
     // the edge again within a nanosecond. The inertial delay swallows the repeat.
-    wire #2 clk = pins_in[2];
-    wire #2 rst_n = pins_in[1];
-    wire #2 start = pins_in[0];
+    wire #2 clk = pins_in[5];
+    wire #2 rst_n = pins_in[4];
+    wire #2 start = pins_in[3];
+    wire #2 pd = pins_in[2];
+    wire [1:0] #2 win = pins_in[1:0];
 
     sequencer #(.CLK_HZ(`KENIT_CLK_HZ)) core (
         .clk(clk),
         .rst_n(rst_n),
         .start(start),
+        .pd(pd),
+        .win(win),
         .init_split(pins_out[8]),
         .init_bias(pins_out[7]),
         .dump(pins_out[6]),

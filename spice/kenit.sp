@@ -5,10 +5,10 @@
 * SEQUENCER
 * The RTL runs in Icarus through d_cosim. Its outputs reach the switches only through kit
 * standard cells, so every control edge is a real one.
-.subckt sequencer_logic vdd vss clk rst_n start init_split init_bias dump null_sink rst_int intg hold ref done
-aadc [clk rst_n start] [d_clk d_rst_n d_start] seq_in
+.subckt sequencer_logic vdd vss clk rst_n start pd win1 win0 init_split init_bias dump null_sink rst_int intg hold ref done
+aadc [clk rst_n start pd win1 win0] [d_clk d_rst_n d_start d_pd d_win1 d_win0] seq_in
 .model seq_in adc_bridge in_low={0.35*vdd} in_high={0.65*vdd}
-aseq [d_clk d_rst_n d_start] [d_init_split d_init_bias d_dump d_null d_rst_int d_intg d_hold d_ref d_done] seq_rtl
+aseq [d_clk d_rst_n d_start d_pd d_win1 d_win0] [d_init_split d_init_bias d_dump d_null d_rst_int d_intg d_hold d_ref d_done] seq_rtl
 .model seq_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/sequencer.vvp"]
 adac [d_init_split d_init_bias d_dump d_null d_rst_int d_intg d_hold d_ref d_done]
 + [init_split init_bias dump null_sink rst_int intg hold ref done] seq_out
@@ -24,8 +24,8 @@ xinv in vss vss vdd vdd out_b sky130_fd_sc_hd__inv_2
 * CHANNEL
 * The dump node is a port of its own, so that a testbench can read the current that the dump path
 * carries. kenit joins it to the follower output.
-.subckt kenit_channel vdd vss ibias vin vout clk rst_n start hold ref done vdump
-xseq vdd vss clk rst_n start seq_init_split seq_init_bias seq_dump seq_null seq_rst_int seq_intg seq_hold seq_ref seq_done
+.subckt kenit_channel vdd vss ibias vin vout clk rst_n start pd win1 win0 hold ref done vdump
+xseq vdd vss clk rst_n start pd win1 win0 seq_init_split seq_init_bias seq_dump seq_null seq_rst_int seq_intg seq_hold seq_ref seq_done
 + sequencer_logic
 xdrv_split vdd vss seq_init_split init_split init_split_b driver
 xdrv_bias vdd vss seq_init_bias init_bias init_bias_b driver
@@ -60,6 +60,6 @@ cw_null_b null_sink_b vss 20f
 .ends kenit_channel
 
 * TOP
-.subckt kenit vdd vss ibias vin vout clk rst_n start hold ref done
-xchannel vdd vss ibias vin vout clk rst_n start hold ref done vout kenit_channel
+.subckt kenit vdd vss ibias vin vout clk rst_n start pd win1 win0 hold ref done
+xchannel vdd vss ibias vin vout clk rst_n start pd win1 win0 hold ref done vout kenit_channel
 .ends kenit

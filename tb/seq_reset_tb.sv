@@ -13,6 +13,8 @@ module reset_lane #(
     localparam int MEASUREMENT = 68_000 * CLK_HZ / 1_000_000_000;
 
     logic clk = 0, rst_n, start;
+    logic pd = 1'b0;
+    logic [1:0] win = 2'b00;
     logic init_split, init_bias, dump, null_sink, rst_int, intg, hold, ref_window, done;
 
     sequencer #(.CLK_HZ(CLK_HZ)) dut (.*);
