@@ -7,12 +7,12 @@
 .options gmin=1e-15
 vecho vin_src 0 dc 0 ac 1
 rsrc vin_src vin 1k
-xvcm vdd 0 ibn_vcm vref vsplit vcm_rst vcm_rst vcm
+xvcm vdd 0 ibn_vcm vref vsplit vcm_rst vcm_rst 0 vcm
 vsplit_init split_init 0 0
 vsplit_init_b split_init_b 0 {vdd}
 xinv vdd 0 vin vsplit split_init split_init_b ibn_inv vneg vneg split_inv
 xnoninv vdd 0 vin vsplit split_init split_init_b ibn_noninv vpos vpos split_noninv
-xfollow vdd 0 vint ibn_out vout follower
+xfollow vdd 0 vint ibn_out 0 vout follower
 
 * DC PATHS
 * As in the noise bench, noiseless 10 Gohm set the DC point of nodes that only pseudo-resistors hold

@@ -4,7 +4,7 @@
 .options gmin=1e-15
 vecho vin_src 0 dc 0 ac 1
 rsrc vin_src vin 1k
-xvcm vdd 0 ibn_vcm vref vsplit vcm_rst vcm_rst vcm
+xvcm vdd 0 ibn_vcm vref vsplit vcm_rst vcm_rst 0 vcm
 xinv vdd 0 vin vsplit init init_b ibn_inv vneg vneg split_inv
 xnoninv vdd 0 vin vsplit init init_b ibn_noninv vpos vpos split_noninv
 * In the channel the init switches set each stage's output to vsplit, and the pseudo-resistors
@@ -12,4 +12,4 @@ xnoninv vdd 0 vin vsplit init init_b ibn_noninv vpos vpos split_noninv
 * so the DC point is set here by noiseless 10 Gohm across Cf and from the non-inverting stage input to vsplit.
 rdc_inv xinv.sum vneg 10g noisy=0
 rdc_noninv xnoninv.hi vsplit 10g noisy=0
-xfollow vdd 0 vint ibn_out vout follower
+xfollow vdd 0 vint ibn_out 0 vout follower

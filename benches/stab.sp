@@ -9,7 +9,7 @@
 .options gmin=1e-15
 vecho vin_src 0 dc 0
 rsrc vin_src vin 1k
-xvcm vdd 0 ibn_vcm vref vsplit vcm_rst vcm_fb vcm
+xvcm vdd 0 ibn_vcm vref vsplit vcm_rst vcm_fb 0 vcm
 vinj_vcm vcm_fb vcm_rst dc 0 ac 0
 xinv vdd 0 vin vsplit init init_b ibn_inv inv_amp vneg split_inv
 vinj_inv vneg inv_amp dc 0 ac 0
@@ -20,7 +20,7 @@ vinj_noninv vpos noninv_amp dc 0 ac 0
 * so the DC point is set here by 10 Gohm across Cf and from the non-inverting stage input to vsplit.
 rdc_inv xinv.sum vneg 10g noisy=0
 rdc_noninv xnoninv.hi vsplit 10g noisy=0
-xfollow vdd 0 vint ibn_out buf_amp vout follower_loop
+xfollow vdd 0 vint ibn_out 0 buf_amp vout follower_loop
 vinj_buf vout buf_amp dc 0 ac 0
 
 .control

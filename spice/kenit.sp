@@ -36,13 +36,15 @@ xdrv_intg vdd vss seq_intg intg intg_b driver
 xbuf_hold seq_hold vss vss vdd vdd hold sky130_fd_sc_hd__buf_2
 xbuf_ref seq_ref vss vss vdd vdd ref sky130_fd_sc_hd__buf_2
 xbuf_done seq_done vss vss vdd vdd done sky130_fd_sc_hd__buf_2
+* PD reaches the analog blocks straight from its pin, so that it acts with no clock
+xdrv_pd vdd vss pd power_down power_down_b driver
 
-xbias vdd vss ibias ibn_inv ibn_noninv ibn_out ibn_vcm ibp_rep ibp_ncas ibn_pcas bias
-xvcm vdd vss ibn_vcm vref vsplit vcm_rst vcm_rst vcm
+xbias vdd vss ibias ibn_inv ibn_noninv ibn_out ibn_vcm ibp_rep ibp_ncas ibn_pcas power_down power_down_b bias
+xvcm vdd vss ibn_vcm vref vsplit vcm_rst vcm_rst power_down vcm
 xsplit vdd vss vin vsplit init_split init_split_b ibn_inv ibn_noninv vpos vneg splitter
 xcore vdd vss vpos vneg init_bias init_bias_b intg intg_b dump dump_b null_sink null_sink_b rst_int rst_int_b vcm_rst vdump
 + ibp_rep ibp_ncas ibn_pcas vint core
-xfollow vdd vss vint ibn_out vout follower
+xfollow vdd vss vint ibn_out power_down vout follower
 
 * wire loads of the control lines
 cw_split init_split vss 20f
@@ -57,6 +59,8 @@ cw_dump dump vss 20f
 cw_dump_b dump_b vss 20f
 cw_null null_sink vss 20f
 cw_null_b null_sink_b vss 20f
+cw_pd power_down vss 20f
+cw_pd_b power_down_b vss 20f
 .ends kenit_channel
 
 * TOP

@@ -14,6 +14,8 @@ C {devices/opin.sym} -200 -280 0 0 {name=p7 lab=ibn_vcm}
 C {devices/opin.sym} -200 -260 0 0 {name=p8 lab=ibp_rep}
 C {devices/opin.sym} -200 -240 0 0 {name=p9 lab=ibp_ncas}
 C {devices/opin.sym} -200 -220 0 0 {name=p10 lab=ibn_pcas}
+C {devices/ipin.sym} -200 -200 0 0 {name=p11 lab=power_down}
+C {devices/ipin.sym} -200 -180 0 0 {name=p12 lab=power_down_b}
 T {NMOS MIRROR} -200 -500 0 0 0.4 0.4 {}
 T {input, diode through its cascode} 0 -370 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 100 -250 0 0 {name=MC0 L=0.5 W=40 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
@@ -314,3 +316,57 @@ C {devices/lab_pin.sym} 1600 1070 0 1 {name=l205 lab=ibn_pcas}
 C {devices/lab_pin.sym} 1600 1130 0 1 {name=l206 lab=vdd}
 T {8 pF to vdd puts the line's pole near 0.6 MHz with the 31 uS of the diode in rep, so this leg's noise falls below the core's own in the null sample} 1540 1025 0 0 0.2 0.2 {}
 T {4 uA slews it to within 1 mV in 3.8 us from power-up at ss_cold. A larger one gains little and starts slower.} 1540 1045 0 0 0.2 0.2 {}
+T {POWER-DOWN} 1500 1300 0 0 0.4 0.4 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 1450 0 0 {name=MD0 L=0.5 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1620 1420 0 1 {name=l301 lab=ibias}
+C {devices/lab_pin.sym} 1580 1450 0 0 {name=l302 lab=power_down}
+C {devices/lab_pin.sym} 1620 1480 0 1 {name=l303 lab=vss}
+C {devices/lab_pin.sym} 1620 1450 0 1 {name=l304 lab=vss}
+T {sinks the host's 10 uA in power-down with about 11 mV across at tt, far below the mirror's threshold} 1540 1375 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1850 1450 0 0 {name=MD1 L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1870 1420 0 1 {name=l305 lab=ibp_rep}
+C {devices/lab_pin.sym} 1830 1450 0 0 {name=l306 lab=power_down}
+C {devices/lab_pin.sym} 1870 1480 0 1 {name=l307 lab=vss}
+C {devices/lab_pin.sym} 1870 1450 0 1 {name=l308 lab=vss}
+T {MD1 and MD2 only discharge the replica's gate lines, so they are narrow, and L=0.5 keeps their leakage in pA while PD is low} 1790 1395 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 1450 0 0 {name=MD2 L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2120 1420 0 1 {name=l309 lab=ibp_ncas}
+C {devices/lab_pin.sym} 2080 1450 0 0 {name=l310 lab=power_down}
+C {devices/lab_pin.sym} 2120 1480 0 1 {name=l311 lab=vss}
+C {devices/lab_pin.sym} 2120 1450 0 1 {name=l312 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 1700 0 0 {name=MU0 L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1620 1730 0 1 {name=l313 lab=vgp}
+C {devices/lab_pin.sym} 1580 1700 0 0 {name=l314 lab=power_down_b}
+C {devices/lab_pin.sym} 1620 1670 0 1 {name=l315 lab=vdd}
+C {devices/lab_pin.sym} 1620 1700 0 1 {name=l316 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 1850 1700 0 0 {name=MU1 L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1870 1730 0 1 {name=l317 lab=vcasp}
+C {devices/lab_pin.sym} 1830 1700 0 0 {name=l318 lab=power_down_b}
+C {devices/lab_pin.sym} 1870 1670 0 1 {name=l319 lab=vdd}
+C {devices/lab_pin.sym} 1870 1700 0 1 {name=l320 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 2100 1700 0 0 {name=MU2 L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2120 1730 0 1 {name=l321 lab=ibn_inv}
+C {devices/lab_pin.sym} 2080 1700 0 0 {name=l322 lab=power_down_b}
+C {devices/lab_pin.sym} 2120 1670 0 1 {name=l323 lab=vdd}
+C {devices/lab_pin.sym} 2120 1700 0 1 {name=l324 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 2350 1700 0 0 {name=MU3 L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2370 1730 0 1 {name=l325 lab=ibn_noninv}
+C {devices/lab_pin.sym} 2330 1700 0 0 {name=l326 lab=power_down_b}
+C {devices/lab_pin.sym} 2370 1670 0 1 {name=l327 lab=vdd}
+C {devices/lab_pin.sym} 2370 1700 0 1 {name=l328 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 2600 1700 0 0 {name=MU4 L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2620 1730 0 1 {name=l329 lab=ibn_out}
+C {devices/lab_pin.sym} 2580 1700 0 0 {name=l330 lab=power_down_b}
+C {devices/lab_pin.sym} 2620 1670 0 1 {name=l331 lab=vdd}
+C {devices/lab_pin.sym} 2620 1700 0 1 {name=l332 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 2850 1700 0 0 {name=MU5 L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2870 1730 0 1 {name=l333 lab=ibn_vcm}
+C {devices/lab_pin.sym} 2830 1700 0 0 {name=l334 lab=power_down_b}
+C {devices/lab_pin.sym} 2870 1670 0 1 {name=l335 lab=vdd}
+C {devices/lab_pin.sym} 2870 1700 0 1 {name=l336 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 3100 1700 0 0 {name=MU6 L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 3120 1730 0 1 {name=l337 lab=ibn_pcas}
+C {devices/lab_pin.sym} 3080 1700 0 0 {name=l338 lab=power_down_b}
+C {devices/lab_pin.sym} 3120 1670 0 1 {name=l339 lab=vdd}
+C {devices/lab_pin.sym} 3120 1700 0 1 {name=l340 lab=vdd}
+T {Standard-Vt and L=0.5, so that they leak only pA into the lines while PD is low. Each line is let go by its mirror at once, so they move only its gate charge.} 1540 1605 0 0 0.2 0.2 {}

@@ -11,9 +11,10 @@ C {devices/opin.sym} -200 -340 0 0 {name=p4 lab=vref}
 C {devices/opin.sym} -200 -320 0 0 {name=p5 lab=vsplit}
 C {devices/opin.sym} -200 -300 0 0 {name=p6 lab=vcm_rst}
 C {devices/ipin.sym} -200 -280 0 0 {name=p7 lab=vcm_fb}
+C {devices/ipin.sym} -200 -260 0 0 {name=p8 lab=power_down}
 T {DIVIDER} 0 -500 0 0 0.4 0.4 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 100 -350 0 0 {name=R1 L=50 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 100 -380 0 1 {name=l1 lab=vdd}
+C {devices/lab_pin.sym} 100 -380 0 1 {name=l1 lab=divider_vdd}
 C {devices/lab_pin.sym} 100 -320 0 1 {name=l2 lab=top}
 C {devices/lab_pin.sym} 80 -350 0 0 {name=l3 lab=vss}
 T {50 um each, 8.8 uA at 1.8 V, low in impedance so that a kick is gone within a few microseconds} 40 -425 0 0 0.2 0.2 {}
@@ -153,3 +154,16 @@ C {devices/lab_pin.sym} 1740 730 0 1 {name=l87 lab=vss}
 C {devices/capa.sym} 1860 700 0 0 {name=Cw9 m=1 value=5f}
 C {devices/lab_pin.sym} 1860 670 0 1 {name=l88 lab=vbuf}
 C {devices/lab_pin.sym} 1860 730 0 1 {name=l89 lab=vss}
+T {POWER-DOWN} -200 900 0 0 0.4 0.4 {}
+C {sky130_fd_pr/pfet_01v8.sym} -100 1050 0 0 {name=MS0 L=0.5 W=40 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} -80 1080 0 1 {name=l90 lab=divider_vdd}
+C {devices/lab_pin.sym} -120 1050 0 0 {name=l91 lab=power_down}
+C {devices/lab_pin.sym} -80 1020 0 1 {name=l92 lab=vdd}
+C {devices/lab_pin.sym} -80 1050 0 1 {name=l93 lab=vdd}
+T {opens the divider. Standard-Vt and L=0.5 for a few pA off, wide for 300 ohm at ss_cold, 0.15% of the string, so the taps drop about 1 mV} -160 960 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 1050 0 0 {name=MD0 L=0.5 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 420 1020 0 1 {name=l94 lab=vcm_rst}
+C {devices/lab_pin.sym} 380 1050 0 0 {name=l95 lab=power_down}
+C {devices/lab_pin.sym} 420 1080 0 1 {name=l96 lab=vss}
+C {devices/lab_pin.sym} 420 1050 0 1 {name=l97 lab=vss}
+T {pulls vcm_rst, its 20 pF and Cout through the closed reset switch to vss in about 0.1 us, and leaks only pA onto vcm_rst while PD is low} 340 980 0 0 0.2 0.2 {}
