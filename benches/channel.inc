@@ -30,9 +30,12 @@ vstart start_src 0 pwl(0 0 2.5u 0 2.501u {early*vdd} 3u {early*vdd} 3.001u 0
 + {tstart} 0 {tstart+1n} {vdd} {tstart+500n} {vdd} {tstart+501n} 0)
 rstart start_src start 50
 
-* POWER-DOWN AND WINDOW LENGTH, static through 50 ohm: PD low, WIN code win (0 gives 30 us)
+* POWER-DOWN AND WINDOW LENGTH through 50 ohm: WIN code win (0 gives 30 us)
+* pd_high=1 holds PD from the operating point until tpd_release, which by default lies after every run.
+* With pd_high=0 PD stays low throughout.
 .param win=0
-vpd pd_src 0 0
+.param pd_high=0 tpd_release=1
+vpd pd_src 0 pwl(0 {pd_high*vdd} {tpd_release} {pd_high*vdd} {tpd_release+1n} 0)
 rpd pd_src pd 50
 vwin1 win1_src 0 {vdd*floor(win/2)}
 rwin1 win1_src win1 50
