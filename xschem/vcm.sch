@@ -160,10 +160,10 @@ C {devices/lab_pin.sym} -80 1080 0 1 {name=l90 lab=divider_vdd}
 C {devices/lab_pin.sym} -120 1050 0 0 {name=l91 lab=power_down}
 C {devices/lab_pin.sym} -80 1020 0 1 {name=l92 lab=vdd}
 C {devices/lab_pin.sym} -80 1050 0 1 {name=l93 lab=vdd}
-T {opens the divider. Standard-Vt and L=0.5 for a few pA off, wide for 300 ohm at ss_cold, 0.15% of the string, so the taps drop about 1 mV} -160 960 0 0 0.2 0.2 {}
+T {opens the divider. Standard-Vt and L=0.5 leak under 30 pA off at ff_hot, and W=40 gives 300 ohm at ss_cold, 0.15% of the string, so the taps drop about 1 mV} -160 960 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 1050 0 0 {name=MD0 L=0.5 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 420 1020 0 1 {name=l94 lab=vcm_rst}
 C {devices/lab_pin.sym} 380 1050 0 0 {name=l95 lab=power_down}
 C {devices/lab_pin.sym} 420 1080 0 1 {name=l96 lab=vss}
 C {devices/lab_pin.sym} 420 1050 0 1 {name=l97 lab=vss}
-T {pulls vcm_rst, its 20 pF and Cout through the closed reset switch to vss in about 0.1 us, and leaks only pA onto vcm_rst while PD is low} 340 980 0 0 0.2 0.2 {}
+T {pulls vcm_rst, its 20 pF and Cout through the closed reset switch below 10 mV within 0.2 us at tt, and leaks only pA onto vcm_rst while PD is low} 340 980 0 0 0.2 0.2 {}
