@@ -10,7 +10,7 @@ CROSSING_BENCHES := chan zero stab noise
 CROSSINGS_OUT ?= build/crossings
 CROSSINGS_JOBS ?= 3
 
-.PHONY: all netlists rtl layout layout_plot chan seq signoff test margins crossings convergence transfer plots cases convergence_zero operating_point run_budget \
+.PHONY: all netlists rtl layout layout_plot chan seq signoff test margins crossings convergence transfer plots cases convergence_zero convergence_pd operating_point run_budget \
 	flow flow_plot tables ripple_sweep fast_clock sampled_noise model_record model_plots model_convergence error_budget clean
 
 all: netlists rtl layout
@@ -83,7 +83,8 @@ crossings: all
 	status=$$?; grep -h '^row ' $(CROSSINGS_OUT)/*.log; exit $$status
 
 # Convergence sweeps at tt and ff_cold, of chan (doc/convergence.md) and of the zero-input runs (doc/convergence_zero.md),
-# both generated; run folders in KENIT_RUNS, by default build/runs
+# and at tt and ff_hot of the power-down bench (doc/convergence_pd.md),
+# all generated; run folders in KENIT_RUNS, by default build/runs
 convergence: all
 	python3 python/convergence.py chan
 	cp build/convergence.md doc/convergence.md
@@ -91,6 +92,10 @@ convergence: all
 convergence_zero: all
 	python3 python/convergence.py zero
 	cp build/convergence_zero.md doc/convergence_zero.md
+
+convergence_pd: all
+	python3 python/convergence.py pd
+	cp build/convergence_pd.md doc/convergence_pd.md
 
 # chan and zero at tt and ff_cold started from a Newton operating point, against their own runs from the transient
 # fallback (doc/operating_point.md, generated); run folders in KENIT_RUNS, by default build/runs

@@ -1,6 +1,6 @@
 * kenit pd: VDD current of the channel held in power-down
 .include spice/kenit.sp
-.include benches/accuracy.inc
+.include benches/accuracy_pd.inc
 
 * SUPPLIES
 * IBIAS comes from a host supply of its own, so vsupply carries only the channel's current.
@@ -29,7 +29,7 @@ xdut vdd 0 ibias vin vout clk rst_n start pd win1 win0 hold ref done kenit
 xadc vout 0 sky130_fd_pr__cap_mim_m3_1 W=31.6 L=31.6 MF=1 m=1
 
 .save i(vsupply) v(vout) v(xdut.xchannel.vint) v(xdut.xchannel.vcm_rst)
-.tran 10n 20u 0 100n
+.tran 10n 20u 0 {tmax}
 
 * CURRENT
 * The operating point comes from ngspice's transient fallback with the sequencer's outputs still low,

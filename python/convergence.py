@@ -1,5 +1,5 @@
-"""Convergence sweep of a channel bench (chan, or zero for the zero-input benches) over vntol, reltol and the maximum
-step, at tt and ff_cold."""
+"""Convergence sweep of a bench over vntol, reltol and the maximum step: chan, or zero for the zero-input benches, at
+tt and ff_cold, or pd for the power-down bench, at tt and ff_hot."""
 
 import concurrent.futures
 import os
@@ -36,7 +36,17 @@ BENCHES = {
     "zero": {"include": "benches/accuracy_zero.inc", "figures": ("step_mv", "drift_mv"),
              "limits": {"step_mv": ("mV", 0.04), "drift_mv": ("mV", 2.0)}, "burst": "no echo",
              "record": "convergence_zero"},
+    # The power-down bench runs 20 us with nothing switching, at a maximum step of its own. ff_hot sets its
+    # every-corner row, and reltol stops at 1e-8 because the operating point fails at 1e-9.
+    "pd": {"include": "benches/accuracy_pd.inc", "figures": ("pd_current_ua", "pd_drift_pct"),
+           "limits": {"pd_current_ua": ("%", 0.1)}, "burst": "PD held high", "record": "convergence_pd",
+           "corners": ("tt", "ff_hot"), "tmax": ("400n", "200n", "100n", "50n", "25n", "12.5n")},
 }
+TITLES = {"chan": "channel benches", "zero": "zero-input benches", "pd": "power-down bench"}
+DRIFT_NOTE = {"chan": "The drift is the larger of the two windows' (here the signal window, which holds the step itself). ",
+              "zero": "The drift is the larger of the two windows'. ",
+              "pd": "pd_drift_pct is the change of the current over the averaged 5 us. "}
+NAMES = {"step_mv": "the step", "drift_mv": "the drift", "pd_current_ua": "the power-down current"}
 BENCH = "chan"
 SPEC = BENCHES[BENCH]
 FIGURES = SPEC["figures"]
@@ -44,10 +54,12 @@ FIGURES = SPEC["figures"]
 
 def select(bench):
     """The bench that the sweep runs, with run folders of its own under RUNS."""
-    global BENCH, SPEC, FIGURES, RUNS
+    global BENCH, SPEC, FIGURES, RUNS, CORNERS
     if bench not in BENCHES:
         sys.exit(f"convergence: no bench {bench}; give one of {', '.join(BENCHES)}")
     BENCH, SPEC, FIGURES, RUNS = bench, BENCHES[bench], BENCHES[bench]["figures"], RUNS / bench
+    CORNERS = SPEC.get("corners", CORNERS)
+    LADDERS["tmax"] = SPEC.get("tmax", LADDERS["tmax"])
 
 
 FAILURE = re.compile(r"(?im)^.*(\berror\b\s*:|^\s*error\b|^\s*fatal\b|simulation\(s\) aborted"
@@ -385,7 +397,7 @@ def fails(sweep, setting, knob):
 def criterion():
     words = []
     for name, (unit, limit) in SPEC["limits"].items():
-        words.append(f"{'the step' if name == 'step_mv' else 'the drift'} by less than {limit:g}{'' if unit == '%' else ' '}{unit}")
+        words.append(f"{NAMES[name]} by less than {limit:g}{'' if unit == '%' else ' '}{unit}")
     return joined(words)
 
 
@@ -398,6 +410,10 @@ INTRODUCTION = {
             "(the zero bench, its mismatch samples and the model bench's zero-input channel) have a setting of their "
             "own, benches/accuracy_zero.inc. What they must hold is the residual (the signed step at zero input) within "
             "0.04 mV and the drift of either window within 2 mV, at tt and at ff_cold.",
+    "pd": "In power-down the channel's current is leakage, and the nodes between off devices are held only by "
+          "leakage, so the figure depends on the tolerances that keep their charge. The pd bench's own setting, "
+          "benches/accuracy_pd.inc, must hold the power-down current within 0.1% at tt and at ff_hot, the corner of "
+          "the most leakage.",
 }
 
 
@@ -406,7 +422,7 @@ def report(sweep, chosen):
     folder = sweep.generated["tt"].result()["folder"]
     core = "extracted core" if "core, extracted" in (folder / "cells.spice").read_text() else "core's schematic"
     errors = sorted({line for result in sweep.runs.values() for line in result["errors"]})
-    out = [f"# Convergence of the {'channel' if BENCH == 'chan' else 'zero-input'} benches", "",
+    out = [f"# Convergence of the {TITLES[BENCH]}", "",
            INTRODUCTION[BENCH] + " A setting holds when tightening any one of vntol, reltol and the maximum step by "
            f"one value moves {criterion()}.", "", "## Result", ""]
     if chosen is None:
@@ -436,8 +452,7 @@ def report(sweep, chosen):
             f"The runs were made by `make {SPEC['record']}` at commit {commit()}.", "",
             "CPU is ngspice's total analysis time of the run. The machine was shared, and CPU time grows on a full "
             "machine, so the most other ngspice runs seen on it during each run are given (this sweep's own "
-            "included). The drift is the larger of the two windows' (chan: the signal window, which holds the step "
-            "itself). The last column is the change of each judged figure against the run with the same knob one "
+            "included). " + DRIFT_NOTE.get(BENCH, "") + "The last column is the change of each judged figure against the run with the same knob one "
             "value tighter.", ""]
     for corner in CORNERS:
         out += [f"### {corner}", "", table(sweep, corner), ""]
