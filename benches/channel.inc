@@ -42,9 +42,9 @@ rwin1 win1_src win1 50
 vwin0 win0_src 0 {vdd*(win - 2*floor(win/2))}
 rwin0 win0_src win0 50
 
-* ECHO: ten bursts of A*exp(-alpha*tau)*sin(2*pi*f*tau), tau restarting every 3 us, through 1 kohm
-.param amp=0.15
-bburst vin_src 0 v = (time >= tsig && time < tsig + 30u) ?
+* ECHO: bursts of A*exp(-alpha*tau)*sin(2*pi*f*tau) for tburst from tsig, tau restarting every 3 us, through 1 kohm
+.param amp=0.15 tburst=30u
+bburst vin_src 0 v = (time >= tsig && time < tsig + tburst) ?
 + amp*exp(-1e6*(time - tsig - 3u*floor((time - tsig)/3u)))*sin(2*pi*4e6*(time - tsig - 3u*floor((time - tsig)/3u))) : 0
 rsrc vin_src vin 1k
 
