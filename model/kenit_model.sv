@@ -11,6 +11,7 @@ module kenit_analog #(
     input  logic null_sink,
     input  logic rst_int,
     input  logic intg,
+    input  logic pd,          // vcm_rst, the integrating node and VOUT pulled to VSS
     output real  vout
 );
 
@@ -30,6 +31,7 @@ module kenit_analog #(
     real vpos, vneg, vd, vc, isq, ires;
     real vint;                    // integrating node
     real vint_last;
+    logic vout_held = 1'b0;       // VOUT pulled to VSS on the last step
 
     // TOKEN READER
     integer file;
@@ -292,7 +294,9 @@ module kenit_analog #(
 
         #(STEP_NS / 2.0);
         forever begin
-            if (rst_int) begin
+            if (pd) begin
+                vint = 0.0;
+            end else if (rst_int) begin
                 vint = vcm;
             end else if (intg) begin
                 vpos = gain_pos * vin;
@@ -306,7 +310,9 @@ module kenit_analog #(
                 ires = residual(vint);
                 vint = vint + (isq + ires) * STEP_NS * 1e-9 / cout;
             end
-            if (vint != vint_last) vout = follower(vint);
+            if (pd) vout = 0.0;
+            else if (vint != vint_last || vout_held) vout = follower(vint);
+            vout_held = pd;
             vint_last = vint;
             #(STEP_NS);
         end
@@ -322,6 +328,8 @@ module kenit_model #(
     input  logic clk,
     input  logic rst_n,
     input  logic start,
+    input  logic pd,
+    input  logic [1:0] win,
     input  real  vin,
     output real  vout,
     output logic hold,
@@ -335,8 +343,8 @@ module kenit_model #(
         .clk(clk),
         .rst_n(rst_n),
         .start(start),
-        .pd(1'b0),
-        .win(2'b00),
+        .pd(pd),
+        .win(win),
         .init_split(init_split),
         .init_bias(init_bias),
         .dump(dump),
@@ -356,6 +364,7 @@ module kenit_model #(
         .null_sink(null_sink),
         .rst_int(rst_int),
         .intg(intg),
+        .pd(pd),
         .vout(vout)
     );
 

@@ -1,12 +1,13 @@
 // ECHO
-// Ten bursts of A*exp(-alpha*tau)*sin(2*pi*f*tau) from the rise of intg into SIG, tau restarting every
-// 3 us, on the model's own step; energy integrates vin^2 until the bench clears it
+// Bursts of A*exp(-alpha*tau)*sin(2*pi*f*tau) for echo_ns from the rise of intg into SIG, tau restarting
+// every 3 us, on the model's own step; energy integrates vin^2 until the bench clears it
 localparam real BURST_NS = 3_000.0;
 localparam real ALPHA = 1e6;
 localparam real FREQUENCY = 4e6;
 localparam real PI = 3.14159265358979323846;
 
 real amplitude = 0.0;
+real echo_ns = 30_000.0;  // ten bursts, the 30 us window
 real burst_start = -1.0;
 real energy = 0.0;        // V^2 s
 
@@ -15,7 +16,7 @@ always @(posedge dut.intg)
 
 initial forever begin
     real tau;
-    if (burst_start >= 0.0 && $realtime >= burst_start && $realtime < burst_start + WINDOW_NS) begin
+    if (burst_start >= 0.0 && $realtime >= burst_start && $realtime < burst_start + echo_ns) begin
         tau = $realtime - burst_start;
         tau = (tau - BURST_NS * $floor(tau / BURST_NS)) * 1e-9;
         vin = amplitude * $exp(-ALPHA * tau) * $sin(2.0 * PI * FREQUENCY * tau);

@@ -15,7 +15,10 @@ module seq_lane #(
     // Phase table in nanoseconds
     localparam longint WAKE_NS = 10_000;
     localparam longint RESET_NS = 2_000;
-    localparam longint WINDOW_NS = 30_000;
+    localparam longint WINDOW_NS = 30_000;     // WIN 00
+    localparam longint WINDOW_01_NS = 15_000;
+    localparam longint WINDOW_10_NS = 7_500;
+    localparam longint WINDOW_11_NS = 60_000;
     localparam longint HOLD_NS = 2_000;
     localparam longint SPLIT_NS = 1_000;
     localparam longint BIAS_NS = 1_100;
@@ -26,6 +29,9 @@ module seq_lane #(
     localparam int WAKE = WAKE_NS * CLK_HZ / 1_000_000_000;
     localparam int RESET = RESET_NS * CLK_HZ / 1_000_000_000;
     localparam int WINDOW = WINDOW_NS * CLK_HZ / 1_000_000_000;
+    localparam int WINDOW_01 = WINDOW_01_NS * CLK_HZ / 1_000_000_000;
+    localparam int WINDOW_10 = WINDOW_10_NS * CLK_HZ / 1_000_000_000;
+    localparam int WINDOW_11 = WINDOW_11_NS * CLK_HZ / 1_000_000_000;
     localparam int HOLD = HOLD_NS * CLK_HZ / 1_000_000_000;
     localparam int SPLIT = SPLIT_NS * CLK_HZ / 1_000_000_000;
     localparam int BIAS = BIAS_NS * CLK_HZ / 1_000_000_000;
@@ -34,18 +40,24 @@ module seq_lane #(
     localparam int DUMP_CLOSE = DUMP_CLOSE_NS * CLK_HZ / 1_000_000_000;
     localparam int MEASUREMENT = 2 * RESET + 2 * WINDOW + 2 * HOLD;
 
+    // The release of RST_N or PD crosses two synchroniser flops before the wake count starts.
+    localparam int RELEASE_SYNC = 2;
+    localparam int WAKE_CLOCKS = RELEASE_SYNC + WAKE;
+
     // START crosses two synchroniser flops and the output register, so DONE falls three clocks after it
     // and SIG opens when RST1 has run its length from there.
     localparam int START_TO_RST1 = 3;
     localparam int START_TO_SIG = START_TO_RST1 + RESET;
     localparam int START_LIMIT = 5;      // clocks the bench waits for DONE to fall
-    localparam int LANE_LIMIT = 6 * WAKE + 6 * MEASUREMENT;
+    localparam int LANE_LIMIT = 30 * WAKE + 30 * MEASUREMENT;
 
     // Both windows start from vcm and integrate the same residual current, so the zero step is rounding
     // alone; one clock more in either window would show as 0.4 uV at 50 MHz on the sample parameters.
     localparam real ZERO_STEP_LIMIT = 1e-7;
 
     logic clk = 0, rst_n, start = 0;
+    logic pd = 0;
+    logic [1:0] win = 2'b00;
     real vin = 0.0, vout;
     logic hold, ref_window, done;
 
@@ -80,8 +92,11 @@ module seq_lane #(
     int rst1_cycle = -1;      // at the fall of DONE, the first clock of RST1
     int accepted_start = -1;  // a START raised while DONE was high
     int launch_cycle = -1;    // START of the measurement under way
+    int window = WINDOW;      // clocks of SIG and REF in the measurement under way
+    int next_window = WINDOW; // of the START taken, until DONE falls
+    bit clock_running = 1;    // cleared to stop the clock low
 
-    always #(CLK_NS / 2.0) clk = ~clk;
+    always #(CLK_NS / 2.0) if (clock_running || clk) clk = ~clk;
 
     always @(posedge clk) begin
         cycle++;
@@ -90,6 +105,20 @@ module seq_lane #(
 
     `include "tb/bench_io.svh"
 
+    // WINDOW LENGTHS
+    function automatic int window_clocks(input logic [1:0] code);
+        case (code)
+            2'b01:   return WINDOW_01;
+            2'b10:   return WINDOW_10;
+            2'b11:   return WINDOW_11;
+            default: return WINDOW;
+        endcase
+    endfunction
+
+    function automatic real window_ns(input logic [1:0] code);
+        return 1e9 * window_clocks(code) / CLK_HZ;
+    endfunction
+
     // PHASE TABLE, EVERY CLOCK
     // Expected outputs n clocks after the fall of DONE, or before the first measurement
     function automatic logic [8:0] expected_outputs();
@@ -97,7 +126,7 @@ module seq_lane #(
         logic [8:0] rest;
         rest = 9'b111_0_1_0_000;
         if (rst1_cycle < 0) begin
-            rest[0] = release_cycle >= 0 && cycle - release_cycle >= WAKE;
+            rest[0] = release_cycle >= 0 && cycle - release_cycle >= WAKE_CLOCKS;
             return rest;
         end
         n = cycle - rst1_cycle;
@@ -105,14 +134,14 @@ module seq_lane #(
             return {n < SPLIT, n < BIAS, n < BIAS || n >= DUMP_CLOSE, n >= NULL_START && n < NULL_END,
                     1'b1, 1'b0, 1'b0, 1'b0, 1'b0};
         n -= RESET;
-        if (n < WINDOW) return 9'b000_0_0_1_000;
-        n -= WINDOW;
+        if (n < window) return 9'b000_0_0_1_000;
+        n -= window;
         if (n < HOLD) return 9'b001_0_0_0_100;
         n -= HOLD;
         if (n < RESET) return 9'b001_0_1_0_010;
         n -= RESET;
-        if (n < WINDOW) return 9'b000_0_0_1_010;
-        n -= WINDOW;
+        if (n < window) return 9'b000_0_0_1_010;
+        n -= window;
         if (n < HOLD) return 9'b001_0_0_0_110;
         rest[0] = 1'b1;
         return rest;
@@ -120,18 +149,19 @@ module seq_lane #(
 
     function automatic string phase_name();
         int n;
-        if (rst1_cycle < 0) return $sformatf("clock %0d after the RST_N release", cycle - release_cycle);
+        if (rst1_cycle < 0 && release_cycle < 0) return "reset";
+        if (rst1_cycle < 0) return $sformatf("clock %0d after the release", cycle - release_cycle);
         n = cycle - rst1_cycle;
         if (n < RESET) return $sformatf("clock %0d of RST1", n);
         n -= RESET;
-        if (n < WINDOW) return $sformatf("clock %0d of SIG", n);
-        n -= WINDOW;
+        if (n < window) return $sformatf("clock %0d of SIG", n);
+        n -= window;
         if (n < HOLD) return $sformatf("clock %0d of HOLD1", n);
         n -= HOLD;
         if (n < RESET) return $sformatf("clock %0d of RST2", n);
         n -= RESET;
-        if (n < WINDOW) return $sformatf("clock %0d of REF", n);
-        n -= WINDOW;
+        if (n < window) return $sformatf("clock %0d of REF", n);
+        n -= window;
         if (n < HOLD) return $sformatf("clock %0d of HOLD2", n);
         return $sformatf("clock %0d of DONE", n - HOLD);
     endfunction
@@ -151,12 +181,13 @@ module seq_lane #(
 
     // START AND DONE
     always @(negedge done) begin
-        if (rst_n === 1'b1 && release_cycle >= 0) begin
+        if (rst_n === 1'b1 && pd === 1'b0 && release_cycle >= 0) begin
             if (accepted_start < 0 || cycle - accepted_start > START_LIMIT)
                 fail($sformatf("DONE fell with no START before it, at %s", phase_name()));
             else if (cycle - accepted_start != START_TO_RST1)
                 fail($sformatf("DONE fell %0d clocks after START, expected %0d", cycle - accepted_start, START_TO_RST1));
             rst1_cycle = cycle;
+            window = next_window;
             accepted_start = -1;
         end
     end
@@ -167,6 +198,7 @@ module seq_lane #(
         if (done === 1'b1) begin
             accepted_start = cycle;
             launch_cycle = cycle;
+            next_window = window_clocks(win);
         end
         repeat (clocks) @(negedge clk);
         start = 0;
@@ -224,7 +256,7 @@ module seq_lane #(
     real rst1_time;
 
     always @(outputs) begin
-        if (last_outputs[0] === 1'b1 && outputs[0] === 1'b0 && rst_n === 1'b1) begin
+        if (last_outputs[0] === 1'b1 && outputs[0] === 1'b0 && rst_n === 1'b1 && pd === 1'b0) begin
             rst1_time = $realtime;
             for (int i = 0; i < 9; i++) begin
                 rises[i] = 0;
@@ -269,10 +301,13 @@ module seq_lane #(
         if (!counted) return;
 
         check_length("RST1", rst1_time, rise_time[3][0], RESET);
-        check_length("SIG", rise_time[3][0], fall_time[3][0], WINDOW);
+        check_length("SIG", rise_time[3][0], fall_time[3][0], window);
         check_length("HOLD1", rise_time[2][0], fall_time[2][0], HOLD);
         check_length("RST2", rise_time[1][0], rise_time[3][1], RESET);
-        check_length("REF", rise_time[3][1], fall_time[3][1], WINDOW);
+        check_length("REF", rise_time[3][1], fall_time[3][1], window);
+        if (clocks_between(rise_time[3][0], fall_time[3][0]) != clocks_between(rise_time[3][1], fall_time[3][1]))
+            fail($sformatf("SIG lasted %0d clocks and REF %0d", clocks_between(rise_time[3][0], fall_time[3][0]),
+                           clocks_between(rise_time[3][1], fall_time[3][1])));
         check_length("HOLD2", rise_time[2][1], fall_time[2][1], HOLD);
         check_length("the gap from SIG to HOLD1", fall_time[3][0], rise_time[2][0], 0);
         check_length("the gap from HOLD1 to RST2", fall_time[2][0], rise_time[1][0], 0);
@@ -311,14 +346,22 @@ module seq_lane #(
         endcase
     endfunction
 
-    // RST_N released after 10 clocks, a START 2 us later that must be ignored, and DONE awaited
-    task automatic release_with_early_start(output bit reached);
+    // DONE low for the wake time after a release, with a START 2 us in that must be ignored
+    task automatic wake(input string what, output bit reached);
+        repeat (2_000 * CLK_HZ / 1_000_000_000 - 1) @(negedge clk);
+        pulse_start(500 * CLK_HZ / 1_000_000_000);
+        wait_done(1, WAKE_CLOCKS, reached);
+        if (!reached) fail($sformatf("DONE did not rise after %s", what));
+        else if (cycle - release_cycle != WAKE_CLOCKS)
+            fail($sformatf("DONE rose %0d clocks after %s, expected %0d", cycle - release_cycle, what, WAKE_CLOCKS));
+    endtask
+
+    // RST_N released after 10 clocks, and the wake
+    task automatic release_with_early_start(input string what, output bit reached);
         repeat (10) @(negedge clk);
         rst_n = 1;
         release_cycle = cycle;
-        repeat (2_000 * CLK_HZ / 1_000_000_000 - 1) @(negedge clk);
-        pulse_start(500 * CLK_HZ / 1_000_000_000);
-        wait_done(1, WAKE, reached);
+        wake(what, reached);
     endtask
 
     // A 500 ns START with DONE high, which must take DONE low
@@ -328,9 +371,14 @@ module seq_lane #(
         if (!reached) fail("START with DONE high did not start a measurement");
     endtask
 
-    task automatic measure(input real volts, input bit extra_starts, output real step, output real burst_energy);
+    // WIN is set to the code before START, and with change_win it is inverted once DONE has fallen,
+    // which must not move the windows.
+    task automatic measure(input real volts, input logic [1:0] code, input bit extra_starts, input bit change_win,
+                           output real step, output real burst_energy);
         bit reached;
         int elapsed;
+        win = code;
+        echo_ns = window_ns(code);
         amplitude = volts;
         sampled_sig = 0;
         sampled_ref = 0;
@@ -340,6 +388,7 @@ module seq_lane #(
         energy = 0.0;
         start_measurement(reached);
         if (!reached) return;
+        if (change_win) win = ~code;
 
         if (extra_starts) begin
             elapsed = cycle - rst1_cycle;
@@ -351,7 +400,7 @@ module seq_lane #(
             end
         end
 
-        wait_done(1, MEASUREMENT + START_LIMIT, reached);
+        wait_done(1, 2 * RESET + 2 * window_clocks(code) + 2 * HOLD + START_LIMIT, reached);
         if (!reached) begin
             fail("DONE did not rise at the end of the measurement");
             return;
@@ -363,6 +412,14 @@ module seq_lane #(
         launch_cycle = -1;
     endtask
 
+    task automatic forget_measurement();
+        rst1_cycle = -1;
+        release_cycle = -1;
+        launch_cycle = -1;
+        accepted_start = -1;
+        amplitude = 0.0;
+    endtask
+
     // RST_N IN SIG
     // RST_N falls a quarter clock after a falling edge, away from every register update, and every output
     // must be at rest 1 ps later. After the release DONE stays low for the wake time, and a START 2 us in
@@ -371,6 +428,8 @@ module seq_lane #(
 
     task automatic reset_in_sig(input real volts);
         bit reached;
+        win = 2'b00;
+        echo_ns = WINDOW_NS;
         amplitude = volts;
         burst_start = -1.0;
         start_measurement(reached);
@@ -380,19 +439,75 @@ module seq_lane #(
         if (dut.intg !== 1'b1) fail($sformatf("SIG is not open before RST_N, at %s", phase_name()));
         #(CLK_NS / 4.0);
         rst_n = 0;
-        rst1_cycle = -1;
-        release_cycle = -1;
-        launch_cycle = -1;
-        accepted_start = -1;
-        amplitude = 0.0;
+        forget_measurement();
         #0.001;
         if (outputs !== AT_REST)
             fail($sformatf("outputs %b 1 ps after RST_N fell in SIG, expected %b", outputs, AT_REST));
 
-        release_with_early_start(reached);
-        if (!reached) fail("DONE did not rise after the RST_N release in SIG");
-        else if (cycle - release_cycle != WAKE)
-            fail($sformatf("DONE rose %0d clocks after the RST_N release in SIG, expected %0d", cycle - release_cycle, WAKE));
+        release_with_early_start("the RST_N release in SIG", reached);
+    endtask
+
+    // POWER-DOWN
+    // PD rises a quarter clock after a falling edge while the clock runs. Every output must be at rest 1 ps
+    // later and VOUT at zero one model step later, and both must stay so until the release.
+    localparam int PD_CLOCKS = 1_000 * CLK_HZ / 1_000_000_000;  // 1 us
+    localparam logic [1:0] SHORT = 2'b10;                       // measurements that PD cuts short
+
+    real window_step [4];     // 150 mV step of each code, 106 mV at code 11
+
+    task automatic power_down(input string where);
+        if (clock_running) #(CLK_NS / 4.0);
+        pd = 1;
+        forget_measurement();
+        #0.001;
+        if (outputs !== AT_REST)
+            fail($sformatf("outputs %b 1 ps after PD rose %s, expected %b", outputs, where, AT_REST));
+        #(STEP_NS);
+        if (vout != 0.0) fail($sformatf("VOUT is %.6f V one model step after PD rose %s", vout, where));
+    endtask
+
+    // PD held for 1 us with a START in it, and released on a falling edge
+    task automatic power_down_for_a_while(input string where);
+        power_down(where);
+        repeat (PD_CLOCKS / 4) @(negedge clk);
+        pulse_start(PD_CLOCKS / 4);
+        repeat (PD_CLOCKS / 2) @(negedge clk);
+        if (outputs !== AT_REST || vout != 0.0)
+            fail($sformatf("outputs %b and VOUT %.6f V at the end of PD %s", outputs, vout, where));
+        pd = 0;
+        release_cycle = cycle;
+    endtask
+
+    // The measurement after a wake must give the same step as a clean one.
+    task automatic measure_after(input string what, input logic [1:0] code);
+        real step, burst_energy;
+        repeat (20) @(negedge clk);
+        measure(code == 2'b11 ? 0.106 : 0.150, code, 0, 0, step, burst_energy);
+        if (step != window_step[code])
+            fail($sformatf("the step at WIN %b after %s is %.9f V, a clean one %.9f V", code, what, step,
+                           window_step[code]));
+    endtask
+
+    // A full-scale measurement at the short window, stopped at the given clock after the fall of DONE
+    task automatic start_short(input int clocks, output bit reached);
+        win = SHORT;
+        echo_ns = window_ns(SHORT);
+        amplitude = 0.150;
+        burst_start = -1.0;
+        start_measurement(reached);
+        if (!reached) return;
+        repeat (clocks - (cycle - rst1_cycle)) @(negedge clk);
+    endtask
+
+    task automatic power_down_in(input int clocks, input logic [1:0] next_code);
+        bit reached;
+        string where;
+        start_short(clocks, reached);
+        if (!reached) return;
+        where = {"at ", phase_name()};
+        power_down_for_a_while(where);
+        wake({"the PD release ", where}, reached);
+        if (reached) measure_after({"PD ", where}, next_code);
     endtask
 
     // CLOSED FORM
@@ -408,13 +523,26 @@ module seq_lane #(
     endfunction
 
     // SCENARIO
+    task automatic check_closed_form(input string what, input real step, input real burst_energy);
+        real closed;
+        closed = closed_form_step(burst_energy);
+        if (step < 0.98 * closed || step > 1.02 * closed)
+            fail($sformatf("the %s step is %.6f V, the closed form %.6f V allows %.6f to %.6f V",
+                           what, step, closed, 0.98 * closed, 1.02 * closed));
+    endtask
+
     initial begin
         bit reached;
-        real step_full, step_zero, step_again, step_reset, energy_full, energy_zero, energy_again, energy_reset, closed;
+        real step_full, step_zero, step_again, step_reset, energy_full, energy_zero, energy_again, energy_reset;
+        real burst_energy;
         failures = 0;
         finished = 0;
 
         if (WAKE * 64'd1_000_000_000 != WAKE_NS * CLK_HZ || RESET * 64'd1_000_000_000 != RESET_NS * CLK_HZ
+            || WINDOW * 64'd1_000_000_000 != WINDOW_NS * CLK_HZ
+            || WINDOW_01 * 64'd1_000_000_000 != WINDOW_01_NS * CLK_HZ
+            || WINDOW_10 * 64'd1_000_000_000 != WINDOW_10_NS * CLK_HZ
+            || WINDOW_11 * 64'd1_000_000_000 != WINDOW_11_NS * CLK_HZ
             || BIAS * 64'd1_000_000_000 != BIAS_NS * CLK_HZ
             || NULL_START * 64'd1_000_000_000 != NULL_START_NS * CLK_HZ
             || DUMP_CLOSE * 64'd1_000_000_000 != DUMP_CLOSE_NS * CLK_HZ
@@ -425,45 +553,131 @@ module seq_lane #(
         #0 rst_n = 0;
 
         // Reset, and a START before DONE that must be ignored
-        release_with_early_start(reached);
+        release_with_early_start("the RST_N release", reached);
         if (!reached) begin
-            fail("DONE did not rise after the RST_N release");
             finished = 1;
         end else begin
             repeat (20) @(negedge clk);
 
             // Full scale, the first START after reset
-            measure(0.150, 0, step_full, energy_full);
+            measure(0.150, 2'b00, 0, 0, step_full, energy_full);
+            window_step[0] = step_full;
             repeat (20) @(negedge clk);
 
             // Zero input, with START pulses in every phase
-            measure(0.0, 1, step_zero, energy_zero);
+            measure(0.0, 2'b00, 1, 0, step_zero, energy_zero);
 
-            // Full scale again after a long DONE
+            // Full scale again after a long DONE, with WIN changed during the measurement
             repeat (20_000 * CLK_HZ / 1_000_000_000) @(negedge clk);
-            measure(0.150, 0, step_again, energy_again);
+            measure(0.150, 2'b00, 0, 1, step_again, energy_again);
 
             // RST_N in the SIG of a full-scale measurement, then full scale again
             repeat (20) @(negedge clk);
             reset_in_sig(0.150);
             repeat (20) @(negedge clk);
-            measure(0.150, 0, step_reset, energy_reset);
+            measure(0.150, 2'b00, 0, 0, step_reset, energy_reset);
 
             // The sample table is the square law in vd, which the model's cubic rule reproduces exactly, and
             // linear in vc, whose mean over a burst is zero; 2% either side holds the residual current
             // (1.1 mV) and the follower's slope against the closed form.
-            closed = closed_form_step(energy_full);
-            if (step_full < 0.98 * closed || step_full > 1.02 * closed)
-                fail($sformatf("the 150 mV step is %.6f V, the closed form %.6f V allows %.6f to %.6f V",
-                               step_full, closed, 0.98 * closed, 1.02 * closed));
+            check_closed_form("150 mV", step_full, energy_full);
             if (step_zero > ZERO_STEP_LIMIT || step_zero < -ZERO_STEP_LIMIT)
                 fail($sformatf("the zero-input step is %.3e V, beyond %.1e V", step_zero, ZERO_STEP_LIMIT));
             if (step_again != step_full)
                 fail($sformatf("the 150 mV step after a long DONE is %.9f V, the first was %.9f V", step_again, step_full));
             if (step_reset != step_full)
                 fail($sformatf("the 150 mV step after RST_N in SIG is %.9f V, the first was %.9f V", step_reset, step_full));
-            $display("lane %0d MHz: step %.6f V at 150 mV (closed form %.6f V), %.3e V at zero input",
-                     MHZ, step_full, closed, step_zero);
+
+            // The other window lengths at full scale, each with WIN changed during the measurement. Full
+            // scale at 60 us is 106 mV, which takes in the energy of 150 mV in 30 us.
+            for (int code = 1; code < 4; code++) begin
+                repeat (20) @(negedge clk);
+                measure(code == 3 ? 0.106 : 0.150, code[1:0], 0, 1, window_step[code], burst_energy);
+                check_closed_form($sformatf("WIN %b", code[1:0]), window_step[code], burst_energy);
+            end
+
+            // PD in DONE, again halfway through the wake that follows, and the measurement after it
+            repeat (20) @(negedge clk);
+            power_down_for_a_while("in DONE");
+            repeat (WAKE / 2) @(negedge clk);
+            power_down_for_a_while({"at ", phase_name()});
+            wake("the PD release in the wake", reached);
+            if (reached) measure_after("PD in DONE and in the wake", 2'b00);
+
+            // PD in each phase of a measurement: RST1 with the null closed, then halfway through each
+            // later phase
+            repeat (20) @(negedge clk);
+            power_down_in(RESET * 3 / 4, SHORT);
+            power_down_in(RESET + WINDOW_10 / 2, 2'b01);
+            power_down_in(RESET + WINDOW_10 + HOLD / 2, SHORT);
+            power_down_in(RESET + WINDOW_10 + HOLD + RESET / 2, SHORT);
+            power_down_in(2 * RESET + WINDOW_10 + HOLD + WINDOW_10 / 2, SHORT);
+            power_down_in(2 * RESET + 2 * WINDOW_10 + HOLD + HOLD / 2, SHORT);
+
+            // PD and RST_N together in SIG, released together
+            start_short(RESET + WINDOW_10 / 2, reached);
+            if (reached) begin
+                #(CLK_NS / 4.0);
+                pd = 1;
+                rst_n = 0;
+                forget_measurement();
+                #0.001;
+                if (outputs !== AT_REST)
+                    fail($sformatf("outputs %b 1 ps after PD and RST_N in SIG, expected %b", outputs, AT_REST));
+                repeat (PD_CLOCKS) @(negedge clk);
+                pd = 0;
+                rst_n = 1;
+                release_cycle = cycle;
+                wake("the release of PD and RST_N together", reached);
+                if (reached) measure_after("PD and RST_N together", SHORT);
+            end
+
+            // RST_N released while PD holds the reset: the wake counts from the PD release
+            repeat (20) @(negedge clk);
+            #(CLK_NS / 4.0);
+            rst_n = 0;
+            forget_measurement();
+            repeat (PD_CLOCKS / 2) @(negedge clk);
+            power_down("in RST_N");
+            repeat (PD_CLOCKS / 2) @(negedge clk);
+            rst_n = 1;
+            power_down_for_a_while("after the RST_N release");
+            wake("the PD release after RST_N", reached);
+
+            // PD released while RST_N holds the reset: the wake counts from the RST_N release
+            repeat (20) @(negedge clk);
+            power_down("in DONE before RST_N");
+            repeat (PD_CLOCKS / 2) @(negedge clk);
+            rst_n = 0;
+            repeat (PD_CLOCKS / 2) @(negedge clk);
+            pd = 0;
+            repeat (PD_CLOCKS) @(negedge clk);
+            rst_n = 1;
+            release_cycle = cycle;
+            wake("the RST_N release after PD", reached);
+            if (reached) measure_after("PD then RST_N", SHORT);
+
+            // PD with the clock stopped in SIG, and released before the clock runs again
+            start_short(RESET + WINDOW_10 / 2, reached);
+            if (reached) begin
+                clock_running = 0;
+                #(2.0 * CLK_NS);
+                power_down("with the clock stopped in SIG");
+                #(1_000.0);
+                if (outputs !== AT_REST || vout != 0.0)
+                    fail($sformatf("outputs %b and VOUT %.6f V in PD with the clock stopped", outputs, vout));
+                pd = 0;
+                release_cycle = cycle;
+                #(1_000.0);
+                clock_running = 1;
+                wake("the PD release with the clock stopped", reached);
+                if (reached) measure_after("PD with the clock stopped", SHORT);
+            end
+
+            $display("lane %0d MHz: step %.6f V at 150 mV (closed form %.6f V), %.3e V at zero input", MHZ,
+                     step_full, closed_form_step(energy_full), step_zero);
+            $display("lane %0d MHz: full-scale step %.6f, %.6f, %.6f and %.6f V at WIN 00, 01, 10 and 11", MHZ,
+                     window_step[0], window_step[1], window_step[2], window_step[3]);
             finished = 1;
         end
     end
