@@ -55,6 +55,11 @@ T_BLOCKS = T_LEVELS + len(OFFSETS) * LEVEL
 T_STOP = T_BLOCKS + (len(NODE_OFFSETS) + 1) * BLOCK + 50e-9
 
 AMPLITUDES = [0.01 * index for index in range(16)]
+
+# Full scale at each WIN code after the sweep, (code, window in ns, amplitude in V); 106 mV at 60 us takes
+# in the energy of 150 mV in 30 us
+WINDOW_RUNS = [("00", 30_000, 0.150), ("01", 15_000, 0.150), ("10", 7_500, 0.150), ("11", 60_000, 0.150),
+               ("11", 60_000, 0.106)]
 MODEL_SOURCES = ["rtl/sequencer.sv", "model/kenit_model.sv", "tb/model_sweep_tb.sv"]
 
 
@@ -287,15 +292,41 @@ def residual_at(residual, voltage):
     raise RuntimeError(f"the residual table does not reach {voltage:.3f} V")
 
 
-def model_steps(folder, parameters, first=0):
-    """The model's step at each amplitude from AMPLITUDES[first] on, in volts, from the sweep testbench in Icarus."""
+def window_steps(log):
+    """The step of each of WINDOW_RUNS in volts, read from the sweep's 'window' lines in their order; a missing,
+    extra, garbled or reordered line fails."""
+    lines = [line.strip() for line in log.splitlines() if line.lstrip().startswith("window ")]
+    if len(lines) != len(WINDOW_RUNS):
+        raise ValueError(f"the sweep printed {len(lines)} window lines, not {len(WINDOW_RUNS)}")
+    steps = []
+    for line, (code, window, amplitude) in zip(lines, WINDOW_RUNS):
+        match = re.fullmatch(rf"window code=([01]{{2}}) ns=({NUMBER}) amp=({NUMBER}) step=({NUMBER})", line)
+        if not match:
+            raise ValueError(f"unreadable window line: {line!r}")
+        if match[1] != code or abs(float(match[2]) - window) > 0.05 or abs(float(match[3]) - amplitude) > 1e-9:
+            raise ValueError(f"expected WIN {code}, {window} ns and {amplitude} V, read {line!r}")
+        steps.append(float(match[4]))
+    return steps
+
+
+def window_figure(window, amplitude):
+    """Figure name of the step at a window in ns: model_step_w30_mv at full scale, model_step_w7p5_mv, and the
+    amplitude added when it is not 150 mV (model_step_w60_a106_mv)."""
+    microseconds = f"{window / 1000:g}".replace(".", "p")
+    millivolts = round(amplitude * 1000)
+    return f"model_step_w{microseconds}_mv" if millivolts == 150 else f"model_step_w{microseconds}_a{millivolts}_mv"
+
+
+def model_steps(folder, parameters, first=0, windows=False):
+    """The model's step at each amplitude from AMPLITUDES[first] on, in volts, from the sweep testbench in Icarus.
+    With windows, also the steps of WINDOW_RUNS, returned second."""
     expected = AMPLITUDES[first:]
     binary = folder / "model_sweep.vvp"
     compiled = subprocess.run(["iverilog", "-g2012", "-Wall", "-o", str(binary), *MODEL_SOURCES], capture_output=True, text=True)
     if compiled.returncode:
         raise RuntimeError(f"the model did not compile:\n{compiled.stdout}{compiled.stderr}")
-    done = subprocess.run(["vvp", "-n", str(binary), f"+kenit_params={parameters}", f"+kenit_first={first}"], cwd=folder,
-                          capture_output=True, text=True, timeout=1800)
+    plusargs = [f"+kenit_params={parameters}", f"+kenit_first={first}"] + (["+kenit_windows"] if windows else [])
+    done = subprocess.run(["vvp", "-n", str(binary), *plusargs], cwd=folder, capture_output=True, text=True, timeout=1800)
     log = done.stdout + done.stderr
     (folder / "model_sweep.log").write_text(log)
     found = re.findall(rf"(?m)^step amp=({NUMBER}) sig=({NUMBER}) ref=({NUMBER}) step=({NUMBER})\s*$", log)
@@ -304,7 +335,13 @@ def model_steps(folder, parameters, first=0):
     amplitudes = [float(amplitude) for amplitude, *_ in found]
     if any(abs(amplitude - value) > 1e-9 for amplitude, value in zip(amplitudes, expected)):
         raise RuntimeError(f"the model sweep ran the amplitudes {amplitudes}")
-    return [float(step) for *_, step in found]
+    steps = [float(step) for *_, step in found]
+    if not windows:
+        return steps
+    try:
+        return steps, window_steps(log)
+    except ValueError as error:
+        raise RuntimeError(f"{error}; see {folder / 'model_sweep.log'}") from error
 
 
 def linearity_with_zero_step(amplitudes, steps, zero_step):
@@ -353,13 +390,15 @@ def main():
 
     path = folder / "model_params.txt"
     write_parameters(path, corner, parameters)
-    steps = model_steps(folder, path)
+    steps, full_scale = model_steps(folder, path, windows=True)
 
     linearity_pct = linearity_with_zero_step(AMPLITUDES, steps, zero_step)
 
     for amplitude, step in zip(AMPLITUDES, steps):
         print(f"model_step_{round(amplitude * 1000):03d}mv = {step * 1000:.6g}")
     print(f"zero_step_mv = {zero_step * 1000:.6g}")
+    for (_, window, amplitude), step in zip(WINDOW_RUNS, full_scale):
+        print(f"{window_figure(window, amplitude)} = {step * 1000:.6g}")
     print_parameters(parameters)
     print(f"linearity_pct = {linearity_pct:.6g}")
 
