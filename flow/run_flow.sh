@@ -34,7 +34,8 @@ done
 
 # SIGNOFF TIMING, DESIGN RULES, ANTENNAS AND POWER
 # The final database is timed with one Liberty corner loaded at a time. Power is taken at the typical
-# library, at the 20 ns clock of the SDC and again at the nominal 100 ns.
+# library, at the 20 ns clock of the SDC and again at the nominal 100 ns. Leakage is taken at the hot fast
+# and the typical library, because a flop at the -40 C timing corners leaks thousands of times less.
 cat >"$run/final_check.tcl" <<'TCL'
 read_db $::env(RESULTS)/6_final.odb
 if { $::env(CHECK) == "antennas" } {
@@ -48,6 +49,10 @@ set_timing_derate -late 1.05
 read_sdc $::env(SDC)
 set_propagated_clock [all_clocks]
 read_spef $::env(RESULTS)/6_final.spef
+if { [string match "leakage*" $::env(CHECK)] } {
+    report_power
+    exit
+}
 if { $::env(CHECK) == "power" } {
     report_power
     create_clock -name clk -period 100.0 [get_ports clk]
@@ -88,6 +93,10 @@ done
 typical=$(dirname "$lib")/sky130_fd_sc_hd__tt_025C_1v80.lib
 [ -f "$typical" ] || fail "no typical Liberty file beside $lib"
 check power "$typical"
+hot=$(dirname "$lib")/sky130_fd_sc_hd__ff_100C_1v95.lib
+[ -f "$hot" ] || fail "no ff_100C_1v95 Liberty file beside $lib"
+check leakage_ff "$hot"
+check leakage_tt "$typical"
 
 # FIGURES
 antennas=$(figure antennas antenna_violations)
@@ -125,8 +134,22 @@ done
 power=$(awk '$1 == "Total" && NF >= 5 && $5 ~ /^[0-9.]+e[-+][0-9]+$/ { printf "%.1f\n", $5 * 1e6 }' "$run/check_power.log")
 [ "$(printf '%s\n' "$power" | grep -c .)" = 2 ] || fail "no two report_power totals in $run/check_power.log"
 
+# Leakage of the whole block from the Total row of each report_power, in nW and as supply current in nA
+leakage() {
+    local value
+    value=$(awk '$1 == "Total" && NF >= 5 && $4 ~ /^[0-9.]+e[-+][0-9]+$/ { printf "%.4g\n", $4 * 1e9 }' "$run/check_$1.log")
+    [ "$(printf '%s\n' "$value" | grep -c .)" = 1 ] || fail "no single report_power total in $run/check_$1.log"
+    echo "$value"
+}
+leakage_ff=$(leakage leakage_ff)
+leakage_tt=$(leakage leakage_tt)
+
 echo "violations = $((drc + antennas + rules))"
 echo "slack_slow_ns = $slack_slow"
 echo "slack_fast_ns = $slack_fast"
 echo "power_50mhz_uw = $(echo "$power" | sed -n 1p)"
 echo "power_10mhz_uw = $(echo "$power" | sed -n 2p)"
+echo "seq_leakage_ff_nw = $leakage_ff"
+echo "seq_leakage_tt_nw = $leakage_tt"
+echo "seq_leakage_ff_na = $(awk -v p="$leakage_ff" 'BEGIN { printf "%.4g", p / 1.95 }')"
+echo "seq_leakage_tt_na = $(awk -v p="$leakage_tt" 'BEGIN { printf "%.4g", p / 1.80 }')"

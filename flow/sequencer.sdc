@@ -6,17 +6,17 @@ set_timing_derate -early 0.95
 set_timing_derate -late 1.05
 
 # INPUTS
-set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [get_ports {start rst_n}]
+set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [get_ports {start rst_n pd win[*]}]
 
-# START is launched by the microcontroller on the same clock and goes into the synchroniser, so half a
-# period covers its GPIO clock-to-output and the board, and 1 ns is the earliest it can change.
-set_input_delay -max 10.0 -clock clk [get_ports start]
-set_input_delay -min 1.0 -clock clk [get_ports start]
+# START and WIN are launched by the microcontroller on the same clock and go into the synchronisers, so
+# half a period covers its GPIO clock-to-output and the board, and 1 ns is the earliest they can change.
+set_input_delay -max 10.0 -clock clk [get_ports {start win[*]}]
+set_input_delay -min 1.0 -clock clk [get_ports {start win[*]}]
 
-# RST_N is released by the same microcontroller, and its release is timed as recovery and removal at
-# every register, so it gets the same budget as START.
-set_input_delay -max 10.0 -clock clk [get_ports rst_n]
-set_input_delay -min 1.0 -clock clk [get_ports rst_n]
+# RST_N and PD are released by the same microcontroller, and their release is timed as recovery and
+# removal at the two flops of the release synchroniser, so they get the same budget as START.
+set_input_delay -max 10.0 -clock clk [get_ports {rst_n pd}]
+set_input_delay -min 1.0 -clock clk [get_ports {rst_n pd}]
 
 # OUTPUTS
 # The outputs drive kit buffers in the channel, which switch untimed analog gates, so 5 ns is kept for the
