@@ -51,6 +51,18 @@ def run_bench(folder, name, bench):
     return read_figure(log, bench["figure"])
 
 
+def run_benches(folder, run=run_bench):
+    """Every bench's figure, and the errors of those that failed. A failed bench stops none of the others, and its
+    error fails the command."""
+    figures, errors = {}, []
+    for name, bench in BENCHES.items():
+        try:
+            figures[bench["figure"]] = run(folder, name, bench)
+        except (RuntimeError, ValueError) as error:
+            errors.append(str(error))
+    return figures, errors
+
+
 def main():
     if os.environ.get("SIGNOFF_DIR"):
         folder = Path(os.environ["SIGNOFF_DIR"])
@@ -58,17 +70,12 @@ def main():
     else:
         folder = Path(tempfile.mkdtemp(prefix="kenit_seq_"))
 
-    figures = {}
-    for name, bench in BENCHES.items():
-        try:
-            figures[bench["figure"]] = run_bench(folder, name, bench)
-        except (RuntimeError, ValueError) as error:
-            print(f"seq bench: {error}", file=sys.stderr)
-            return 1
-
+    figures, errors = run_benches(folder)
     for figure, value in figures.items():
         print(f"{figure} = {value}")
-    return 0
+    for error in errors:
+        print(f"seq bench: {error}", file=sys.stderr)
+    return 1 if errors else 0
 
 
 if __name__ == "__main__":

@@ -6,7 +6,7 @@ from pathlib import Path
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "python"))
-from seq_bench import read_figure  # noqa: E402
+from seq_bench import read_figure, run_benches  # noqa: E402
 
 BENCH_LOG = """lane 10 MHz: step 0.358925 V at 150 mV (closed form 0.295790 V), 0.000e+00 V at zero input
 failures = 0
@@ -49,3 +49,30 @@ def test_garbled_number_fails(line):
 def test_repeated_line_fails():
     with pytest.raises(ValueError):
         read_figure("failures = 0\nfailures = 0\n", "failures")
+
+
+# EVERY BENCH RUNS
+def test_failed_bench_keeps_the_other_figure():
+    def run(folder, name, bench):
+        if name == "seq_reset_tb":
+            raise RuntimeError("seq_reset_tb failed to run")
+        return 7
+
+    figures, errors = run_benches(None, run)
+    assert figures == {"failures": 7}
+    assert errors == ["seq_reset_tb failed to run"]
+
+
+def test_both_benches_fail():
+    def run(folder, name, bench):
+        raise ValueError(f"expected one '{bench['figure']} = N' line, found 0")
+
+    figures, errors = run_benches(None, run)
+    assert figures == {}
+    assert len(errors) == 2
+
+
+def test_both_figures_read():
+    figures, errors = run_benches(None, lambda folder, name, bench: 0 if name == "seq_tb" else 3)
+    assert figures == {"failures": 0, "reset_unknowns": 3}
+    assert errors == []
