@@ -317,15 +317,29 @@ def window_figure(window, amplitude):
     return f"model_step_w{microseconds}_mv" if millivolts == 150 else f"model_step_w{microseconds}_a{millivolts}_mv"
 
 
-def model_steps(folder, parameters, first=0, windows=False):
+def short_step(log):
+    """The step of the short run (two 150 mV bursts in the 7.5 us window) in volts; a missing, repeated or garbled
+    line fails."""
+    lines = [line.strip() for line in log.splitlines() if line.lstrip().startswith("short ")]
+    if len(lines) != 1:
+        raise ValueError(f"the sweep printed {len(lines)} short lines, not 1")
+    match = re.fullmatch(rf"short code=10 ns=7500\.0 echo=6000\.0 amp=({NUMBER}) step=({NUMBER})", lines[0])
+    if not match or abs(float(match[1]) - 0.15) > 1e-9:
+        raise ValueError(f"unreadable short line: {lines[0]!r}")
+    return float(match[2])
+
+
+def model_steps(folder, parameters, first=0, windows=False, short=False):
     """The model's step at each amplitude from AMPLITUDES[first] on, in volts, from the sweep testbench in Icarus.
-    With windows, also the steps of WINDOW_RUNS, returned second."""
+    With windows, also the steps of WINDOW_RUNS, and with short the step of two bursts in the 7.5 us window, each
+    returned after the steps in that order."""
     expected = AMPLITUDES[first:]
     binary = folder / "model_sweep.vvp"
     compiled = subprocess.run(["iverilog", "-g2012", "-Wall", "-o", str(binary), *MODEL_SOURCES], capture_output=True, text=True)
     if compiled.returncode:
         raise RuntimeError(f"the model did not compile:\n{compiled.stdout}{compiled.stderr}")
-    plusargs = [f"+kenit_params={parameters}", f"+kenit_first={first}"] + (["+kenit_windows"] if windows else [])
+    plusargs = [f"+kenit_params={parameters}", f"+kenit_first={first}"] + (["+kenit_windows"] if windows else []) \
+        + (["+kenit_short"] if short else [])
     done = subprocess.run(["vvp", "-n", str(binary), *plusargs], cwd=folder, capture_output=True, text=True, timeout=1800)
     log = done.stdout + done.stderr
     (folder / "model_sweep.log").write_text(log)
@@ -336,10 +350,10 @@ def model_steps(folder, parameters, first=0, windows=False):
     if any(abs(amplitude - value) > 1e-9 for amplitude, value in zip(amplitudes, expected)):
         raise RuntimeError(f"the model sweep ran the amplitudes {amplitudes}")
     steps = [float(step) for *_, step in found]
-    if not windows:
+    if not (windows or short):
         return steps
     try:
-        return steps, window_steps(log)
+        return (steps, *([window_steps(log)] if windows else []), *([short_step(log)] if short else []))
     except ValueError as error:
         raise RuntimeError(f"{error}; see {folder / 'model_sweep.log'}") from error
 

@@ -12,10 +12,12 @@ module model_sweep_tb;
     localparam int MEASURE_LIMIT = 800;   // clocks from the end of START to DONE at 30 us, 683 expected
     localparam real FULL_SCALE = 0.150;
     localparam real FULL_SCALE_60US = 0.106;  // the energy of 150 mV in 30 us
+    localparam real SHORT_ECHO_NS = 6_000.0;  // two bursts in the 7.5 us window
 
     logic clk = 0, rst_n, start = 0;
     logic pd = 0;
     logic [1:0] win = 2'b00;
+    real echo_limit_ns = -1.0;  // bursts for the whole window unless set
     real vin = 0.0, vout;
     logic hold, ref_window, done;
 
@@ -49,7 +51,7 @@ module model_sweep_tb;
     task automatic measure(input logic [1:0] code, input real volts, output real step);
         int limit;
         win = code;
-        echo_ns = window_ns(code);
+        echo_ns = echo_limit_ns > 0.0 ? echo_limit_ns : window_ns(code);
         amplitude = volts;
         sampled_sig = 0;
         sampled_ref = 0;
@@ -72,8 +74,8 @@ module model_sweep_tb;
 
     // SWEEP
     // RST_N falls after a #0, so that the sequencer's reset process is already waiting for the edge.
-    // +kenit_first=N starts the sweep at amplitude index N, and +kenit_windows adds full scale at each WIN
-    // code after it.
+    // +kenit_first=N starts the sweep at amplitude index N, +kenit_windows adds full scale at each WIN
+    // code after it, and +kenit_short two 150 mV bursts in the 7.5 us window.
     initial begin
         int first;
         real step;
@@ -97,6 +99,13 @@ module model_sweep_tb;
             end
             measure(2'b11, FULL_SCALE_60US, step);
             $display("window code=11 ns=%.1f amp=%.9e step=%.9e", window_ns(2'b11), amplitude, step);
+        end
+
+        if ($test$plusargs("kenit_short")) begin
+            echo_limit_ns = SHORT_ECHO_NS;
+            measure(2'b10, FULL_SCALE, step);
+            $display("short code=10 ns=%.1f echo=%.1f amp=%.9e step=%.9e", window_ns(2'b10), echo_ns, amplitude, step);
+            echo_limit_ns = -1.0;
         end
         $finish;
     end
