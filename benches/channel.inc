@@ -2,7 +2,7 @@
 .include spice/kenit.sp
 
 * TIMELINE
-* RST_N is released at 0.5 us and DONE rises 10 us later, so START at tstart is the first one that
+* RST_N is released at 0.5 us and DONE rises 10 us and two clocks later, so START at tstart is the first one that
 * the sequencer takes. Its synchroniser and RST1 put the signal window at tsig (10 MHz clock), and
 * the ADC samples 50 ns before each hold ends.
 .param tstart=11u

@@ -211,8 +211,8 @@ The first release (the channel on transistors at five corners, the core drawn an
    * - P2
      - A 60 µs window doubles the sampled sink-gate drift (21 to 32 mV rms at 30 µs from .noise, so 43 to 64 mV rms), and three sigma of it plus the worst simulated drift is about 267 mV against 200 mV. At ff_cold the node's 50 mV margin is lost on about one part in five.
      - high
-     - Code 11 of WIN gives 60 µs only with a sink redesigned to hold both, otherwise the longest window that does (at least 45 µs). Built with the window length, and listed in signoff/pending (window_length) until then.
-     - Planned: zero and the node margin at the longest window at ff_cold and ff_hot, recorded with the sampled drift added.
+     - WIN is built (30, 15, 7.5 and 60 µs, taken with START), with the sequencer bench over every code at 10 and 50 MHz and the win_decode fault. The sink is not yet redesigned for 60 µs, so code 11 is not shown to hold, and window_length stays in signoff/pending.
+     - Sequencer bench (seq_bench) and the win_decode fault; agree_short on the transistor channel at 7.5 µs at tt, ff_cold and ss_hot. Planned: zero and the node margin at the longest window at every corner, recorded with the sampled drift added (make window_records).
    * - P3
      - The CI budget did not close: counted in chan-equivalents the second release's benches are about 60 plus the zero runs, and each drawn block adds to every run.
      - medium
@@ -221,13 +221,13 @@ The first release (the channel on transistors at five corners, the core drawn an
    * - P4
      - The power-down budget took the logic's leakage from the flow's −40 °C corners and counted too little lvt PMOS.
      - low
-     - Logic leakage from report_power at ff_100C_1v95 and tt_025C_1v80, and an analog budget of up to about 3 µA at ff_hot. Built with the power-down, and listed in signoff/pending (power_down) until then.
-     - Planned: the pd bench at every corner and the datasheet.
+     - The bias block pulls its lines to the rails, a series PMOS opens the vcm divider and nfets pull vcm_rst and VOUT to VSS, all standard-Vt at L = 0.5 µm, driven from the PD pin through a kit buffer. The logic's leakage comes from report_power on the routed sequencer at ff_100C_1v95 (1.41 µA at 1.95 V) and tt_025C_1v80 (0.55 nA), `make flow` at commit 639faa6, and the datasheet adds it. The squarer mirror's gate inside the drawn core is not tied to VDD in power-down (signoff/pending, pd_lvt_gates).
+     - pd bench, rows pd_current_tt and pd_current at every corner (0.838 µA at ff_hot, 4.3 nA at tt, extracted core, `make convergence_pd` at commit ba1247b), and the pd_pulldown_polarity fault (52 to 57 µA at every corner on its patched copy).
    * - P5
      - A switch across each filter resistor cannot give a 5 µs wake, because the divider's Thevenin resistance equals the filter's. vcm_rst and the integrating node float in power-down.
      - low
-     - Low-impedance precharge of each filter capacitor for a 5 µs wake, else 10 µs stays, and vcm_rst pulled to VSS in power-down. Built with the power-down, and listed in signoff/pending (wake) until then.
-     - Planned: the wake bench at tt, ss_cold and ff_hot.
+     - vcm_rst pulled to VSS in power-down, and the wake time stays 10 µs (plus the two clocks of the release synchroniser). The precharge for 5 µs is not built (signoff/pending, wake_5us).
+     - wake bench, row wake_step at tt, ss_cold and ff_hot (extracted core, the README's table from the CI run named there), which also prints the wake time from the PD release to DONE.
 
 Found in our own runs
 ---------------------

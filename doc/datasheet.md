@@ -12,6 +12,8 @@ kenit integrates the energy of a 4 MHz ultrasonic echo. Ten bursts on VIN during
 | VOUT | out | held result into the ADC's 2 pF sampling load |
 | CLK | in | sequencer clock, 10 MHz nominal, up to 50 MHz with the sequencer built for it |
 | RST_N, START | in | asynchronous reset, start of one measurement |
+| PD | in | power-down, asserted high, acts without a clock |
+| WIN[1:0] | in | window length, taken with START (see Modes) |
 | HOLD, REF, DONE | out | result valid, reference result on VOUT, ready for START |
 
 ## Measurement sequence
@@ -21,20 +23,39 @@ START is synchronised to CLK by two flops. DONE falls on the third rising edge o
 | Phase | Length | What happens |
 |---|---|---|
 | RST1 | 2 us | splitter and pair gates initialised (1 us and 1.1 us), Cout reset to vcm_rst, current null from 1.2 to 1.8 us |
-| SIG | 30 us | integration of the echo |
+| SIG | the window, 30 us at WIN 00 | integration of the echo |
 | HOLD1 | 2 us | signal result held |
 | RST2 | 2 us | Cout reset again, the gates and the null keep their RST1 values |
-| REF | 30 us | integration with VIN idle |
+| REF | the window | integration with VIN idle |
 | HOLD2 | 2 us | reference result held |
 
-The sequencer (rtl/sequencer.sv) sets the length of each phase in clocks from its CLK_HZ parameter, so the phases keep their lengths when CLK runs at the rate the sequencer was built for, from 10 to 50 MHz. Built for 50 MHz, it goes through the stock OpenROAD flow on sky130hd with no routing DRC, antenna, max slew, max capacitance or max fanout violation and a worst slack of 0.261 ns at the slow corner and 0.208 ns at the fast one, for a 20 ns clock with a 5% derate (doc/flow.md). At 50 MHz the channel gives the same step within 0.02% at ss_cold (doc/fast_clock.md).
+The sequencer (rtl/sequencer.sv) sets the length of each phase in clocks from its CLK_HZ parameter, so the phases keep their lengths when CLK runs at the rate the sequencer was built for, from 10 to 50 MHz. Built for 50 MHz, it goes through the stock OpenROAD flow on sky130hd with no routing DRC, antenna, max slew, max capacitance or max fanout violation and a worst slack of 0.266 ns at the slow corner and 0.149 ns at the fast one, for a 20 ns clock with a 5% derate (`make flow` at commit 639faa6, doc/flow.md). At 50 MHz the channel gives the same step within 0.02% at ss_cold (doc/fast_clock.md).
 
 During RST1 the mirror output and the sink are first steered to the dump node (the follower output), which opens at 1.1 us. From 1.2 to 1.8 us the null joins them onto the sink's gates, so the sink settles at the mirror's idle current. The dump path closes again at 1.9 us, one clock after the null opens, and hands the mirror output to the integrating node on the clock edge that starts SIG at 2.0 us (design review, D9). The null runs in every measurement and is part of the residual and drift figures below, so it is not a trim.
 
+## Modes
+
+WIN[1:0] is synchronised with START and taken when the sequencer takes START, and both windows of that measurement get its length. It may change once DONE has fallen. The lengths are set in time, so they hold from 10 to 50 MHz. The step follows the energy that the window takes in, so a short window gives a smaller step for the same echo.
+
+| WIN | Window | Full-scale bursts | Step at full scale, model at tt |
+|---|---|---|---|
+| 00 | 30 us | 150 mV | 299.1 mV |
+| 01 | 15 us | 150 mV | 153.6 mV |
+| 10 | 7.5 us | 150 mV | 92.1 mV |
+| 11 | 60 us | 106 mV | 283.8 mV |
+
+The steps come from the model bench (`signoff sim signoff/kenit.toml model --corner tt` at commit c00019d), whose bursts fill each window. The agree bench checks the model against the transistor channel with two 150 mV bursts in the 7.5 us window at tt, ff_cold and ss_hot (agree_short, in the table below). Code 11 is not yet shown to hold the drift and the node margin at 60 us with the sampled sink-gate noise counted, and stays in signoff/pending until the sink is redesigned for it (design review, P2).
+
+## Power-down
+
+PD high turns the channel off within 0.2 us, with no clock. The bias block pulls its mirror lines to their rails, a series PMOS opens the vcm divider, VOUT, vcm_rst and the integrating node are pulled to VSS, and the sequencer is held in reset (every switch in its IDLE state, HOLD, REF and DONE low). IBIAS keeps flowing (10 uA, to VSS through the input diode) unless the host stops it. The channel's own VDD current in power-down is the pd row in the table below. The sequencer's standard cells add their leakage from report_power on the routed block (`make flow` at commit 639faa6): 1.41 uA at 1.95 V with the ff_100C_1v95 library and 0.55 nA at 1.80 V with tt_025C_1v80.
+
+After the PD release the sequencer's reset is released on a clock edge through two flops, and DONE rises after the wake time (10 us plus two clocks), as after power-up. The first measurement after the wake matches the next one within the wake row in the table below.
+
 ## Operating notes
 
-- After power-up or an RST_N release DONE stays low for 10 us while the references settle, and a START in that time is ignored. Wait for DONE, then raise START. A START 2 us after the RST_N release is ignored, and the next START after DONE measures normally (doc/cases.md).
-- RST_N low ends a measurement at once: every switch returns to its IDLE state and HOLD, REF and DONE go low without a clock. After the release DONE stays low for the 10 us wake time as after power-up, and the next measurement is normal.
+- After power-up, an RST_N release or a PD release DONE stays low for 10 us plus two clocks while the references settle, and a START in that time is ignored. Wait for DONE, then raise START. A START 2 us after the RST_N release is ignored, and the next START after DONE measures normally (doc/cases.md).
+- RST_N low or PD high ends a measurement at once: every switch returns to its IDLE state and HOLD, REF and DONE go low without a clock. After the release DONE stays low for the 10 us wake time as after power-up, and the next measurement is normal.
 - VIN must be idle from START to the end of RST1, because the null stores whatever the input puts on the sink gates.
 - VIN must carry no DC step during a measurement. A DC step passes the input coupling and is squared like the echo (a 50 mV step halfway through SIG gave a 105 mV step in the review of the first channel).
 - After an overload of 1 V bursts the next measurement is normal: the step after a measurement of 1 V bursts is within 0.017% of the step after a normal measurement (doc/cases.md).
@@ -81,7 +102,7 @@ The plot is generated by `make plots` (python/plot_chan.py) from one chan-like r
 Generated by python/tables.py from build/signoff/kenit/spec/values.csv and build/signoff/core/spec/values.csv of the CI run of commit e5b2d8a on 2026-12-25, with ripple at tt from signoff sim signoff/kenit.toml ripple --corner tt --samples 0 at the same commit because that run's ripple command at tt timed out. The schematic steps come from the run named in the heading of the step table.
 <!-- generated by python/tables.py end -->
 
-The active power row is the VDD current of chan at tt, where the sequencer runs in d_cosim, so it leaves out the sequencer's standard cells. The routed sequencer's report_power at the typical library (sky130_fd_sc_hd__tt_025C_1v80, `make flow` at commit a7a9b34, Sequencer through the stock flow, Results) adds 21.0 uW at a 10 MHz clock and 97.8 uW at 50 MHz, so the chip draws 1.663 mW at tt with the nominal clock, and 1.740 mW at 50 MHz if the analog part draws the same.
+The active power row is the VDD current of chan at tt, where the sequencer runs in d_cosim, so it leaves out the sequencer's standard cells. The routed sequencer's report_power at the typical library (sky130_fd_sc_hd__tt_025C_1v80, `make flow` at commit 639faa6, Sequencer through the stock flow, Results) adds 34.5 uW at a 10 MHz clock and 159.0 uW at 50 MHz, so the chip draws 1.676 mW at tt with the nominal clock, and 1.801 mW at 50 MHz if the analog part draws the same.
 
 The schematic column of the step table comes from `signoff sim signoff/kenit.toml chan --corner C --samples 0 --schematic` at each corner at commit c1330e7, which finished at all five corners (design review, D7). The drawn core's MIM fringe and gate wiring take 10 to 12.5% of the gain, and Cout is sized for the extracted core (design review, D5).
 
