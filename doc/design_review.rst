@@ -227,7 +227,7 @@ The first release (the channel on transistors at five corners, the core drawn an
      - A switch across each filter resistor cannot give a 5 µs wake, because the divider's Thevenin resistance equals the filter's. vcm_rst and the integrating node float in power-down.
      - low
      - vcm_rst pulled to VSS in power-down, and the wake time stays 10 µs (plus the two clocks of the release synchroniser). The precharge for 5 µs is not built (signoff/pending, wake_5us).
-     - wake bench, row wake_step at tt, ss_cold and ff_hot (extracted core, the README's table from the CI run named there), which also prints the wake time from the PD release to DONE.
+     - wake bench, row wake_step at tt, ss_cold and ff_hot (extracted core, the README's table from the CI run named there), which also prints the wake time from the PD release to DONE. It fails at ss_cold (0.80%) and ff_hot (4.2%): the inverting stage's pseudo-resistor middle node loses its level in power-down and the divider filters are 0.2 mV short at the first START (failure note on the wake, signoff/pending kenit:spec:wake_step).
 
 Found in our own runs
 ---------------------
