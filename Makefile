@@ -11,7 +11,7 @@ CROSSINGS_OUT ?= build/crossings
 CROSSINGS_JOBS ?= 3
 
 .PHONY: all netlists rtl layout layout_plot chan seq signoff test margins crossings convergence transfer plots cases convergence_zero convergence_pd operating_point run_budget \
-	flow flow_plot tables ripple_sweep fast_clock sampled_noise model_record model_plots model_convergence error_budget clean
+	flow flow_plot tables ripple_sweep fast_clock sampled_noise window_records model_record model_plots model_convergence error_budget clean
 
 all: netlists rtl layout
 
@@ -210,6 +210,38 @@ model_convergence: all
 	python3 python/model_convergence.py $(RECORDS_OUT)/model_convergence_tt/spec/model_convergence/tt \
 		$(RECORDS_OUT)/model_convergence_ff_cold/spec/model_convergence/ff_cold >doc/model_convergence.md
 	cat doc/model_convergence.md
+
+# The window length outside CI (doc/window_records.md): zero and the node margin in the 60 us window at every
+# corner, with the sink gates' sampled noise at ff_cold and ff_hot, ripple in the 15 and 7.5 us windows at tt, and
+# the wake and short-window agreement at the corners that CI leaves out. Each run is one job of a make of its own,
+# longest first, so that at most RECORDS_JOBS ngspice runs go at once, and a failed run is listed in the record.
+WINDOW_CORNERS := tt ss_cold ff_hot ff_cold ss_hot
+WINDOW_RUNS := window_wake_ff_cold window_wake_ss_hot window_agree_ss_cold window_agree_ff_hot \
+	$(foreach corner,$(WINDOW_CORNERS),window_headroom_$(corner)) window_ripple_15 window_ripple_7p5 \
+	$(foreach corner,$(WINDOW_CORNERS),window_zero_$(corner)) window_noise_ff_cold window_noise_ff_hot
+
+window_records: all
+	status=0; $(MAKE) -k -j$(RECORDS_JOBS) $(WINDOW_RUNS) || status=$$?; \
+	python3 python/window_records.py $(RECORDS_OUT) >$(RECORDS_OUT)/window_records.md || exit 1; \
+	cp $(RECORDS_OUT)/window_records.md doc/window_records.md; cat doc/window_records.md; exit $$status
+
+window_zero_%:
+	$(call sim,$(RECORDS),window_zero,$*,$@)
+
+window_headroom_%:
+	$(call sim,$(RECORDS),window_headroom,$*,$@)
+
+window_wake_%:
+	$(call sim,$(RECORDS),wake,$*,$@)
+
+window_agree_%:
+	$(call sim,$(RECORDS),agree_short,$*,$@)
+
+window_ripple_%:
+	$(call sim,$(RECORDS),$@,tt,$@)
+
+window_noise_%:
+	$(call sim,$(RECORDS),reset_noise,$*,$@,--schematic)
 
 # ERROR BUDGET
 # The model rerun in Icarus from one agree bench's parameter file PARAMS, with one effect taken out at a time, beside
