@@ -22,16 +22,20 @@ MISSING = "failed"
 def figures(out, run, bench, corner):
     """What one run printed, and the kind of each netlist that it simulated; empty when the run left no log."""
     folder = out / run / "spec" / bench / corner
-    log = folder / "run.log"
-    if not log.is_file():
+    # a deck's ngspice output is run.log, a command's output command.log
+    logs = [log for log in (folder / "run.log", folder / "command.log") if log.is_file()]
+    if not logs:
         return {}, {}
     values = {}
-    for name, value in re.findall(r"(?m)^(\w+)\s*=\s*(\S+)", log.read_text()):
+    for name, value in re.findall(r"(?m)^(\w+)\s*=\s*(\S+)", logs[0].read_text()):
         try:
             values[name] = float(value)
         except ValueError:
             pass
-    kinds = {path.name.split(".")[0]: path.name.split(".")[1] for path in (out / run / "netlists").glob("*.*.spice")}
+    kinds = {}
+    for path in (out / run / "netlists").glob("*.spice"):
+        first = path.read_text().split("\n", 1)[0]
+        kinds[path.name.split(".")[0]] = "extracted" if "extracted" in first else "schematic"
     return values, kinds
 
 
