@@ -212,7 +212,7 @@ The first release (the channel on transistors at five corners, the core drawn an
      - A 60 µs window doubles the sampled sink-gate drift (21 to 32 mV rms at 30 µs from .noise, so 43 to 64 mV rms), and three sigma of it plus the worst simulated drift is about 267 mV against 200 mV. At ff_cold the node's 50 mV margin is lost on about one part in five.
      - high
      - WIN is built (30, 15, 7.5 and 60 µs, taken with START), with the sequencer bench over every code at 10 and 50 MHz and the win_decode fault. The sink is not yet redesigned for 60 µs, so code 11 is not shown to hold, and window_length stays in signoff/pending.
-     - Sequencer bench (seq_bench) and the win_decode fault; agree_short on the transistor channel at 7.5 µs at tt, ff_cold and ss_hot. Planned: zero and the node margin at the longest window at every corner, recorded with the sampled drift added (make window_records).
+     - Sequencer bench (seq_bench) and the win_decode fault; agree_short on the transistor channel at 7.5 µs at tt, ff_cold and ss_hot. `make window_records` (doc/window_records.md, commit b6d7541): at 60 µs with the present sink, three sigma of the sampled drift plus the worst simulated drift is 261.6 mV at ff_cold against 200 mV, so code 11 fails as the case said.
    * - P3
      - The CI budget did not close: counted in chan-equivalents the second release's benches are about 60 plus the zero runs, and each drawn block adds to every run.
      - medium

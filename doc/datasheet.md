@@ -44,13 +44,13 @@ WIN[1:0] is synchronised with START and taken when the sequencer takes START, an
 | 10 | 7.5 us | 150 mV | 92.1 mV |
 | 11 | 60 us | 106 mV | 283.8 mV |
 
-The steps come from the model bench (`signoff sim signoff/kenit.toml model --corner tt` at commit c00019d), whose bursts fill each window. The agree bench checks the model against the transistor channel with two 150 mV bursts in the 7.5 us window at tt, ff_cold and ss_hot (agree_short, in the table below). Code 11 is not yet shown to hold the drift and the node margin at 60 us with the sampled sink-gate noise counted, and stays in signoff/pending until the sink is redesigned for it (design review, P2).
+The steps come from the model bench (`signoff sim signoff/kenit.toml model --corner tt` at commit c00019d), whose bursts fill each window. The agree bench checks the model against the transistor channel with two 150 mV bursts in the 7.5 us window at tt, ff_cold and ss_hot (agree_short, in the table below). Code 11 does not yet hold at 60 us: with the sampled sink-gate noise counted, the drift reaches 261.6 mV at ff_cold against 200 mV and takes the whole node margin (`make window_records`, doc/window_records.md). It stays in signoff/pending until the sink is redesigned for it (design review, P2), and code 11 must not be used until then.
 
 ## Power-down
 
 PD high turns the channel off within 0.2 us, with no clock. The bias block pulls its mirror lines to their rails, a series PMOS opens the vcm divider, VOUT, vcm_rst and the integrating node are pulled to VSS, and the sequencer is held in reset (every switch in its IDLE state, HOLD, REF and DONE low). IBIAS keeps flowing (10 uA, to VSS through the input diode) unless the host stops it. The channel's own VDD current in power-down is the pd row in the table below. The sequencer's standard cells add their leakage from report_power on the routed block (`make flow` at commit 639faa6): 1.41 uA at 1.95 V with the ff_100C_1v95 library and 0.55 nA at 1.80 V with tt_025C_1v80.
 
-After the PD release the sequencer's reset is released on a clock edge through two flops, and DONE rises after the wake time (10 us plus two clocks), as after power-up. The wake row in the table below compares the first measurement after the wake with the next one. It is met at tt and missed at ss_cold (0.80%) and ff_hot (4.2%), because a pseudo-resistor node of the splitter loses its level in power-down and recovers only by leakage (doc/failures/, the note on the wake). Until that is fixed, the first measurement after a PD release must be discarded, and at ff_hot the second one still differs from a measurement that no power-down came before.
+After the PD release the sequencer's reset is released on a clock edge through two flops, and DONE rises after the wake time (10 us plus two clocks), as after power-up. The wake row in the table below compares the first measurement after the wake with the next one. It is met at tt and ff_cold and missed at ss_cold (0.80%), ff_hot (4.2%) and ss_hot (1.38%, from `make window_records`), because a pseudo-resistor node of the splitter loses its level in power-down and recovers only by leakage (doc/failures/, the note on the wake). Until that is fixed, the first measurement after a PD release must be discarded, and at ff_hot the second one still differs from a measurement that no power-down came before.
 
 ## Operating notes
 
