@@ -60,6 +60,9 @@ AMPLITUDES = [0.01 * index for index in range(16)]
 # in the energy of 150 mV in 30 us
 WINDOW_RUNS = [("00", 30_000, 0.150), ("01", 15_000, 0.150), ("10", 7_500, 0.150), ("11", 60_000, 0.150),
                ("11", 60_000, 0.106)]
+# The steps of WINDOW_RUNS are printed at tt, the datasheet's corner, because the linearity fault reruns this bench at
+# every corner one after another
+WINDOW_CORNERS = ("tt",)
 MODEL_SOURCES = ["rtl/sequencer.sv", "model/kenit_model.sv", "tb/model_sweep_tb.sv"]
 
 
@@ -404,15 +407,20 @@ def main():
 
     path = folder / "model_params.txt"
     write_parameters(path, corner, parameters)
-    steps, full_scale = model_steps(folder, path, windows=True)
+    windows = corner in WINDOW_CORNERS
+    if windows:
+        steps, full_scale = model_steps(folder, path, windows=True)
+    else:
+        steps = model_steps(folder, path)
 
     linearity_pct = linearity_with_zero_step(AMPLITUDES, steps, zero_step)
 
     for amplitude, step in zip(AMPLITUDES, steps):
         print(f"model_step_{round(amplitude * 1000):03d}mv = {step * 1000:.6g}")
     print(f"zero_step_mv = {zero_step * 1000:.6g}")
-    for (_, window, amplitude), step in zip(WINDOW_RUNS, full_scale):
-        print(f"{window_figure(window, amplitude)} = {step * 1000:.6g}")
+    if windows:
+        for (_, window, amplitude), step in zip(WINDOW_RUNS, full_scale):
+            print(f"{window_figure(window, amplitude)} = {step * 1000:.6g}")
     print_parameters(parameters)
     print(f"linearity_pct = {linearity_pct:.6g}")
 

@@ -12,7 +12,6 @@ module reset_lane #(
     localparam real CLK_NS = 1e9 / CLK_HZ;
     localparam int WAKE = 10_000 * CLK_HZ / 1_000_000_000 + 2;
     localparam int MEASUREMENT = 68_000 * CLK_HZ / 1_000_000_000;
-    localparam int SHORT_MEASUREMENT = 23_000 * CLK_HZ / 1_000_000_000;   // WIN 10
 
     function automatic string reset_name();
         if (BY_PD) return "PD";
@@ -126,7 +125,8 @@ module reset_lane #(
         pd = 0;
 
         wait_done(1, WAKE + 5);
-        measure(2'b10, SHORT_MEASUREMENT);
+        // The 30 us measurement's limit, because the window lengths are the self-checking bench's to check
+        measure(2'b10, MEASUREMENT);
         finished = 1;
     end
 

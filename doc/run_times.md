@@ -73,6 +73,7 @@ The fresh-clone CI run of commit d7bd7f1 ran the ripple, model and agree benches
 | commit d7bd7f1, with the agree bench, the zero-input setting, the headroom deck, the new pseudo-resistors and the shielded vcm_rst, command benches running their runs side by side | extracted | stopped after 64 min, in the ripple and headroom runs | none |
 | commit e5b2d8a, command benches running one run at a time | extracted | 93.0 min (spec group 4441 s, faults 1098 s) | SIGNOFF PASS for core.toml. SIGNOFF FAIL for kenit.toml, exit 2: the ripple command at tt, its runs now one after the other, passed its 45 minutes in its fifth run. Every other item passed or stood on the pending list, and the faults check passed 3 of 3. The ripple command now has 90 minutes (commit 2976a16). |
 | commit ee9a622, the ripple command given 90 minutes, nothing else that CI runs changed in its circuits or settings | extracted | 87.1 min (5224 s), the run on landing | passed, exit 0 |
+| commit 60f7e9a, with power-down, the wake bench, the window length and the agree bench's short run | extracted | 119.0 min (spec group 4798 s, faults 2318 s) | SIGNOFF PASS for core.toml. SIGNOFF FAIL for kenit.toml, exit 2: the win_decode fault made the sequencer's reset test stop on a DONE that came later than its wait, so the bench gave no value instead of failing its row. Every spec item passed or stood on the pending list (vcm_rst_diff, wake_step). |
 
 ## Budget of the CI run of commit e5b2d8a
 
@@ -105,5 +106,12 @@ Two further knobs were measured on that zero run and not taken:
 |---|---|---|
 | `.options noopiter gminsteps=0 srcsteps=0`, straight to the transient operating point | operating point 9.0 to 4.9 s, the run about 3% shorter; residual 0.2514 to 0.2527 mV, drift 6.8104 to 6.8100 mV | 3% of the run against the 67% cut that 30 minutes needs |
 | the clock moved into the logic's own event domain | removes the clock's edges, a fifth of a chan run's points and half of a zero run's | the benches feed every clock through a real source impedance with real edges |
+
+## The second release's benches
+
+The run of commit 60f7e9a added the pd bench (five runs of 20 us), the wake bench (three runs of two measurements, 1.9 chan-equivalents each, 439 s of CPU at tt with three other runs), the agree bench's short-window run at three corners and two faults, and took 119.0 minutes. The faults took 39 minutes of it, because signoff reruns a fault's bench at its corners one after another, and the linearity fault's model bench took about 8 minutes a corner: 2.5 for its zero-input channel, 1.3 for the block runs and 3.7 for the model sweep in Icarus, which then also ran the full-scale step at each window length. Two changes followed that run, and no whole run has been made with them:
+
+- The model bench prints the step at each window length at tt only, the datasheet's corner, so the fault's reruns at the other corners run only the 16 amplitudes.
+- The wake row comes first among the project rows, so that signoff starts the three wake runs before the twenty headroom samples, which then fill the end of the run instead.
 
 Before this release the whole run also took longer than the 30 minutes aimed at. In the run of commit 21c3c64 the model bench runs one chan and the block runs at each corner, and the linearity fault reruns it at every corner. About 100 channel transients (chan 25, zero 45, ripple 25 and the fault's five reruns of zero) at 94 to 880 s each share the 8 cores (chan 115 to 606 s, zero 94 to 477 s, ripple 586 to 880 s in the CI run of commit aa5e4c7), and they are most of it.
