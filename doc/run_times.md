@@ -113,5 +113,6 @@ The run of commit 60f7e9a added the pd bench (five runs of 20 us), the wake benc
 
 - The model bench prints the step at each window length at tt only, the datasheet's corner, so the fault's reruns at the other corners run only the 16 amplitudes.
 - The wake row comes first among the project rows, so that signoff starts the three wake runs before the twenty headroom samples, which then fill the end of the run instead.
+- The win_decode fault, which the run did not count as caught, now swaps the window lengths of codes 01 and 10, and the sequencer's reset test waits for DONE as long as a 30 us measurement takes, because the window lengths are the self-checking bench's to check. The sequencer bench on a copy patched with it at commit 526b9bf printed failures = 373 and reset_unknowns = 0 and exited 0, and on the unpatched tree failures = 0.
 
 Before this release the whole run also took longer than the 30 minutes aimed at. In the run of commit 21c3c64 the model bench runs one chan and the block runs at each corner, and the linearity fault reruns it at every corner. About 100 channel transients (chan 25, zero 45, ripple 25 and the fault's five reruns of zero) at 94 to 880 s each share the 8 cores (chan 115 to 606 s, zero 94 to 477 s, ripple 586 to 880 s in the CI run of commit aa5e4c7), and they are most of it.
