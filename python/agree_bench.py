@@ -14,15 +14,12 @@ from spice_run import RUNS_AT_ONCE
 
 # The short-window row's corners: tt, and the ends of K's spread. The other corners are a recorded make target.
 SHORT_CORNERS = ("tt", "ff_cold", "ss_hot")
-WINDOW, SHORT_WINDOW = 30e-6, 7.5e-6
+SHORT_WINDOW = 7.5e-6
 
 
 def short_settings(timeline=None):
     """Deck lines for WIN 10 with two bursts, the channel's timeline moved to the 7.5 us windows."""
-    timeline = timeline or channel_timeline.read()
-    cut = WINDOW - SHORT_WINDOW
-    moved = {"trst2": timeline["trst2"] - cut, "tsample1": timeline["tsample1"] - cut,
-             "tsample2": timeline["tsample2"] - 2 * cut, "tstop": timeline["tstop"] - 2 * cut}
+    moved = channel_timeline.moved(timeline or channel_timeline.read(), SHORT_WINDOW)
     return "".join(f".param {name}={value * 1e6:.4f}u\n" for name, value in moved.items()) + ".param win=2 tburst=6u\n"
 
 

@@ -15,3 +15,12 @@ def read():
     if missing:
         raise ValueError(f"benches/channel.inc gives no {', '.join(missing)}")
     return {name: found[name] for name in NAMES}
+
+
+def moved(timeline, window, full=30e-6):
+    """The instants after the signal window that a window of the given length moves: each window shorter than
+    the full one brings RST2 and the first sample forward by the difference, and the second sample and the stop
+    by twice that."""
+    cut = full - window
+    return {"trst2": timeline["trst2"] - cut, "tsample1": timeline["tsample1"] - cut,
+            "tsample2": timeline["tsample2"] - 2 * cut, "tstop": timeline["tstop"] - 2 * cut}

@@ -10,8 +10,6 @@ import ripple_bench
 from channel_run import run
 from spice_run import RUNS_AT_ONCE
 
-WINDOW = 30e-6
-
 # WIN code: window length, and the span of whole bursts that it takes in
 CODES = {1: (15e-6, 15e-6), 2: (7.5e-6, 6e-6)}
 
@@ -19,9 +17,7 @@ CODES = {1: (15e-6, 15e-6), 2: (7.5e-6, 6e-6)}
 def settings(code, timeline):
     """The moved instants, and the deck lines that set them with WIN and the burst span."""
     window, span = CODES[code]
-    cut = WINDOW - window
-    moved = {"trst2": timeline["trst2"] - cut, "tsample1": timeline["tsample1"] - cut,
-             "tsample2": timeline["tsample2"] - 2 * cut, "tstop": timeline["tstop"] - 2 * cut}
+    moved = channel_timeline.moved(timeline, window)
     lines = "".join(f".param {name}={value * 1e6:.4f}u\n" for name, value in moved.items())
     return moved, lines + f".param win={code} tburst={span * 1e6:g}u\n"
 
