@@ -116,3 +116,19 @@ The run of commit 60f7e9a added the pd bench (five runs of 20 us), the wake benc
 - The win_decode fault, which the run did not count as caught, now swaps the window lengths of codes 01 and 10, and the sequencer's reset test waits for DONE as long as a 30 us measurement takes, because the window lengths are the self-checking bench's to check. The sequencer bench on a copy patched with it at commit 526b9bf printed failures = 373 and reset_unknowns = 0 and exited 0, and on the unpatched tree failures = 0.
 
 Before this release the whole run also took longer than the 30 minutes aimed at. In the run of commit 21c3c64 the model bench runs one chan and the block runs at each corner, and the linearity fault reruns it at every corner. About 100 channel transients (chan 25, zero 45, ripple 25 and the fault's five reruns of zero) at 94 to 880 s each share the 8 cores (chan 115 to 606 s, zero 94 to 477 s, ripple 586 to 880 s in the CI run of commit aa5e4c7), and they are most of it.
+
+## The faults' reruns
+
+The landing CI run of commit 6244a7a did not finish within its 120 minutes. Its log ends after the spec group's notes, in the faults group, so the spec group finished and the faults were still running when the run was stopped. In the run of commit 60f7e9a the faults took 39 of the 119 minutes, and the file times of its fault folders show why: signoff runs the faults side by side but each fault's bench corners one after another, so the p-cascode fault's five model-bench corners took 38.6 minutes (about 8 minutes a corner) and the null-driver fault's five zero runs 14.9 minutes, while the other three faults ended within 4.2 minutes.
+
+Each of the two long faults is now judged on a row of its own that holds one corner of a row that the specification holds at every corner: linearity_ff_cold (the model bench at ff_cold, where the step and the linearity error are largest) and drift_tt (the zero bench at tt). The rows at every corner still judge the design in the spec group, and the new rows add no run there, because signoff runs each bench once a corner for all the rows that read it. `signoff run signoff/kenit.toml --only faults` in a fresh clone of commit 378847e gives each fault's own check (the run was stopped after the five checks, because with --only it also reruns clean benches that CI takes from the spec group):
+
+| Fault | Row | Figure on the patched copy | Time of its check |
+|---|---|---|---|
+| null_driver_on_dump | drift_tt | 724.3 mV (at most 200) | 178 s |
+| null_in_rst2 | seq_bench | 148 failures (at most 0) | 244 s |
+| win_decode | seq_bench | 373 failures (at most 0) | 180 s |
+| pcas_leg_width | linearity_ff_cold | 2.715% FS (at most 1.5) | 395 s |
+| pd_pulldown_polarity | pd_current | 52.2 to 57.3 uA at the five corners (at most 10) | 119 s |
+
+So the faults group now takes about 7 minutes instead of 39, and the whole run about 85 to 90 minutes by the spec group of the run of commit 60f7e9a.
