@@ -23,8 +23,9 @@ build/xschem/%.spice: xschem/%.sch xschem/xschemrc
 	xschem --rcfile xschem/xschemrc -n -s -q -x -o build/xschem/$* $< >build/xschem/$*.log 2>&1
 	sed -e 's/^\*\*\.subckt/.subckt/' -e 's/^\*+ /+ /' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' build/xschem/$*/$*.spice >$@
 
-# Sequencer for d_cosim: 10 MHz for the channel benches, 50 MHz for the fastest-clock run
-rtl: build/rtl/sequencer.vvp build/rtl/sequencer_50mhz.vvp
+# Sequencer for d_cosim: 10 MHz for the channel benches, 50 MHz for the fastest-clock run, and a build whose
+# WIN 11 gives 45 us for the window records
+rtl: build/rtl/sequencer.vvp build/rtl/sequencer_50mhz.vvp build/rtl/sequencer_45us.vvp
 
 build/rtl/sequencer.vvp: $(RTL)
 	@mkdir -p build/rtl
@@ -33,6 +34,10 @@ build/rtl/sequencer.vvp: $(RTL)
 build/rtl/sequencer_50mhz.vvp: $(RTL)
 	@mkdir -p build/rtl
 	iverilog -g2012 -Wall -DKENIT_CLK_HZ=50000000 -o $@ $(RTL)
+
+build/rtl/sequencer_45us.vvp: $(RTL) tb/sequencer_cosim_45us.sv
+	@mkdir -p build/rtl
+	iverilog -g2012 -Wall -DKENIT_CLK_HZ=10000000 -s sequencer_cosim_45us -o $@ $(RTL) tb/sequencer_cosim_45us.sv
 
 # Core layout, drawn by the kit's device generators in Magic (build/layout/core.gds)
 PDK_ROOT ?= /opt/pdk

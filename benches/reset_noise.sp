@@ -20,6 +20,11 @@ xfollow vdd 0 vint ibn_out 0 vout follower
 * too. Each is far above the switch that sets its node in the states below.
 rdc_inv xinv.sum vneg 10g noisy=0
 rdc_noninv xnoninv.hi vsplit 10g noisy=0
+* The pair gates' pseudo-resistors leak into their n-well at DC and would lift both gates from VB to about
+* 1.08 V at ff_cold once init_bias opens, with the pair and the nulled sink at seven times their current.
+* In the channel the gates keep VB through the microseconds that matter, so they get the same path to it.
+rdc_gp xcore.xsqr.gp ibp_rep 10g noisy=0
+rdc_gn xcore.xsqr.gn ibp_rep 10g noisy=0
 rdc_gs1 xcore.xrep.gs1 ibp_rep 10g noisy=0
 rdc_gs2 xcore.xrep.gs2 ibp_rep 10g noisy=0
 rdc_vint vint vcm_rst 1t noisy=0
