@@ -25,12 +25,11 @@ C {devices/iopin.sym} -600 -260 0 0 {name=p18 lab=isink}
 C {devices/iopin.sym} -600 -240 0 0 {name=p19 lab=ds}
 T {sink drain brought out for the benches' margin probe} -560 -245 0 0 0.2 0.2 {}
 T {SINK GATE BIAS AND COUPLING} 0 -700 0 0 0.3 0.3 {}
-T {Cc 1.3 times the pair's, to slow the sampled drift} 60 -640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 -600 0 0 {name=C1 model=cap_mim_m3_1 W=24.6 L=24.6 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 -600 0 0 {name=C1 model=cap_mim_m3_1 W=21.6 L=21.6 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 -630 0 1 {name=l1 sig_type=std_logic lab=gs1}
 C {devices/lab_pin.sym} 0 -570 0 1 {name=l2 sig_type=std_logic lab=vpos}
 T {half of Cc to each splitter output: the sink gate follows their common mode, so any common-mode drift of the splitter reaches pair and sink alike} 60 -620 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} -200 -600 0 0 {name=C3 model=cap_mim_m3_1 W=24.6 L=24.6 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -200 -600 0 0 {name=C3 model=cap_mim_m3_1 W=21.6 L=21.6 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} -200 -630 0 1 {name=l3 sig_type=std_logic lab=gs1}
 C {devices/lab_pin.sym} -200 -570 0 1 {name=l4 sig_type=std_logic lab=vneg}
 T {other half of Cc} -140 -620 0 0 0.2 0.2 {}
@@ -58,11 +57,11 @@ C {devices/lab_pin.sym} 880 -450 0 0 {name=l18 sig_type=std_logic lab=null_sink_
 C {devices/lab_pin.sym} 920 -480 0 1 {name=l19 sig_type=std_logic lab=gs1}
 C {devices/lab_pin.sym} 920 -450 0 1 {name=l20 sig_type=std_logic lab=vdd}
 T {lvt half} 960 -470 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 -250 0 0 {name=C2 model=cap_mim_m3_1 W=24.6 L=24.6 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 -250 0 0 {name=C2 model=cap_mim_m3_1 W=21.6 L=21.6 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 -280 0 1 {name=l21 sig_type=std_logic lab=gs2}
 C {devices/lab_pin.sym} 0 -220 0 1 {name=l22 sig_type=std_logic lab=vpos}
 T {half of Cc, matched} 60 -270 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} -200 -250 0 0 {name=C4 model=cap_mim_m3_1 W=24.6 L=24.6 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -200 -250 0 0 {name=C4 model=cap_mim_m3_1 W=21.6 L=21.6 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} -200 -280 0 1 {name=l23 sig_type=std_logic lab=gs2}
 C {devices/lab_pin.sym} -200 -220 0 1 {name=l24 sig_type=std_logic lab=vneg}
 T {other half of Cc} -140 -270 0 0 0.2 0.2 {}
@@ -103,18 +102,18 @@ C {devices/lab_pin.sym} 1580 -500 0 0 {name=l46 sig_type=std_logic lab=ibp_rep}
 C {devices/lab_pin.sym} 1620 -470 0 1 {name=l47 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1620 -500 0 1 {name=l48 sig_type=std_logic lab=vss}
 T {second copy, 2 uA each as in the pair} 1660 -520 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1300 100 0 0 {name=M11 L=13.1 W=3.3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1300 100 0 0 {name=M11 L=13.1 W=1.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1320 70 0 1 {name=l49 sig_type=std_logic lab=ds}
 C {devices/lab_pin.sym} 1280 100 0 0 {name=l50 sig_type=std_logic lab=gs1}
 C {devices/lab_pin.sym} 1320 130 0 1 {name=l51 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1320 100 0 1 {name=l52 sig_type=std_logic lab=vss}
-T {sink, 0.7 of the pair's W/L, VOD near 230 mV at ff_cold} 1360 80 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 100 0 0 {name=M12 L=13.1 W=3.3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {sink, a third of the pair's W/L, VOD near 340 mV at ff_cold} 1360 80 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 100 0 0 {name=M12 L=13.1 W=1.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1620 70 0 1 {name=l53 sig_type=std_logic lab=ds}
 C {devices/lab_pin.sym} 1580 100 0 0 {name=l54 sig_type=std_logic lab=gs2}
 C {devices/lab_pin.sym} 1620 130 0 1 {name=l55 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1620 100 0 1 {name=l56 sig_type=std_logic lab=vss}
-T {sink, 0.7 of the pair's W/L, VOD near 230 mV at ff_cold} 1660 80 0 0 0.2 0.2 {}
+T {sink, a third of the pair's W/L, VOD near 340 mV at ff_cold} 1660 80 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1450 -150 0 0 {name=M13 L=1 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1470 -180 0 1 {name=l57 sig_type=std_logic lab=isink}
 C {devices/lab_pin.sym} 1430 -150 0 0 {name=l58 sig_type=std_logic lab=ibp_ncas}
@@ -166,15 +165,15 @@ C {devices/lab_pin.sym} 2420 -480 0 1 {name=l87 sig_type=std_logic lab=vdump}
 C {devices/lab_pin.sym} 2420 -450 0 1 {name=l88 sig_type=std_logic lab=vdd}
 T {dump side, same as vint side} 2460 -470 0 0 0.2 0.2 {}
 T {SINK BIAS} 2100 300 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2100 500 0 0 {name=M25 L=13.1 W=3.3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 500 0 0 {name=M25 L=13.1 W=1.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2120 470 0 1 {name=l89 sig_type=std_logic lab=sink_bias}
 C {devices/lab_pin.sym} 2080 500 0 0 {name=l90 sig_type=std_logic lab=sink_bias}
 C {devices/lab_pin.sym} 2120 530 0 1 {name=l91 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 2120 500 0 1 {name=l92 sig_type=std_logic lab=vss}
-T {sink diode at 2 uA, sets the init level near the null's balance} 2160 480 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2500 300 0 0 {name=M26 L=2 W=2.75 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {sink diode, sets the init level of the sink gates} 2160 480 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2500 300 0 0 {name=M26 L=2 W=2.52 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 2520 330 0 1 {name=l93 sig_type=std_logic lab=sink_bias}
 C {devices/lab_pin.sym} 2480 300 0 0 {name=l94 sig_type=std_logic lab=ibn_pcas}
 C {devices/lab_pin.sym} 2520 270 0 1 {name=l95 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 2520 300 0 1 {name=l96 sig_type=std_logic lab=vdd}
-T {half of the ibn_pcas diode, 2 uA} 2560 280 0 0 0.2 0.2 {}
+T {0.46 of the ibn_pcas diode, 1.83 uA, so the init level sits below the balance by about the step that the null switch puts on the gates} 2560 280 0 0 0.2 0.2 {}
