@@ -34,13 +34,13 @@ C {devices/lab_pin.sym} -200 -630 0 1 {name=l3 sig_type=std_logic lab=gs1}
 C {devices/lab_pin.sym} -200 -570 0 1 {name=l4 sig_type=std_logic lab=vneg}
 T {other half of Cc} -140 -620 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 -600 0 0 {name=M3 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 620 -630 0 1 {name=l5 sig_type=std_logic lab=sink_bias}
+C {devices/lab_pin.sym} 620 -630 0 1 {name=l5 sig_type=std_logic lab=ibp_rep}
 C {devices/lab_pin.sym} 580 -600 0 0 {name=l6 sig_type=std_logic lab=init_bias}
 C {devices/lab_pin.sym} 620 -570 0 1 {name=l7 sig_type=std_logic lab=gs1}
 C {devices/lab_pin.sym} 620 -600 0 1 {name=l8 sig_type=std_logic lab=vss}
 T {init switch, small for little injection} 660 -620 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 -450 0 0 {name=M4 L=0.35 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 620 -420 0 1 {name=l9 sig_type=std_logic lab=sink_bias}
+C {devices/lab_pin.sym} 620 -420 0 1 {name=l9 sig_type=std_logic lab=ibp_rep}
 C {devices/lab_pin.sym} 580 -450 0 0 {name=l10 sig_type=std_logic lab=init_bias_b}
 C {devices/lab_pin.sym} 620 -480 0 1 {name=l11 sig_type=std_logic lab=gs1}
 C {devices/lab_pin.sym} 620 -450 0 1 {name=l12 sig_type=std_logic lab=vdd}
@@ -66,13 +66,13 @@ C {devices/lab_pin.sym} -200 -280 0 1 {name=l23 sig_type=std_logic lab=gs2}
 C {devices/lab_pin.sym} -200 -220 0 1 {name=l24 sig_type=std_logic lab=vneg}
 T {other half of Cc} -140 -270 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 -250 0 0 {name=M7 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 620 -280 0 1 {name=l25 sig_type=std_logic lab=sink_bias}
+C {devices/lab_pin.sym} 620 -280 0 1 {name=l25 sig_type=std_logic lab=ibp_rep}
 C {devices/lab_pin.sym} 580 -250 0 0 {name=l26 sig_type=std_logic lab=init_bias}
 C {devices/lab_pin.sym} 620 -220 0 1 {name=l27 sig_type=std_logic lab=gs2}
 C {devices/lab_pin.sym} 620 -250 0 1 {name=l28 sig_type=std_logic lab=vss}
 T {init switch, matched} 660 -270 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 -100 0 0 {name=M8 L=0.35 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 620 -70 0 1 {name=l29 sig_type=std_logic lab=sink_bias}
+C {devices/lab_pin.sym} 620 -70 0 1 {name=l29 sig_type=std_logic lab=ibp_rep}
 C {devices/lab_pin.sym} 580 -100 0 0 {name=l30 sig_type=std_logic lab=init_bias_b}
 C {devices/lab_pin.sym} 620 -130 0 1 {name=l31 sig_type=std_logic lab=gs2}
 C {devices/lab_pin.sym} 620 -100 0 1 {name=l32 sig_type=std_logic lab=vdd}
@@ -102,18 +102,18 @@ C {devices/lab_pin.sym} 1580 -500 0 0 {name=l46 sig_type=std_logic lab=ibp_rep}
 C {devices/lab_pin.sym} 1620 -470 0 1 {name=l47 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1620 -500 0 1 {name=l48 sig_type=std_logic lab=vss}
 T {second copy, 2 uA each as in the pair} 1660 -520 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1300 100 0 0 {name=M11 L=13.1 W=1.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1300 100 0 0 {name=M11 L=13.1 W=4.6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1320 70 0 1 {name=l49 sig_type=std_logic lab=ds}
 C {devices/lab_pin.sym} 1280 100 0 0 {name=l50 sig_type=std_logic lab=gs1}
 C {devices/lab_pin.sym} 1320 130 0 1 {name=l51 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1320 100 0 1 {name=l52 sig_type=std_logic lab=vss}
-T {sink, a third of the pair's W/L, VOD near 340 mV at ff_cold} 1360 80 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 100 0 0 {name=M12 L=13.1 W=1.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {sink, matched to the pair} 1360 80 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 100 0 0 {name=M12 L=13.1 W=4.6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1620 70 0 1 {name=l53 sig_type=std_logic lab=ds}
 C {devices/lab_pin.sym} 1580 100 0 0 {name=l54 sig_type=std_logic lab=gs2}
 C {devices/lab_pin.sym} 1620 130 0 1 {name=l55 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1620 100 0 1 {name=l56 sig_type=std_logic lab=vss}
-T {sink, a third of the pair's W/L, VOD near 340 mV at ff_cold} 1660 80 0 0 0.2 0.2 {}
+T {sink, matched to the pair} 1660 80 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1450 -150 0 0 {name=M13 L=1 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1470 -180 0 1 {name=l57 sig_type=std_logic lab=isink}
 C {devices/lab_pin.sym} 1430 -150 0 0 {name=l58 sig_type=std_logic lab=ibp_ncas}
@@ -164,16 +164,3 @@ C {devices/lab_pin.sym} 2380 -450 0 0 {name=l86 sig_type=std_logic lab=dump_b}
 C {devices/lab_pin.sym} 2420 -480 0 1 {name=l87 sig_type=std_logic lab=vdump}
 C {devices/lab_pin.sym} 2420 -450 0 1 {name=l88 sig_type=std_logic lab=vdd}
 T {dump side, same as vint side} 2460 -470 0 0 0.2 0.2 {}
-T {SINK BIAS} 2100 300 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2100 500 0 0 {name=M25 L=13.1 W=1.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2120 470 0 1 {name=l89 sig_type=std_logic lab=sink_bias}
-C {devices/lab_pin.sym} 2080 500 0 0 {name=l90 sig_type=std_logic lab=sink_bias}
-C {devices/lab_pin.sym} 2120 530 0 1 {name=l91 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 2120 500 0 1 {name=l92 sig_type=std_logic lab=vss}
-T {sink diode, sets the init level of the sink gates} 2160 480 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2500 300 0 0 {name=M26 L=2 W=2.52 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 2520 330 0 1 {name=l93 sig_type=std_logic lab=sink_bias}
-C {devices/lab_pin.sym} 2480 300 0 0 {name=l94 sig_type=std_logic lab=ibn_pcas}
-C {devices/lab_pin.sym} 2520 270 0 1 {name=l95 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 2520 300 0 1 {name=l96 sig_type=std_logic lab=vdd}
-T {0.46 of the ibn_pcas diode, 1.83 uA, so the init level sits below the balance by about the step that the null switch puts on the gates} 2560 280 0 0 0.2 0.2 {}
