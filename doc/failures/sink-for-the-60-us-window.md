@@ -57,11 +57,11 @@ At 60 us both sums fail. The drift row misses by 8.7 mV, because the schematic's
 The simulated drift is the null's held error. In the 30 us zero runs the dump path carries 4.0 nA (ff_cold), 17.5 nA (ff_hot) and 2.1 nA (ss_hot) over HOLD1, which account for their drifts of 16.2, 69.5 and 6.5 mV. Both windows hold the same error, so the residual stays under 1.6 mV.
 
 ## Attempts
-Each attempt changes the sink devices in xschem/rep.sch and, from attempt 1 on, gives the sink its own diode (XM25, at the sink's size) fed from a copy of the ibn_pcas diode (XM26), which the init switches take as the sink gates' level instead of VB. The sink devices' own saturation margin (VDS less VDSAT at the end of the null) stays above 69 mV at ss_hot, so the cascode bias was left as it is.
+Each attempt changes the sink devices in xschem/rep.sch and, from attempt 1 on, gives the sink its own diode (XM25, at the sink's size) fed from a copy of the ibn_pcas diode (XM26), which the init switches take as the sink gates' level instead of VB. The cascode bias was left as it is. The sink devices' own saturation margin (VDS less VDSAT at the end of the null) stays at 115 mV or more in attempts 1 and 2, but falls to 37 mV at ff_hot in attempt 3, which would need the cascode gate raised for it, and the floor with it.
 
 | | Baseline | Attempt 1 | Attempt 2 | Attempt 3 |
 |---|---|---|---|---|
-| Sink W, L (um) | 4.6/13.1 | 2.3/13.1 | 3.3/13.1 | 1.5/13.1 |
+| Sink W, L (um) | 4.6, 13.1 | 2.3, 13.1 | 3.3, 13.1 | 1.5, 13.1 |
 | Cc of each sink gate half (um) | 21.6 | 21.6 | 24.6 | 21.6 |
 | Init level | VB | own diode, 2 uA | own diode, 2 uA | own diode, 1.83 uA |
 | VOD at ss_hot, ss_cold (mV) | 269, 185 | 386, 278 | 320, 226 | 487, 359 |
@@ -71,7 +71,8 @@ Each attempt changes the sink devices in xschem/rep.sch and, from attempt 1 on, 
 | Null error at its start, ss_hot (mV) | -16.37 | 4.94 | 2.92 | -12.26 |
 | Null error left, ss_hot (mV, %) | 0.049, 0.30 | 1.420, 28.7 | 1.185, 40.7 | 0.430, 3.51 |
 | Null error left, ss_cold (mV, %) | -0.034, 0.25 | 0.367, 6.05 | 0.328, 8.33 | 0.071, 1.37 |
-| Sink devices' own margin, ss_hot (mV) | 246 | 152 | 206 | 69 |
+| Null error left, ff_hot (mV, %) | 0.021, 0.11 | 0.853, 8.69 | 0.747, 11.4 | 0.953, 23.8 |
+| Sink devices' own margin, ss_hot, ff_hot (mV) | 246, 205 | 152, 115 | 206, 166 | 69, 37 |
 | Sink gain to the splitter common mode against the pair's (gm times kc), ff_cold | 1.00 | 0.75 | 0.91 | 0.61 |
 
 The window figures of each design, with the sums judged as for the baseline (the sum is the larger of ff_cold and ff_hot):
@@ -99,10 +100,11 @@ Every residual stays under the specification's 4 mV and every simulated drift at
 | Sampled plus worst drift at 45 us (mV) | 158.1 | 175.0 |
 | Top margin at 45 us, ff_cold, and less sampled drift (mV) | 88.5, 33.2 | 88.9, 50.1 |
 | Floor margin at 45 us, ff_cold, and less sampled drift (mV) | 206.5, 151.2 | 193.7, 155.0 |
+| Top margin at 45 us, ss_cold, and less sampled drift (mV) | 82.0, 43.9 | 82.0, 55.3 |
 
-- Attempt 1 halves the W/L. The sampled drift falls to 0.80 of the baseline's, less than gm (0.69), because the null samples the mirror's and the pair's noise over a band set by its own pole. The null fails. In the 0.1 us between the dump path opening and the null closing, isink and iout run towards the rails, and joining them to the gates steps the gates up by about 17 mV at ss_hot and 8 mV at ss_cold. The baseline's VB sits 13 to 16 mV below the sink's balance and largely cancels that step. The sink's own diode starts the gates near the balance, so the whole step is left to a slower null. The held error rose and the ff_hot drift with it (235.0 mV at 60 us).
+- Attempt 1 halves the W/L. The sampled drift falls to 0.80 of the baseline's while gm falls to 0.69, because the null samples the mirror's and the pair's noise over a band set by its own pole. The null fails. In the 0.1 us between the dump path opening and the null closing, isink and iout run towards the rails, and joining them to the gates steps the gates up by about 17 mV at ss_hot and 8 mV at ss_cold. The baseline's VB sits 13 to 18 mV below the sink's balance and largely cancels that step. The sink's own diode starts the gates near the balance, so the whole step is left to a slower null. The held error rose and the ff_hot drift with it (235.0 mV at 60 us).
 - Attempt 2 takes a VOD between the baseline's and attempt 1's and Cc 1.3 times larger. Its sampled drift equals attempt 1's, and its slower null left even more of the step (1.185 mV at ss_hot, 243.0 mV of drift at ff_hot).
-- Attempt 3 goes to a third of the W/L and feeds the sink's diode 0.915 of the sink current, so that the gates start below the balance by about the closing step, as VB does for the present sink. The null then leaves 0.43 mV at ss_hot instead of attempt 1's 1.42 mV, but still 3.5% of its starting error, and the drift at ff_hot is still 178.4 mV at 60 us against the baseline's 135.1 mV. It gives the lowest sampled drift (51.7 mV three sigma at 60 us, ff_cold).
+- Attempt 3 goes to a third of the W/L and feeds the sink's diode 0.915 of the sink current, so that the gates start below the balance by about the closing step, as VB does for the present sink. The null then leaves 0.43 mV at ss_hot instead of attempt 1's 1.42 mV, but still 3.5% of its starting error. The offset was set from the ss corners, and at ff_cold and ff_hot the gates start only 0.8 and 4.0 mV below the balance, so the null leaves 0.31 and 0.95 mV there and the drift at ff_hot is 178.4 mV at 60 us against the baseline's 135.1 mV. It gives the lowest sampled drift (51.7 mV three sigma at 60 us, ff_cold).
 
 Every attempt also lowers the sink's gain to the splitter common mode below the pair's, because the sink's gates carry the same Cc halves while its gm falls. The sink was matched to the pair so that a common-mode shift of the splitter outputs during the bursts reaches both alike (see "Splitter common-mode drift reached the pair but not the sink"). `chan` at tt (30 us, 150 mV) gives a step of 336.67 mV with attempt 3 against 337.22 mV with the baseline, and the reference window drifts by -43.8 mV against -21.3 mV. The step moved by 0.16%, and the mismatch has not been checked at the other corners or in the 60 us window.
 
@@ -127,6 +129,6 @@ With the present sink the node margin at ff_cold sets the longest window at abou
 
 ## What was not done
 - No attempt was drawn, and the layout still matches the baseline schematic, to which xschem/rep.sch has returned. Attempt 3's layout would need a third-width sink in the common-centroid array of the pair, the replica and the sink, the new diode and its PMOS source, and the sink_bias net to the four init switches.
-- The sums were judged at ff_cold, ff_hot and ss_cold, the corners that have a reset_noise run. The node margin at ss_cold at 45 us was not run.
+- The sums were judged at ff_cold, ff_hot and ss_cold, the corners that have a reset_noise run. Attempts 1 and 2 were not run at ss_cold.
 - No mismatch samples were run, and nothing here is from the extracted core.
 - "Window length records" still carries the figures of the old deck, and is regenerated by `make window_records` on the extracted core.
