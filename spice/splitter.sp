@@ -22,7 +22,7 @@ xsn sum init out vss sky130_fd_pr__nfet_01v8_lvt L=0.35 W=0.5 nf=1 ad=0.145 as=0
 xsp sum init_b out vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 mult=1 m=1
 * pseudo-resistor across Cf
 xpr sum out mid vdd pr_pair
-* middle node switch, as the init switch
+* middle node switch, sized as the init switch
 * In power-down the middle node falls with the splitter and would recover by junction leakage alone,
 * so it is set to the summing node whenever init is high.
 xmn mid init sum vss sky130_fd_pr__nfet_01v8_lvt L=0.35 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 mult=1 m=1
