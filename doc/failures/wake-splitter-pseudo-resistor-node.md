@@ -60,4 +60,4 @@ The same switch on the core's middle nodes, from gp_pr to gp and from gn_pr to g
 | drift_mv | 6.86 | 36.95 | 2.75 |
 | vcm_rst_diff_uv | -12.3 | 119.9 | -10.2 |
 
-The residual at ff_hot rises from 0.169 to 0.216 mV and holds the 4 mV limit. The release leaves gp_pr 1.7 mV and gn_pr 9.9 mV above their gates in both measurements, and the gates then droop by 0.063 and 0.047 mV between the samples of either measurement. The filters' part at ss_cold is a separate fix, the low-impedance precharge of the plan's 5 us wake.
+The residual at ff_hot rises from 0.169 to 0.216 mV and holds the 4 mV limit. The release leaves gp_pr 1.7 mV and gn_pr 9.9 mV above their gates in both measurements, and the gates then droop by 0.063 and 0.047 mV between the samples of either measurement. At ss_hot, which the row does not hold, the wake bench gives 1.393% with the splitter of commit 0ff46a5 (206.88 and 209.81 mV) and 1.389% with the core switches in the deck, so the core's middle nodes are not the cause there. The filters' part at ss_cold is a separate fix, the low-impedance precharge of the plan's 5 us wake.
