@@ -291,6 +291,8 @@ set nmos [list \
     [list init_gn $nfet nbias {ibp_rep gn} init_bias] \
     [list init_gs1 $nfet nbias {ibp_rep gs1} init_bias] \
     [list init_gs2 $nfet nbias {ibp_rep gs2} init_bias] \
+    [list mid_gp $nfet nbias {ibp_rep gp_pr} init_bias] \
+    [list mid_gn $nfet nbias {ibp_rep gn_pr} init_bias] \
     [list null_gs1 $nfet nbias {isink gs1} null_sink] \
     [list null_gs2 $nfet nbias {isink gs2} null_sink] \
     [list ncas_sqr $nfet ncas {x dp} ibp_ncas] \
@@ -313,6 +315,8 @@ set pmos [list \
     [list init_gn_p $plvt pbias {ibp_rep gn} init_bias_b] \
     [list init_gs1_p $plvt pbias {ibp_rep gs1} init_bias_b] \
     [list init_gs2_p $plvt pbias {ibp_rep gs2} init_bias_b] \
+    [list mid_gp_p $plvt pbias {ibp_rep gp_pr} init_bias_b] \
+    [list mid_gn_p $plvt pbias {ibp_rep gn_pr} init_bias_b] \
     [list null_gs1_p $plvt pbias {isink gs1} null_sink_b] \
     [list null_gs2_p $plvt pbias {isink gs2} null_sink_b] \
     [list mirror $plvt mirror {vdd a1 vdd a2 vdd a2 vdd a1 vdd a1 vdd a2 vdd a2 vdd a1 vdd} x] \

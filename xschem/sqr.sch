@@ -164,3 +164,25 @@ C {devices/lab_pin.sym} 2380 -150 0 0 {name=l86 sig_type=std_logic lab=null_sink
 C {devices/lab_pin.sym} 2420 -180 0 1 {name=l87 sig_type=std_logic lab=isink}
 C {devices/lab_pin.sym} 2420 -150 0 1 {name=l88 sig_type=std_logic lab=vdd}
 T {lvt half} 2460 -170 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 900 -600 0 0 {name=M22 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 920 -630 0 1 {name=l89 sig_type=std_logic lab=vb}
+C {devices/lab_pin.sym} 880 -600 0 0 {name=l90 sig_type=std_logic lab=init_bias}
+C {devices/lab_pin.sym} 920 -570 0 1 {name=l91 sig_type=std_logic lab=gp_pr}
+C {devices/lab_pin.sym} 920 -600 0 1 {name=l92 sig_type=std_logic lab=vss}
+T {midpoint set with the gate, as the init switch} 960 -620 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 -450 0 0 {name=M23 L=0.35 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 920 -480 0 1 {name=l93 sig_type=std_logic lab=vb}
+C {devices/lab_pin.sym} 880 -450 0 0 {name=l94 sig_type=std_logic lab=init_bias_b}
+C {devices/lab_pin.sym} 920 -420 0 1 {name=l95 sig_type=std_logic lab=gp_pr}
+C {devices/lab_pin.sym} 920 -450 0 1 {name=l96 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 900 -250 0 0 {name=M24 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 920 -280 0 1 {name=l97 sig_type=std_logic lab=vb}
+C {devices/lab_pin.sym} 880 -250 0 0 {name=l98 sig_type=std_logic lab=init_bias}
+C {devices/lab_pin.sym} 920 -220 0 1 {name=l99 sig_type=std_logic lab=gn_pr}
+C {devices/lab_pin.sym} 920 -250 0 1 {name=l100 sig_type=std_logic lab=vss}
+T {so a power-down leaves no history in it} 960 -270 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 -100 0 0 {name=M25 L=0.35 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 920 -130 0 1 {name=l101 sig_type=std_logic lab=vb}
+C {devices/lab_pin.sym} 880 -100 0 0 {name=l102 sig_type=std_logic lab=init_bias_b}
+C {devices/lab_pin.sym} 920 -70 0 1 {name=l103 sig_type=std_logic lab=gn_pr}
+C {devices/lab_pin.sym} 920 -100 0 1 {name=l104 sig_type=std_logic lab=vdd}
