@@ -4,7 +4,7 @@
 * Two diode-connected lvt PMOS back to back, held off, with their well at VDD as at the pair gates.
 * The well's body effect puts the pair above 20 Tohm at ff_hot, against the 8 Gohm that a 10 Hz
 * corner with 2 pF needs, without a series string that would add devices to every transient.
-.subckt pr_pair a b mid vdd
+.subckt pr_pair a b vdd
 xa mid mid a vdd sky130_fd_pr__pfet_01v8_lvt L=8 W=0.42 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 sa=0 sb=0 sd=0 mult=1 m=1
 xb mid mid b vdd sky130_fd_pr__pfet_01v8_lvt L=8 W=0.42 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 sa=0 sb=0 sd=0 mult=1 m=1
 .ends pr_pair
@@ -21,12 +21,7 @@ xcf out sum sky130_fd_pr__cap_mim_m3_1 W=31.6 L=31.6 MF=1 m=1
 xsn sum init out vss sky130_fd_pr__nfet_01v8_lvt L=0.35 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 mult=1 m=1
 xsp sum init_b out vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 mult=1 m=1
 * pseudo-resistor across Cf
-xpr sum out mid vdd pr_pair
-* middle node switch, sized as the init switch
-* In power-down the middle node falls with the splitter and would recover by junction leakage alone,
-* so it is set to the summing node whenever init is high.
-xmn mid init sum vss sky130_fd_pr__nfet_01v8_lvt L=0.35 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 mult=1 m=1
-xmp mid init_b sum vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 mult=1 m=1
+xpr sum out vdd pr_pair
 * wire loads
 cw_sum sum vss 10f
 cw_out out vss 20f
@@ -40,10 +35,7 @@ xcin vin hi sky130_fd_pr__cap_mim_m3_1 W=31.6 L=31.6 MF=1 m=1
 xsn hi init vsplit vss sky130_fd_pr__nfet_01v8_lvt L=0.35 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 mult=1 m=1
 xsp hi init_b vsplit vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 mult=1 m=1
 * input pseudo-resistor as in the inverting stage, holding Cin at vsplit
-xpr hi vsplit mid vdd pr_pair
-* middle node switch to vsplit, which takes its release charge off the input node
-xmn mid init vsplit vss sky130_fd_pr__nfet_01v8_lvt L=0.35 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 mult=1 m=1
-xmp mid init_b vsplit vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 mult=1 m=1
+xpr hi vsplit vdd pr_pair
 cw_hi hi vss 10f
 cw_out out vss 20f
 .ends split_noninv
