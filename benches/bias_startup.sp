@@ -26,7 +26,7 @@ xbias vdd 0 ibias ibn_inv ibn_noninv ibn_out ibn_vcm ibp_rep ibp_ncas ibn_pcas 0
 xcore vdd 0 vpos vneg init init_b intg intg_b dump dump_b null_sink null_sink_b rst rst_b vcm_rst vout
 + ibp_rep ibp_ncas ibn_pcas vint core
 xadc vout 0 sky130_fd_pr__cap_mim_m3_1 W=31.6 L=31.6 MF=1 m=1
-xvcm vdd 0 ibn_vcm vref vsplit vcm_rst vcm_rst 0 vcm
+xvcm vdd 0 ibn_vcm vref vsplit vcm_rst vcm_rst 0 0 vdd 0 vdd vcm
 xinv vdd 0 0 vsplit split_init split_init_b ibn_inv vneg vneg split_inv
 xnoninv vdd 0 0 vsplit split_init split_init_b ibn_noninv vpos vpos split_noninv
 xfollow vdd 0 vint ibn_out 0 vout follower

@@ -7,7 +7,7 @@
 vsupply vdd 0 {vdd}
 ibias vdd ibias 10u
 xbias vdd 0 ibias ibn_inv ibn_noninv ibn_out ibn_vcm ibp_rep ibp_ncas ibn_pcas 0 vdd bias
-xvcm vdd 0 ibn_vcm vref vsplit vcm_rst vcm_rst 0 vcm
+xvcm vdd 0 ibn_vcm vref vsplit vcm_rst vcm_rst 0 0 vdd 0 vdd vcm
 xcore vdd 0 vpos vneg init_bias init_bias_b intg intg_b dump dump_b null_sink null_sink_b rst_int rst_int_b vcm_rst vdump
 + ibp_rep ibp_ncas ibn_pcas vint core
 xfollow vdd 0 vint ibn_out 0 vout follower

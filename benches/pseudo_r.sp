@@ -4,7 +4,7 @@
 .options gmin=1e-15
 vecho vin_src 0 dc 0
 rsrc vin_src vin 1k
-xvcm vdd 0 ibn_vcm vref vsplit vcm_rst vcm_rst 0 vcm
+xvcm vdd 0 ibn_vcm vref vsplit vcm_rst vcm_rst 0 0 vdd 0 vdd vcm
 xinv vdd 0 vin vsplit init init_b ibn_inv vneg vneg split_inv
 xnoninv vdd 0 vin vsplit init init_b ibn_noninv vpos vpos split_noninv
 xfollow vdd 0 vint ibn_out 0 vout follower

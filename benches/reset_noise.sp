@@ -7,7 +7,7 @@
 .options gmin=1e-15
 vecho vin_src 0 dc 0 ac 1
 rsrc vin_src vin 1k
-xvcm vdd 0 ibn_vcm vref vsplit vcm_rst vcm_rst 0 vcm
+xvcm vdd 0 ibn_vcm vref vsplit vcm_rst vcm_rst 0 0 vdd 0 vdd vcm
 vsplit_init split_init 0 0
 vsplit_init_b split_init_b 0 {vdd}
 xinv vdd 0 vin vsplit split_init split_init_b ibn_inv vneg vneg split_inv

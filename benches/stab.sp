@@ -9,7 +9,7 @@
 .options gmin=1e-15
 vecho vin_src 0 dc 0
 rsrc vin_src vin 1k
-xvcm vdd 0 ibn_vcm vref vsplit vcm_rst vcm_fb 0 vcm
+xvcm vdd 0 ibn_vcm vref vsplit vcm_rst vcm_fb 0 0 vdd 0 vdd vcm
 vinj_vcm vcm_fb vcm_rst dc 0 ac 0
 xinv vdd 0 vin vsplit init init_b ibn_inv inv_amp vneg split_inv
 vinj_inv vneg inv_amp dc 0 ac 0

@@ -338,6 +338,7 @@ module kenit_model #(
 );
 
     logic init_split, init_bias, dump, null_sink, rst_int, intg;
+    logic precharge;   // drives no equation of the model
 
     sequencer #(.CLK_HZ(CLK_HZ)) control (
         .clk(clk),
@@ -353,7 +354,8 @@ module kenit_model #(
         .intg(intg),
         .hold(hold),
         .ref_window(ref_window),
-        .done(done)
+        .done(done),
+        .pre(precharge)
     );
 
     kenit_analog #(.STEP_NS(STEP_NS)) analog (

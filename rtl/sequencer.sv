@@ -3,6 +3,7 @@
 module sequencer #(
     parameter longint CLK_HZ        = 10_000_000,
     parameter longint WAKE_NS       = 10_000,  // after the RST_N or PD release, before DONE rises
+    parameter longint PRECHARGE_NS  = 1_000,   // PRE at the start of the wake
     parameter longint RESET_NS      = 2_000,   // RST1 and RST2
     parameter longint WINDOW_NS     = 30_000,  // SIG and REF at WIN 00, 99 periods of 3.3 MHz
     parameter longint WINDOW_01_NS  = 15_000,
@@ -28,7 +29,8 @@ module sequencer #(
     output logic intg,
     output logic hold,
     output logic ref_window,
-    output logic done
+    output logic done,
+    output logic pre
 );
 
     // CYCLE COUNTS
@@ -41,6 +43,7 @@ module sequencer #(
     endfunction
 
     localparam longint WAKE_CYCLES       = cycles(WAKE_NS);
+    localparam longint PRECHARGE_CYCLES  = cycles(PRECHARGE_NS);
     localparam longint RESET_CYCLES      = cycles(RESET_NS);
     localparam longint WINDOW_00_CYCLES  = cycles(WINDOW_NS);
     localparam longint WINDOW_01_CYCLES  = cycles(WINDOW_01_NS);
@@ -63,6 +66,8 @@ module sequencer #(
         assert (BIAS_CYCLES < NULL_START_CYCLES && NULL_START_CYCLES < NULL_END_CYCLES
                 && NULL_END_CYCLES < DUMP_CLOSE_CYCLES && DUMP_CLOSE_CYCLES < RESET_CYCLES)
             else $fatal(1, "sequencer: RST1 sub-phases out of order at %0d Hz", CLK_HZ);
+        assert (PRECHARGE_CYCLES < WAKE_CYCLES)
+            else $fatal(1, "sequencer: PRE does not end within the wake at %0d Hz", CLK_HZ);
     end
 
     // IDLE is the wake time after a reset, in which START is ignored.
@@ -149,6 +154,8 @@ module sequencer #(
 
     // OUTPUTS
     // Registered from the next phase, so every switch edge follows one clock edge and never glitches.
+    // PRE rises on the first clock that the phase register takes after a release and stays high for
+    // PRECHARGE_CYCLES clocks. The reset clears it at once, so it is never high in reset or power-down.
     logic resting, in_rst1;
     assign resting = phase_next == IDLE || phase_next == DONE;
     assign in_rst1 = phase_next == RST1;
@@ -164,6 +171,7 @@ module sequencer #(
             hold       <= 1'b0;
             ref_window <= 1'b0;
             done       <= 1'b0;
+            pre        <= 1'b0;
         end else begin
             init_split <= resting || in_rst1 && count_next < SPLIT_CYCLES;
             init_bias  <= resting || in_rst1 && count_next < BIAS_CYCLES;
@@ -175,6 +183,7 @@ module sequencer #(
             hold       <= phase_next == HOLD1 || phase_next == HOLD2;
             ref_window <= phase_next == RST2 || phase_next == REF || phase_next == HOLD2;
             done       <= phase_next == DONE;
+            pre        <= phase_next == IDLE && count_next <= PRECHARGE_CYCLES;
         end
 
 endmodule

@@ -4,7 +4,7 @@
 `timescale 1ns / 1ns
 module sequencer_cosim (
     input  wire [5:0] pins_in,   // clk, rst_n, start, pd, win[1:0]
-    output wire [8:0] pins_out   // init_split, init_bias, dump, null, rst_int, intg, hold, ref, done
+    output wire [9:0] pins_out   // init_split, init_bias, dump, null, rst_int, intg, hold, ref, done, pre
 );
 
     // ngspice can reject a time step after Icarus has taken an input edge from it, and then sends
@@ -21,15 +21,16 @@ module sequencer_cosim (
         .start(start),
         .pd(pd),
         .win(win),
-        .init_split(pins_out[8]),
-        .init_bias(pins_out[7]),
-        .dump(pins_out[6]),
-        .null_sink(pins_out[5]),
-        .rst_int(pins_out[4]),
-        .intg(pins_out[3]),
-        .hold(pins_out[2]),
-        .ref_window(pins_out[1]),
-        .done(pins_out[0])
+        .init_split(pins_out[9]),
+        .init_bias(pins_out[8]),
+        .dump(pins_out[7]),
+        .null_sink(pins_out[6]),
+        .rst_int(pins_out[5]),
+        .intg(pins_out[4]),
+        .hold(pins_out[3]),
+        .ref_window(pins_out[2]),
+        .done(pins_out[1]),
+        .pre(pins_out[0])
     );
 
 endmodule

@@ -20,23 +20,24 @@ module reset_lane #(
 
     logic clk = 0, rst_n, start, pd;
     logic [1:0] win;
-    logic init_split, init_bias, dump, null_sink, rst_int, intg, hold, ref_window, done;
+    logic init_split, init_bias, dump, null_sink, rst_int, intg, hold, ref_window, done, pre;
 
     sequencer #(.CLK_HZ(CLK_HZ)) dut (.*);
 
-    wire [8:0] outputs = {init_split, init_bias, dump, null_sink, rst_int, intg, hold, ref_window, done};
+    wire [9:0] outputs = {init_split, init_bias, dump, null_sink, rst_int, intg, hold, ref_window, done, pre};
 
     function automatic string output_name(input int bit_index);
         case (bit_index)
-            8: return "init_split";
-            7: return "init_bias";
-            6: return "dump";
-            5: return "null_sink";
-            4: return "rst_int";
-            3: return "intg";
-            2: return "hold";
-            1: return "ref_window";
-            default: return "done";
+            9: return "init_split";
+            8: return "init_bias";
+            7: return "dump";
+            6: return "null_sink";
+            5: return "rst_int";
+            4: return "intg";
+            3: return "hold";
+            2: return "ref_window";
+            1: return "done";
+            default: return "pre";
         endcase
     endfunction
 
@@ -44,11 +45,11 @@ module reset_lane #(
 
     // UNKNOWN OUTPUTS
     bit asserted = 0;
-    bit [8:0] unknown = '0;
+    bit [9:0] unknown = '0;
 
     task automatic check(input string when);
         if (!asserted) return;
-        for (int i = 0; i < 9; i++)
+        for (int i = 0; i < 10; i++)
             if ($isunknown(outputs[i]) && !unknown[i]) begin
                 unknown[i] = 1;
                 unknowns++;

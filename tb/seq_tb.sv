@@ -14,6 +14,7 @@ module seq_lane #(
 
     // Phase table in nanoseconds
     localparam longint WAKE_NS = 10_000;
+    localparam longint PRECHARGE_NS = 1_000;
     localparam longint RESET_NS = 2_000;
     localparam longint WINDOW_NS = 30_000;     // WIN 00
     localparam longint WINDOW_01_NS = 15_000;
@@ -27,6 +28,7 @@ module seq_lane #(
     localparam longint DUMP_CLOSE_NS = 1_900;
 
     localparam int WAKE = WAKE_NS * CLK_HZ / 1_000_000_000;
+    localparam int PRECHARGE = PRECHARGE_NS * CLK_HZ / 1_000_000_000;
     localparam int RESET = RESET_NS * CLK_HZ / 1_000_000_000;
     localparam int WINDOW = WINDOW_NS * CLK_HZ / 1_000_000_000;
     localparam int WINDOW_01 = WINDOW_01_NS * CLK_HZ / 1_000_000_000;
@@ -43,6 +45,7 @@ module seq_lane #(
     // The release of RST_N or PD crosses two synchroniser flops before the wake count starts.
     localparam int RELEASE_SYNC = 2;
     localparam int WAKE_CLOCKS = RELEASE_SYNC + WAKE;
+    localparam int PRECHARGE_FIRST = RELEASE_SYNC + 1;   // the first clock of the wake count
 
     // START crosses two synchroniser flops and the output register, so DONE falls three clocks after it
     // and SIG opens when RST1 has run its length from there.
@@ -62,6 +65,8 @@ module seq_lane #(
     logic hold, ref_window, done;
 
     kenit_model #(.CLK_HZ(CLK_HZ), .STEP_NS(STEP_NS)) dut (.*);
+
+    wire precharge = dut.precharge;
 
     // init_split, init_bias, dump, null, rst_int, intg, hold, ref, done
     wire [8:0] outputs = {dut.init_split, dut.init_bias, dut.dump, dut.null_sink, dut.rst_int, dut.intg,
@@ -247,6 +252,38 @@ module seq_lane #(
         check_null("a change");
     end
 
+    // PRECHARGE
+    // PRE is high for exactly PRECHARGE clocks from the first clock of the wake count, and low in reset,
+    // in power-down and from RST1 on.
+    function automatic logic expected_precharge();
+        int n;
+        if (release_cycle < 0 || rst1_cycle >= 0) return 1'b0;
+        n = cycle - release_cycle;
+        return n >= PRECHARGE_FIRST && n < PRECHARGE_FIRST + PRECHARGE;
+    endfunction
+
+    bit precharge_wrong = 0;
+
+    always @(negedge clk) begin
+        logic expected;
+        expected = expected_precharge();
+        if (precharge !== expected && !precharge_wrong)
+            fail($sformatf("pre is %b, expected %b, at %s", precharge, expected, phase_name()));
+        precharge_wrong = precharge !== expected;
+    end
+
+    // A PRE that a reset cuts short is not counted.
+    real precharge_rise;
+    int precharges = 0;
+
+    always @(posedge precharge) precharge_rise = $realtime;
+
+    always @(negedge precharge)
+        if (rst_n === 1'b1 && pd === 1'b0) begin
+            check_length("PRE", precharge_rise, $realtime, PRECHARGE);
+            precharges++;
+        end
+
     // EDGES OF ONE MEASUREMENT
     real rise_time [0:8][0:3];
     real fall_time [0:8][0:3];
@@ -348,12 +385,16 @@ module seq_lane #(
 
     // DONE low for the wake time after a release, with a START 2 us in that must be ignored
     task automatic wake(input string what, output bit reached);
+        int precharges_before;
+        precharges_before = precharges;
         repeat (2_000 * CLK_HZ / 1_000_000_000 - 1) @(negedge clk);
         pulse_start(500 * CLK_HZ / 1_000_000_000);
         wait_done(1, WAKE_CLOCKS, reached);
         if (!reached) fail($sformatf("DONE did not rise after %s", what));
         else if (cycle - release_cycle != WAKE_CLOCKS)
             fail($sformatf("DONE rose %0d clocks after %s, expected %0d", cycle - release_cycle, what, WAKE_CLOCKS));
+        if (precharges != precharges_before + 1)
+            fail($sformatf("%0d full PRE pulses in the wake after %s, expected 1", precharges - precharges_before, what));
     endtask
 
     // RST_N released after 10 clocks, and the wake
@@ -441,8 +482,9 @@ module seq_lane #(
         rst_n = 0;
         forget_measurement();
         #0.001;
-        if (outputs !== AT_REST)
-            fail($sformatf("outputs %b 1 ps after RST_N fell in SIG, expected %b", outputs, AT_REST));
+        if (outputs !== AT_REST || precharge !== 1'b0)
+            fail($sformatf("outputs %b and pre %b 1 ps after RST_N fell in SIG, expected %b and 0", outputs, precharge,
+                           AT_REST));
 
         release_with_early_start("the RST_N release in SIG", reached);
     endtask
@@ -460,8 +502,9 @@ module seq_lane #(
         pd = 1;
         forget_measurement();
         #0.001;
-        if (outputs !== AT_REST)
-            fail($sformatf("outputs %b 1 ps after PD rose %s, expected %b", outputs, where, AT_REST));
+        if (outputs !== AT_REST || precharge !== 1'b0)
+            fail($sformatf("outputs %b and pre %b 1 ps after PD rose %s, expected %b and 0", outputs, precharge, where,
+                           AT_REST));
         #(STEP_NS);
         if (vout != 0.0) fail($sformatf("VOUT is %.6f V one model step after PD rose %s", vout, where));
     endtask
@@ -476,6 +519,20 @@ module seq_lane #(
             fail($sformatf("outputs %b and VOUT %.6f V at the end of PD %s", outputs, vout, where));
         pd = 0;
         release_cycle = cycle;
+    endtask
+
+    // A PD pulse of the given clocks, released on a falling edge
+    task automatic power_down_briefly(input int clocks, input string where);
+        power_down(where);
+        repeat (clocks) @(negedge clk);
+        pd = 0;
+        release_cycle = cycle;
+    endtask
+
+    // The wake is counted from the release, so halfway through PRE lies this many falling edges after it.
+    task automatic wait_inside_precharge(input string what);
+        repeat (PRECHARGE_FIRST + PRECHARGE / 2) @(negedge clk);
+        if (precharge !== 1'b1) fail($sformatf("pre is %b halfway through the PRE after %s", precharge, what));
     endtask
 
     // The measurement after a wake must give the same step as a clean one.
@@ -546,7 +603,8 @@ module seq_lane #(
             || BIAS * 64'd1_000_000_000 != BIAS_NS * CLK_HZ
             || NULL_START * 64'd1_000_000_000 != NULL_START_NS * CLK_HZ
             || DUMP_CLOSE * 64'd1_000_000_000 != DUMP_CLOSE_NS * CLK_HZ
-            || NULL_END * 64'd1_000_000_000 != NULL_END_NS * CLK_HZ)
+            || NULL_END * 64'd1_000_000_000 != NULL_END_NS * CLK_HZ
+            || PRECHARGE * 64'd1_000_000_000 != PRECHARGE_NS * CLK_HZ)
             $fatal(1, "seq_tb: the phase table is not whole clocks at %0d Hz", CLK_HZ);
 
         // RST_N falls after a #0, so that the sequencer's reset process is already waiting for the edge.
@@ -622,8 +680,9 @@ module seq_lane #(
                 rst_n = 0;
                 forget_measurement();
                 #0.001;
-                if (outputs !== AT_REST)
-                    fail($sformatf("outputs %b 1 ps after PD and RST_N in SIG, expected %b", outputs, AT_REST));
+                if (outputs !== AT_REST || precharge !== 1'b0)
+                    fail($sformatf("outputs %b and pre %b 1 ps after PD and RST_N in SIG, expected %b and 0", outputs,
+                                   precharge, AT_REST));
                 repeat (PD_CLOCKS) @(negedge clk);
                 pd = 0;
                 rst_n = 1;
@@ -656,6 +715,33 @@ module seq_lane #(
             release_cycle = cycle;
             wake("the RST_N release after PD", reached);
             if (reached) measure_after("PD then RST_N", SHORT);
+
+            // PD for half a microsecond in DONE, then PD for a quarter inside the PRE that follows
+            repeat (20) @(negedge clk);
+            power_down_briefly(PD_CLOCKS / 2, "in DONE for 0.5 us");
+            wait_inside_precharge("a 0.5 us PD");
+            power_down_briefly(PD_CLOCKS / 4, "inside PRE");
+            wake("a 0.25 us PD inside PRE", reached);
+            if (reached) measure_after("PD inside PRE", SHORT);
+
+            // RST_N inside PRE
+            repeat (20) @(negedge clk);
+            #(CLK_NS / 4.0);
+            rst_n = 0;
+            forget_measurement();
+            repeat (10) @(negedge clk);
+            rst_n = 1;
+            release_cycle = cycle;
+            wait_inside_precharge("an RST_N release");
+            #(CLK_NS / 4.0);
+            rst_n = 0;
+            forget_measurement();
+            #0.001;
+            if (outputs !== AT_REST || precharge !== 1'b0)
+                fail($sformatf("outputs %b and pre %b 1 ps after RST_N fell inside PRE, expected %b and 0", outputs,
+                               precharge, AT_REST));
+            release_with_early_start("the RST_N release after RST_N inside PRE", reached);
+            if (reached) measure_after("RST_N inside PRE", SHORT);
 
             // PD with the clock stopped in SIG, and released before the clock runs again
             start_short(RESET + WINDOW_10 / 2, reached);
