@@ -529,7 +529,7 @@ module seq_lane #(
         release_cycle = cycle;
     endtask
 
-    // The wake is counted from the release, so halfway through PRE lies this many falling edges after it.
+    // Halfway through PRE, counted in falling edges from the release
     task automatic wait_inside_precharge(input string what);
         repeat (PRECHARGE_FIRST + PRECHARGE / 2) @(negedge clk);
         if (precharge !== 1'b1) fail($sformatf("pre is %b halfway through the PRE after %s", precharge, what));
