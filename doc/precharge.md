@@ -65,6 +65,8 @@ The wake runs were copies of benches/wake.sp with probes added, one ngspice run 
 
 PRE lasted 1.000 us in both runs (0.705 to 1.705 us). At its end vref and vsplit were 0.97 and 0.76 mV below their final levels at ss_cold, and 0.45 mV above and 0.10 mV below them at tt.
 
+The same probe deck at ff_hot gave a wake step of 4.52% (4.21% before), which still misses for the pseudo-resistor node of the failure note. There vsplit was 32 uV below its final level at the first START and vref 8.5 uV, after last being 100 uV away at 3.47 and 4.06 us. The step moved by 0.31 points, which we have not traced. The vsplit creep at ff_hot below is a candidate.
+
 ## A 5 us wake, as a record
 
 The product's wake stays 10 us. For the record we ran the same probe deck with a copy of the sequencer built with WAKE_NS = 5000 and the benches' timeline moved 5 us earlier (START at 6 us, the second at 77 us), on the extracted core.
@@ -116,7 +118,7 @@ At ff_hot vsplit still moves by about 25 uV between 10 and 40 us. We have not tr
 
 ## Runs
 
-- `signoff sim` of a copy of signoff/kenit.toml with a bench `wake_probe` (benches/wake.sp with `.print` and measures of the five nodes), `--corner ss_cold` and `--corner tt`, `--samples 0`.
+- `signoff sim` of a copy of signoff/kenit.toml with a bench `wake_probe` (benches/wake.sp with `.print` and measures of the five nodes), `--corner ss_cold`, `--corner tt` and `--corner ff_hot`, `--samples 0`.
 - `signoff sim` of the same copy with a bench `vcm_precharge` (the deck above) and two rows on its figures with `samples = 10`, `--corner ss_cold,ff_hot`, first with `--samples 0` and then with `--samples 10`.
 - `signoff sim` of the same copy with a bench `wake5_probe` (the probe deck on the 5 us copy), `--corner ss_cold` and `--corner tt`, `--samples 0`.
 - `signoff sim signoff/kenit.toml pd --corner ff_hot` and `--corner tt`, `stab --corner ss_cold`, `zero --corner ss_cold` and `--corner tt`, `chan --corner tt`, all `--samples 0`.
