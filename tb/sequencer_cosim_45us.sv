@@ -2,7 +2,7 @@
 `timescale 1ns / 1ns
 module sequencer_cosim_45us (
     input  wire [5:0] pins_in,
-    output wire [8:0] pins_out
+    output wire [9:0] pins_out
 );
 
     sequencer_cosim window (

@@ -26,38 +26,22 @@ At ff_hot a run with PD low from the operating point starts gp_pr and gn_pr at 0
 The vref and vsplit filters add a smaller part: 0.19 and 0.21 mV short of their settled levels at the START on the first DONE, which is the whole of the error at ss_cold, where leakage is slow. At tt vsplit is still 0.44 mV low when init_split falls in the first measurement, and the splitter outputs keep that difference through the windows.
 
 ## Fix
-Each splitter pseudo-resistor has a minimum complementary lvt switch (W 0.5 um, L 0.35 um, as the init switches) from its middle node to the end that the init switch holds, driven by init_split. In the inverting stage it goes to the summing node, and in the non-inverting stage to vsplit, so that its release charge stays off the input node. init_split is high in power-down, in the wake and in the first 1 us of RST1, so every measurement starts both middle nodes from the same level. The row is not met with this change, and it stays in signoff/pending as failing.
+Two changes close the row, one for each part.
 
-When init_split falls, each middle node steps down by its switch's release charge and then moves by at most 1.2 mV through the windows. The step is the same in both measurements within 12 uV.
+- The core: each of the pair gates' middle nodes gets a minimum complementary switch to VB (ibp_rep), the same devices as the gates' init switches (nfet_01v8 W 0.42 L 0.15, pfet_01v8_lvt W 0.42 L 0.35), driven by init_bias. init_bias is high in power-down, in the wake and in the first 1.1 us of RST1, so every measurement starts both middle nodes at the gate's own level. The switch goes to VB rather than to the gate, so that its junctions load the middle node and not the held gate. The core's layout draws the four devices in its nfet and pfet rows (DRC and LVS clean in signoff/core.toml).
+- vcm: a precharge of vref and vsplit from a copy of the divider for the first microsecond of the wake (the note on the precharge).
 
-| Middle node step at the init_split fall | tt | ff_hot |
-|---|---|---|
-| Inverting stage | -55.1 mV | -67.9 mV |
-| Non-inverting stage | -54.9 mV | -67.8 mV |
+Each was first run alone, on the extracted core:
 
-The figures below come from `signoff sim signoff/kenit.toml BENCH --corner C`, with `--samples 0` for zero and chan, at commit 0ff46a5 on the extracted core. The step figures come from copies of the wake deck with the middle nodes saved, which gave the same wake_step_pct as the bench.
+| Figure | tt | ss_cold | ff_hot | ff_cold | ss_hot | Run |
+|---|---|---|---|---|---|---|
+| wake_step_pct, core switches alone | | | 0.044% (248.27 and 248.38 mV) | | | wake at commit 50b7f72 |
+| wake_step_pct, precharge alone | 0.0023% | 0.0033% | 4.52% | | | wake at commit 876448d |
+| residual_mv, core switches alone | 0.117 | | 0.251 | 0.089 | 0.157 | zero at commit 50b7f72 |
+| drift_mv, core switches alone | 5.89 | | 35.07 | 2.31 | 11.27 | zero at commit 50b7f72 |
+| step_mv, core switches alone | 299.88 | | | | | chan at commit 50b7f72 |
+| pr_corner_hz, core switches alone | 0.00024 | 0.00021 | 0.247 | 0.00026 | 0.101 | pseudo_r at commit 50b7f72 |
 
-| Figure | tt | ss_cold | ff_hot | ff_cold | ss_hot |
-|---|---|---|---|---|---|
-| wake_step_pct | 0.238% | 0.801% | 4.225% | | |
-| wake_us | 10.105 | 10.105 | 10.105 | | |
-| residual_mv | 0.113 | | 0.169 | 0.090 | |
-| drift_mv | 6.72 | | 36.62 | 2.73 | |
-| vcm_rst_diff_uv | -12.3 | | 120.1 | -10.2 | |
-| step_mv (chan) | 299.48 | | 248.14 | | |
-| pr_corner_hz | 0.00024 | 0.00021 | 0.148 | 0.00026 | 0.094 |
-| pm_inv_deg, pm_noninv_deg | 101.1, 79.7 | | 97.8, 76.3 | | |
-| split_noise_uv | 74.8 | | | | |
+The off switch leaks across one half of each pair, so the pseudo-resistor corner rises at the hot corners and stays far under the 10 Hz limit. These are `signoff sim signoff/kenit.toml BENCH --corner C` runs, with `--samples 0` for zero and chan.
 
-The off switch leaks across one half of each splitter pair, so the splitter paths now set the worst pseudo_r corner at ff_hot (0.148 Hz at the non-inverting input, 0.147 Hz across Cf) and at ss_hot (0.094 Hz), where the core's pair gates set it before. Both stay far under the 10 Hz limit.
-
-The same switch on the core's middle nodes, from gp_pr to gp and from gn_pr to gn and driven by init_bias, closes ff_hot in a deck copy. In the core it is a layout change, which is not made yet. We tried it in copies of the wake and zero decks with two such switch pairs added at the top level (minimum lvt devices, W 0.5 um, L 0.35 um), on top of the splitter of commit 0ff46a5 and the extracted core.
-
-| Figure, core switches in the deck | tt | ff_hot | ff_cold |
-|---|---|---|---|
-| wake_step_pct | | 0.045% (248.38 and 248.49 mV) | |
-| residual_mv | 0.116 | 0.216 | 0.088 |
-| drift_mv | 6.86 | 36.95 | 2.75 |
-| vcm_rst_diff_uv | -12.3 | 119.9 | -10.2 |
-
-The residual at ff_hot rises from 0.169 to 0.216 mV and holds the 4 mV limit. The release leaves gp_pr 1.7 mV and gn_pr 9.9 mV above their gates in both measurements, and the gates then droop by 0.063 and 0.047 mV between the samples of either measurement. At ss_hot, which the row does not hold, the wake bench gives 1.393% with the splitter of commit 0ff46a5 (206.88 and 209.81 mV) and 1.389% with the core switches in the deck, so the core's middle nodes are not the cause there. The filters' part at ss_cold is a separate fix, the low-impedance precharge of the plan's 5 us wake.
+We first tried the same switch on the splitter's middle nodes (commit 0ff46a5), which set them with init_split. It left the row where it was (4.225% at ff_hot, 0.801% at ss_cold, 0.238% at tt), so the splitter went back to its pseudo-resistors alone. When init_split fell, each of those middle nodes stepped down by its switch's release charge (55 mV at tt, 68 mV at ff_hot) and then moved by at most 1.2 mV through the windows, the same in both measurements.
