@@ -211,8 +211,8 @@ The first release (the channel on transistors at five corners, the core drawn an
    * - P2
      - A 60 µs window doubles the sampled sink-gate drift (21 to 32 mV rms at 30 µs from .noise, so 43 to 64 mV rms), and three sigma of it plus the worst simulated drift is about 267 mV against 200 mV. At ff_cold the node's 50 mV margin is lost on about one part in five.
      - high
-     - WIN is built (30, 15, 7.5 and 60 µs, taken with START), with the sequencer bench over every code at 10 and 50 MHz and the win_decode fault. The sink is not yet redesigned for 60 µs, so code 11 is not shown to hold, and window_length stays in signoff/pending.
-     - Sequencer bench (seq_bench) and the win_decode fault; agree_short on the transistor channel at 7.5 µs at tt, ff_cold and ss_hot. `make window_records` (doc/window_records.md, commit b6d7541): at 60 µs with the present sink, three sigma of the sampled drift plus the worst simulated drift is 261.6 mV at ff_cold against 200 mV, so code 11 fails as the case said.
+     - WIN is built (30, 15, 7.5 and 60 µs, taken with START), with the sequencer bench over every code at 10 and 50 MHz and the win_decode fault. Three sinks of lower gm were tried (rows W7 to W10), and none holds 60 µs. No window of at least 45 µs holds with the present sink, so code 11 stays 60 µs, the datasheet says that it does not hold, and window_length stays in signoff/pending.
+     - Sequencer bench (seq_bench) and the win_decode fault; agree_short on the transistor channel at 7.5 µs at tt, ff_cold and ss_hot. The reset_noise deck of the first window record held the pair gates away from VB at its DC point, and with that corrected the sampled sink-gate drift is 10.1 and 12.3 mV rms a window at 30 µs (tt, ff_cold). On the schematic (the note on the sink for the 60 µs window): sampled plus worst drift 208.7 mV at 60 µs and 158.1 mV at 45 µs against 200 mV, node margin less three sigma at ff_cold 15.4 and 33.2 mV against 50 mV; the longest window that holds both is 31.8 µs. `make window_records` (doc/window_records.md) on the extracted core.
    * - P3
      - The CI budget did not close: counted in chan-equivalents the second release's benches are about 60 plus the zero runs, and each drawn block adds to every run.
      - medium
@@ -226,8 +226,83 @@ The first release (the channel on transistors at five corners, the core drawn an
    * - P5
      - A switch across each filter resistor cannot give a 5 µs wake, because the divider's Thevenin resistance equals the filter's. vcm_rst and the integrating node float in power-down.
      - low
-     - vcm_rst pulled to VSS in power-down, and the wake time stays 10 µs (plus the two clocks of the release synchroniser). The precharge for 5 µs is not built (signoff/pending, wake_5us).
-     - wake bench, row wake_step at tt, ss_cold and ff_hot (extracted core, the README's table from the CI run named there), which also prints the wake time from the PD release to DONE. It fails at ss_cold (0.80%) and ff_hot (4.2%): the inverting stage's pseudo-resistor middle node loses its level in power-down and the divider filters are 0.2 mV short at the first START (failure note on the wake, signoff/pending kenit:spec:wake_step).
+     - vcm_rst pulled to VSS in power-down. vref and vsplit are precharged from a copy of the divider for the first microsecond of the wake (sequencer output PRE). The wake time stays 10 µs (plus the two clocks of the release synchroniser), because the divider's mismatch leaves up to 0.33 mV at 5 µs (row W3, signoff/pending wake_5us).
+     - wake bench, row wake_step at tt, ss_cold and ff_hot (extracted core, the README's table from the CI run named there), which also prints the wake time from the PD release to DONE. The pair gates' pseudo-resistor middle nodes in the core and the filters were the two causes (failure note on the wake, rows W1 to W5), and both are fixed.
+
+Review of the wake and the longest window
+-----------------------------------------
+
+The fixes for the wake (the pseudo-resistor nodes and the precharge of the filters) and the plan for the 60 µs sink were read against the specification and the plan before they were built. Rows W1 to W12 are its cases.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 30 29
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Test or run, and what it shows now
+   * - W1
+     - The wake row already failed at ss_cold with the 10 µs wake (0.80%), all of it from vref and vsplit 0.19 and 0.21 mV short at the first START, and the precharge was planned only as the route to 5 µs.
+     - high
+     - The precharge is built for the 10 µs wake and judged there first (doc/precharge.md). A longer wake was not needed.
+     - wake (CI) at ss_cold: 0.0033% with the precharge alone (commit 876448d), from 0.796%; the merged design in the CI run named in the README.
+   * - W2
+     - A standard-Vt switch is off at mid-rail at ss_cold and 1.62 V, so a precharge through one does least at the corner that needs it; one shared string would join vref and vsplit.
+     - high
+     - One string for each node. The gate between each string's tap and its filter node is an lvt transmission gate (nfet_01v8_lvt 5 µm, pfet_01v8_lvt 10 µm), sized at ss_cold. The rail switches at the string's ends stay standard-Vt, because the open string puts up to 1 V across them and an lvt PMOS there leaked 9.2 µA at ff_hot in a first cut.
+     - wake at ss_cold 0.0033%; pd at ff_hot 0.8388 µA against 0.838 µA before (commit 876448d).
+   * - W3
+     - A 1 µs precharge leaves 4 µs of a 5 µs wake to divide its error by about 12, so the string must land within about 1 mV, and mismatch of the divider counts.
+     - medium
+     - Each string is the divider's own four resistors, twenty of each in parallel. The product's wake stays 10 µs, because with mismatch the precharge lands up to 7 mV from the divider's settled level, whose own single resistors spread as much.
+     - vcm deck alone, ten fixed-seed samples at ss_cold and ff_hot (doc/precharge.md): vref and vsplit within ±18 µV of their levels 10 µs after the release at ss_cold, up to 0.33 mV off at 5 µs. wake_5us stays in signoff/pending.
+   * - W4
+     - ibn_pcas and VB also restart from zero, and the precharge cannot help them.
+     - medium
+     - None needed at 10 µs. The wake deck's probes give the last time each node is 100 µV from its level.
+     - wake probes at ss_cold (commit 876448d): ibn_pcas 3.95 µs, VB 5.03 µs, vref 6.35 µs, vsplit 6.47 µs, vcm_rst 5.73 µs.
+   * - W5
+     - The pair gates' pseudo-resistors in the core have middle nodes of the same construction as the splitter's, which collapse in power-down as well.
+     - medium
+     - This was the larger part of the ff_hot error. Each core middle node gets a minimum complementary switch to VB driven by init_bias, drawn in the core (commit 50b7f72). The same switch on the splitter's middle nodes (commit 0ff46a5) left the row at 4.225% and was taken out.
+     - wake at ff_hot 0.044% with the core switches alone, from 4.21% (commit 50b7f72); failure note on the wake.
+   * - W6
+     - The new switch puts junctions and a release charge on a node whose rest level is set by a pA balance, so residual and drift may move.
+     - low
+     - The switch is minimum size and complementary and goes to VB, so its junctions load the middle node and not the gate.
+     - zero at commit 50b7f72: residual 0.117, 0.089, 0.157 and 0.251 mV at tt, ff_cold, ss_hot and ff_hot (0.125, 0.100, 0.202 and 0.159 before); residual_mc and drift_mc in the CI run.
+   * - W7
+     - A higher-VOD sink would start its null about 100 mV from balance if its gates are still initialised to the pair's VB.
+     - high
+     - Each attempt gave the sink its own diode for the init level (doc/failures, the note on the sink for the 60 µs window).
+     - sink_null and zero at ss_hot on the schematic, attempts 1 to 3 (commits 27f5702, e679b64, cc2f270).
+   * - W8
+     - Lower gm and more Cc slow the null, which must still leave under 1%.
+     - medium
+     - Measured on every attempt at ss_hot. None of the three attempts that lowered gm kept the null under 1%.
+     - sink_null at ss_hot: 28.7%, 40.7% and 3.5% left (attempts 1 to 3).
+   * - W9
+     - The node margin is the binding test for code 11, and drift scales with the window, so 45 µs was not shown either.
+     - high
+     - Records at 60 and 45 µs. With the reset_noise deck's DC point corrected, the present sink gives 208.7 mV of sampled plus worst drift at 60 µs and 158.1 mV at 45 µs, and the margin less three sigma is 15.4 and 33.2 mV at ff_cold. No window of at least 45 µs holds both, the top of the node's range is set by the mirror, and window_length stays in signoff/pending.
+     - window_zero, window_headroom and reset_noise on the schematic (commit 321cf78); make window_records on the extracted core (doc/window_records.md).
+   * - W10
+     - A higher sink VOD raises the sink cascode's floor.
+     - medium
+     - The floor margins were recorded with the drift taken off downward.
+     - window_headroom on the schematic: floor margins of 121 mV or more at every window and corner run.
+   * - W11
+     - PRE decoded from the counter could glitch, and the sequencer bench covered it only after a clean release.
+     - low
+     - PRE comes from a register that the synchronised reset clears at once. The bench checks it on every clock at 10 and 50 MHz, with PD in DONE, a short PD inside PRE and RST_N inside PRE.
+     - seq (CI): failures 0, reset_unknowns 0; three edits of the RTL on a copy gave 64, 102 and 112 failures. flow at commit 876448d: 0 violations, slack 0.2377 and 0.1403 ns.
+   * - W12
+     - A redrawn core and 60 µs runs add to every CI run.
+     - low
+     - The 60 and 45 µs runs are make targets. The core gains four small devices only.
+     - CI time in doc/run_times.md.
 
 Found in our own runs
 ---------------------

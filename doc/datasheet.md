@@ -44,7 +44,7 @@ WIN[1:0] is synchronised with START and taken when the sequencer takes START, an
 | 10 | 7.5 us | 150 mV | 92.1 mV |
 | 11 | 60 us | 106 mV | 283.8 mV |
 
-The steps come from the model bench (`signoff sim signoff/kenit.toml model --corner tt` at commit c00019d), whose bursts fill each window. The agree bench checks the model against the transistor channel with two 150 mV bursts in the 7.5 us window at tt, ff_cold and ss_hot (agree_short, in the table below). Code 11 does not yet hold at 60 us: with the sampled sink-gate noise counted, the drift reaches 261.6 mV at ff_cold against 200 mV and takes the whole node margin (`make window_records`, doc/window_records.md). It stays in signoff/pending until the sink is redesigned for it (design review, P2), and code 11 must not be used until then.
+The steps come from the model bench (`signoff sim signoff/kenit.toml model --corner tt` at commit c00019d), whose bursts fill each window. The agree bench checks the model against the transistor channel with two 150 mV bursts in the 7.5 us window at tt, ff_cold and ss_hot (agree_short, in the table below). Code 11 does not hold at 60 us. With the sink gates' sampled noise counted, three sigma of the drift plus the worst simulated drift is 208.7 mV against 200 mV, and at ff_cold the node keeps 15.4 mV of margin against 50 mV at full scale (schematic core, the note on the sink for the 60 us window in doc/failures/). Three sinks of lower gm did not hold it either, and no window of 45 us or more holds both, because the mirror sets the top of the node's range. Code 11 is therefore outside the specification and stays in signoff/pending (design review, P2 and W7 to W10). doc/window_records.md gives the same runs on the extracted core.
 
 ## Power-down
 
