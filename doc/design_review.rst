@@ -212,7 +212,7 @@ The first release (the channel on transistors at five corners, the core drawn an
      - A 60 µs window doubles the sampled sink-gate drift (21 to 32 mV rms at 30 µs from .noise, so 43 to 64 mV rms), and three sigma of it plus the worst simulated drift is about 267 mV against 200 mV. At ff_cold the node's 50 mV margin is lost on about one part in five.
      - high
      - WIN is built (30, 15, 7.5 and 60 µs, taken with START), with the sequencer bench over every code at 10 and 50 MHz and the win_decode fault. Three sinks of lower gm were tried (rows W7 to W10), and none holds 60 µs. No window of at least 45 µs holds with the present sink, so code 11 stays 60 µs, the datasheet says that it does not hold, and window_length stays in signoff/pending.
-     - Sequencer bench (seq_bench) and the win_decode fault; agree_short on the transistor channel at 7.5 µs at tt, ff_cold and ss_hot. The reset_noise deck of the first window record held the pair gates away from VB at its DC point, and with that corrected the sampled sink-gate drift is 10.1 and 12.3 mV rms a window at 30 µs (tt, ff_cold). On the schematic (the note on the sink for the 60 µs window): sampled plus worst drift 208.7 mV at 60 µs and 158.1 mV at 45 µs against 200 mV, node margin less three sigma at ff_cold 15.4 and 33.2 mV against 50 mV; the longest window that holds both is 31.8 µs. `make window_records` (doc/window_records.md) on the extracted core.
+     - Sequencer bench (seq_bench) and the win_decode fault; agree_short on the transistor channel at 7.5 µs at tt, ff_cold and ss_hot. The reset_noise deck of the first window record held the pair gates away from VB at its DC point, and with that corrected the sampled sink-gate drift is 10.1 and 12.3 mV rms a window at 30 µs (tt, ff_cold). `make window_records` at commit 0524dc1 (doc/window_records.md, extracted core): at 60 µs the drift with its sampled part is 138.3 mV against 200 mV, and the node margin less three sigma is 16.0 mV at ff_cold and 37.0 mV at ff_hot against 50 mV. On the schematic (the note on the sink for the 60 µs window) the margin is 33.2 mV at 45 µs, and the longest window that holds is 31.8 µs.
    * - P3
      - The CI budget did not close: counted in chan-equivalents the second release's benches are about 60 plus the zero runs, and each drawn block adds to every run.
      - medium
@@ -286,8 +286,8 @@ The fixes for the wake (the pseudo-resistor nodes and the precharge of the filte
    * - W9
      - The node margin is the binding test for code 11, and drift scales with the window, so 45 µs was not shown either.
      - high
-     - Records at 60 and 45 µs. With the reset_noise deck's DC point corrected, the present sink gives 208.7 mV of sampled plus worst drift at 60 µs and 158.1 mV at 45 µs, and the margin less three sigma is 15.4 and 33.2 mV at ff_cold. No window of at least 45 µs holds both, the top of the node's range is set by the mirror, and window_length stays in signoff/pending.
-     - window_zero, window_headroom and reset_noise on the schematic (commit 321cf78); make window_records on the extracted core (doc/window_records.md).
+     - Records at 60 and 45 µs. With the reset_noise deck's DC point corrected, the present sink on the extracted core keeps the drift at 138.3 mV at 60 µs, sampled part included, but the node margin less three sigma of that drift is 16.0 mV at ff_cold and 37.0 mV at ff_hot. On the schematic the margin is 33.2 mV at 45 µs. No window of at least 45 µs holds, the top of the node's range is set by the mirror, and window_length stays in signoff/pending.
+     - window_zero, window_headroom and reset_noise on the schematic (commit 321cf78); `make window_records` on the extracted core at commit 0524dc1 (doc/window_records.md).
    * - W10
      - A higher sink VOD raises the sink cascode's floor.
      - medium

@@ -44,7 +44,7 @@ WIN[1:0] is synchronised with START and taken when the sequencer takes START, an
 | 10 | 7.5 us | 150 mV | 92.1 mV |
 | 11 | 60 us | 106 mV | 283.8 mV |
 
-The steps come from the model bench (`signoff sim signoff/kenit.toml model --corner tt` at commit c00019d), whose bursts fill each window. The agree bench checks the model against the transistor channel with two 150 mV bursts in the 7.5 us window at tt, ff_cold and ss_hot (agree_short, in the table below). Code 11 does not hold at 60 us. With the sink gates' sampled noise counted, three sigma of the drift plus the worst simulated drift is 208.7 mV against 200 mV, and at ff_cold the node keeps 15.4 mV of margin against 50 mV at full scale (schematic core, the note on the sink for the 60 us window in doc/failures/). Three sinks of lower gm did not hold it either, and no window of 45 us or more holds both, because the mirror sets the top of the node's range. Code 11 is therefore outside the specification and stays in signoff/pending (design review, P2 and W7 to W10). doc/window_records.md gives the same runs on the extracted core.
+The steps come from the model bench (`signoff sim signoff/kenit.toml model --corner tt` at commit c00019d), whose bursts fill each window. The agree bench checks the model against the transistor channel with two 150 mV bursts in the 7.5 us window at tt, ff_cold and ss_hot (agree_short, in the table below). Code 11 does not hold at 60 us. With the sink gates' sampled noise counted, the node keeps 16.0 mV of margin at ff_cold and 37.0 mV at ff_hot at full scale against 50 mV, while the drift, three sigma of the sampled part plus the worst simulated drift, stays at 138.3 mV against 200 mV (extracted core, `make window_records` at commit 0524dc1, doc/window_records.md). Three sinks of lower gm did not hold it either, and on the schematic the margin is still 33.2 mV at 45 us, because the mirror sets the top of the node's range (the note on the sink for the 60 us window in doc/failures/). Code 11 is therefore outside the specification and stays in signoff/pending (design review, P2 and W7 to W10).
 
 ## Power-down
 
