@@ -3,7 +3,7 @@ kenit
 
 kenit is an echo-energy integrator for SKY130, designed at transistor level. It is the analog front end of a clip-on ultrasonic wall-thickness monitor: ten bursts of a 4 MHz piezo echo go in, and one held voltage comes out, Vout = K·∫vin² dt / Cout. A signal window is followed by an equal reference window with the input idle, the chip's ADC samples the result of each, and the microcontroller subtracts them.
 
-The squarer is a pair of nfet_01v8 devices at one fixed overdrive, driven in antiphase by a capacitive-feedback phase splitter, so that their summed drain current is β·(VOD² + v²). A matched replica sink takes β·VOD² back out of the integrating node, a cascoded lvt PMOS mirror pours the rest into a MIM capacitor, and a follower drives the held result into the ADC's 2 pF. Before each measurement a current null joins the mirror output and the sink drain onto the sink's gates, so the sink settles at exactly the mirror's idle current, and that correction is held for both windows. A synthesisable sequencer sets the phases from its clock. PD powers the channel down without a clock, and WIN[1:0] sets both windows to 30, 15, 7.5 or 60 µs.
+The squarer is a pair of nfet_01v8 devices at one fixed overdrive, driven in antiphase by a capacitive-feedback phase splitter, so that their summed drain current is β·(VOD² + v²). A matched replica sink takes β·VOD² back out of the integrating node, a cascoded lvt PMOS mirror pours the rest into a MIM capacitor, and a follower drives the held result into the ADC's 2 pF. Before each measurement a current null joins the mirror output and the sink drain onto the sink's gates, so the sink settles at exactly the mirror's idle current, and that correction is held for both windows. A synthesisable sequencer sets the phases from its clock. PD powers the channel down without a clock, and WIN[1:0] sets both windows to 30, 15, 7.5 or 60 µs, of which 60 µs does not hold the node's range (signoff/pending).
 
 ```
             +-- inverting stage (-1) ---- vneg --||--+
@@ -11,8 +11,8 @@ VIN --1k--> |                             Cc         +--> squarer pair --> PMOS 
             +-- non-inverting stage (+1)  vpos --||--+    (gates at VB)                 | steering
                                                                                          v
 IBIAS --> bias --> replica (VB), sink pair (gates on the splitter's common mode) <-- Cout --> follower --> VOUT
-          vcm: vref, vsplit (divider and RC filters), vcm_rst buffer --- reset switch ---^
-CLK, START, RST_N, PD, WIN --> sequencer --> init_split, init_bias, dump, null, rst_int, intg, HOLD, REF, DONE
+          vcm: vref, vsplit (divider, RC filters, precharge), vcm_rst buffer --- reset switch ---^
+CLK, START, RST_N, PD, WIN --> sequencer --> init_split, init_bias, dump, null, rst_int, intg, pre, HOLD, REF, DONE
 ```
 
 Results
