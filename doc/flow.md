@@ -28,35 +28,35 @@ Power is report_power on the final database with the sky130_fd_sc_hd__tt_025C_1v
 
 ## Results
 
-The figures come from the routed layout, in `make flow` at commit 639faa6 with no local changes (build/flow of that checkout).
+The figures come from the routed layout, in `make flow` at commit bee180a with no local changes (build/flow of that checkout), the sequencer with its PRE output.
 
 | Figure | Value | Limit | Path |
 |---|---|---|---|
 | violations | 0 | at most 0 | router DRC 0 at its last iteration (72, 20, 16, 0), antennas 0, max slew, capacitance and fanout 0 at both corners and in 6_finish.rpt |
-| slack_slow_ns | 0.2661 | at least 0 | removal, release_sync[1] to done |
-| slack_fast_ns | 0.1492 | at least 0 | removal, release_sync[1] to done |
-| power_50mhz_uw | 159.0 | | typical library, 20 ns clock |
-| power_10mhz_uw | 34.5 | | typical library, 100 ns clock |
-| seq_leakage_ff_nw | 2740 | | ff_100C_1v95 library, the whole block |
-| seq_leakage_tt_nw | 0.995 | | tt_025C_1v80 library, the whole block |
-| seq_leakage_ff_na | 1405 | | at 1.95 V |
-| seq_leakage_tt_na | 0.5528 | | at 1.80 V |
+| slack_slow_ns | 0.2377 | at least 0 | removal, release_sync[1] to phase[1] |
+| slack_fast_ns | 0.1403 | at least 0 | removal, release_sync[1] to phase[1] |
+| power_50mhz_uw | 152.0 | | typical library, 20 ns clock |
+| power_10mhz_uw | 33.3 | | typical library, 100 ns clock |
+| seq_leakage_ff_nw | 2700 | | ff_100C_1v95 library, the whole block |
+| seq_leakage_tt_nw | 1 | | tt_025C_1v80 library, the whole block |
+| seq_leakage_ff_na | 1385 | | at 1.95 V |
+| seq_leakage_tt_na | 0.5556 | | at 1.80 V |
 
-The power is mostly internal power of the registers and the clock tree (44% and 54% at 20 ns), so it scales with the clock. The 10 MHz figure is the 50 MHz build clocked at 100 ns, which has two more counter bits than the 10 MHz build that the channel benches co-simulate, so it slightly overstates that build. The flow's own report_power in 6_finish.rpt gives 121 uW at the slow corner (1.60 V, -40 C) and 182 uW at the fast one (1.95 V, -40 C), both at 20 ns. The kit's Liberty sets no fanout limit, so the fanout count is always 0.
+The power is mostly internal power of the registers and the clock tree (44% and 54% at 20 ns), so it scales with the clock. The 10 MHz figure is the 50 MHz build clocked at 100 ns, which has two more counter bits than the 10 MHz build that the channel benches co-simulate, so it slightly overstates that build. The flow's own report_power in 6_finish.rpt gives 115 uW at the slow corner (1.60 V, -40 C) and 173 uW at the fast one (1.95 V, -40 C), both at 20 ns. The kit's Liberty sets no fanout limit, so the fanout count is always 0.
 
 The leakage at ff_100C_1v95 is about 1400 times the 1.9 nW that the flow's own report gives at the -40 C fast corner, which is why it is taken at its own library. It is the block's share of the power-down current and is not in the transistor benches, because the RTL runs in d_cosim there.
 
-The worst setup slack is 9.70 ns at the slow corner and 9.97 ns at the fast one, both on the input paths, whose 10 ns budget leaves the registers most of the period. The hold repair inserted 14 clock delay buffers and one delay gate.
+The worst setup slack was 9.70 ns at the slow corner and 9.97 ns at the fast one at commit 639faa6, both on the input paths, whose 10 ns budget leaves the registers most of the period, and was not read again. The hold repair inserted 15 clock delay buffers and two delay gates.
 
 | Block | Value |
 |---|---|
-| die | 71.695 x 71.695 um (5140 um²) |
-| cells | 204 logic cells (35 registers, 14 clkdlybuf4s15 and one dlygate4sd3 from hold repair, 5 clkbuf_16 in the clock tree), 52 taps and 394 fill cells |
-| cell area | 2317 um², 51% of the core |
-| synthesis | 1943 um² before placement, 881 um² of it in registers |
+| die | 69.625 x 69.625 um (4848 um²) |
+| cells | 203 logic cells (35 registers, 15 clkdlybuf4s15 and two dlygate4sd3 from hold repair, 5 clkbuf_16 in the clock tree), 52 taps and 388 fill cells |
+| cell area | 2223 um², 51% of the core |
+| synthesis | 1829 um² before placement |
 
-The flow took 2 min 37 s from start to figures in `make flow` (wall clock, on the 8-core machine with other work running, NUM_CORES = 2).
+The flow took 2 min 29 s from start to figures in `make flow` (wall clock, on the 8-core machine with other work running, NUM_CORES = 2).
 
-![Routed sequencer, 61.66 um square, with its pins at the edges](plots/sequencer_routed.png)
+![Routed sequencer, with its pins at the edges](plots/sequencer_routed.png)
 
 The picture is the flow's own final_routing picture, shrunk to two thirds and 64 colours by `make flow_plot`.
