@@ -50,7 +50,7 @@ The steps come from the model bench (`signoff sim signoff/kenit.toml model --cor
 
 PD high turns the channel off within 0.2 us, with no clock. The bias block pulls its mirror lines to their rails, a series PMOS opens the vcm divider, VOUT, vcm_rst and the integrating node are pulled to VSS, and the sequencer is held in reset (every switch in its IDLE state, HOLD, REF and DONE low). IBIAS keeps flowing (10 uA, to VSS through the input diode) unless the host stops it. The channel's own VDD current in power-down is the pd row in the table below. The sequencer's standard cells add their leakage from report_power on the routed block (`make flow` at commit bee180a): 1.39 uA at 1.95 V with the ff_100C_1v95 library and 0.56 nA at 1.80 V with tt_025C_1v80.
 
-After the PD release the sequencer's reset is released on a clock edge through two flops, and DONE rises after the wake time (10 us plus two clocks), as after power-up. The wake row in the table below compares the first measurement after the wake with the next one. It is met at tt and ff_cold and missed at ss_cold (0.80%), ff_hot (4.2%) and ss_hot (1.38%, from `make window_records`), because a pseudo-resistor node of the splitter loses its level in power-down and recovers only by leakage (doc/failures/, the note on the wake). Until that is fixed, the first measurement after a PD release must be discarded, and at ff_hot the second one still differs from a measurement that no power-down came before.
+After the PD release the sequencer's reset is released on a clock edge through two flops. For the first microsecond of the wake (PRE) vref and vsplit are precharged from a copy of the divider (doc/precharge.md), and DONE rises after the wake time (10 us plus two clocks), as after power-up. The pair gates' pseudo-resistor midpoints are set to VB with the gates in every reset, so a power-down leaves no history in them (doc/failures/, the note on the wake). The wake row in the table below compares the first measurement after the wake with the next one at tt, ss_cold and ff_hot. At ss_hot the wake bench gives 0.0068% (`signoff sim signoff/kenit.toml wake --corner ss_hot --samples 0` at commit 398ef7d, extracted core), and at ff_cold 0.015% before the precharge (`make window_records` at commit 0524dc1).
 
 ## Operating notes
 
