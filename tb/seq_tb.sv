@@ -480,11 +480,7 @@ module seq_lane #(
         if (dut.intg !== 1'b1) fail($sformatf("SIG is not open before RST_N, at %s", phase_name()));
         #(CLK_NS / 4.0);
         rst_n = 0;
-        forget_measurement();
-        #0.001;
-        if (outputs !== AT_REST || precharge !== 1'b0)
-            fail($sformatf("outputs %b and pre %b 1 ps after RST_N fell in SIG, expected %b and 0", outputs, precharge,
-                           AT_REST));
+        reset_at_once("RST_N fell in SIG");
 
         release_with_early_start("the RST_N release in SIG", reached);
     endtask
@@ -497,14 +493,18 @@ module seq_lane #(
 
     real window_step [4];     // 150 mV step of each code, 106 mV at code 11
 
-    task automatic power_down(input string where);
-        if (clock_running) #(CLK_NS / 4.0);
-        pd = 1;
+    // Reset or power-down taken at once: every output at rest and PRE low 1 ps after the edge
+    task automatic reset_at_once(input string when);
         forget_measurement();
         #0.001;
         if (outputs !== AT_REST || precharge !== 1'b0)
-            fail($sformatf("outputs %b and pre %b 1 ps after PD rose %s, expected %b and 0", outputs, precharge, where,
-                           AT_REST));
+            fail($sformatf("outputs %b and pre %b 1 ps after %s, expected %b and 0", outputs, precharge, when, AT_REST));
+    endtask
+
+    task automatic power_down(input string where);
+        if (clock_running) #(CLK_NS / 4.0);
+        pd = 1;
+        reset_at_once($sformatf("PD rose %s", where));
         #(STEP_NS);
         if (vout != 0.0) fail($sformatf("VOUT is %.6f V one model step after PD rose %s", vout, where));
     endtask
@@ -678,11 +678,7 @@ module seq_lane #(
                 #(CLK_NS / 4.0);
                 pd = 1;
                 rst_n = 0;
-                forget_measurement();
-                #0.001;
-                if (outputs !== AT_REST || precharge !== 1'b0)
-                    fail($sformatf("outputs %b and pre %b 1 ps after PD and RST_N in SIG, expected %b and 0", outputs,
-                                   precharge, AT_REST));
+                reset_at_once("PD and RST_N in SIG");
                 repeat (PD_CLOCKS) @(negedge clk);
                 pd = 0;
                 rst_n = 1;
@@ -735,11 +731,7 @@ module seq_lane #(
             wait_inside_precharge("an RST_N release");
             #(CLK_NS / 4.0);
             rst_n = 0;
-            forget_measurement();
-            #0.001;
-            if (outputs !== AT_REST || precharge !== 1'b0)
-                fail($sformatf("outputs %b and pre %b 1 ps after RST_N fell inside PRE, expected %b and 0", outputs,
-                               precharge, AT_REST));
+            reset_at_once("RST_N fell inside PRE");
             release_with_early_start("the RST_N release after RST_N inside PRE", reached);
             if (reached) measure_after("RST_N inside PRE", SHORT);
 
