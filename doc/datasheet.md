@@ -37,12 +37,21 @@ During RST1 the mirror output and the sink are first steered to the dump node (t
 
 WIN[1:0] is synchronised with START and taken when the sequencer takes START, and both windows of that measurement get its length. It may change once DONE has fallen. The lengths are set in time, so they hold from 10 to 50 MHz. The step follows the energy that the window takes in, so a short window gives a smaller step for the same echo.
 
-| WIN | Window | Full-scale bursts | Step at full scale, model at tt |
-|---|---|---|---|
-| 00 | 30 us | 150 mV | 299.1 mV |
-| 01 | 15 us | 150 mV | 153.6 mV |
-| 10 | 7.5 us | 150 mV | 92.1 mV |
-| 11 | 60 us | 106 mV | 283.8 mV |
+| WIN | Window | Full-scale bursts | Energy in the window, ∫vin² dt (V²·us) | Step at full scale, model at tt | Step per unit energy (mV per V²·us) |
+|---|---|---|---|---|---|
+| 00 | 30 us | ten of 150 mV | 0.0561 | 299.1 mV | 5331 |
+| 01 | 15 us | five of 150 mV | 0.0281 | 153.6 mV | 5475 |
+| 10 | 7.5 us | two and a half of 150 mV | 0.0166 | 92.1 mV | 5559 |
+| 11 | 60 us | twenty of 106 mV | 0.0560 | 283.8 mV | 5064 |
+
+The energy is that of the test bursts, A²/(4α)·(1 − e^(−2α·3 us)) for each whole burst, and the step per unit energy falls with the window because the residual current's slope against the node voltage compresses a longer window's step more. In the 60 us window the drift and the node margin are these, on the extracted core with the sink gates' sampled noise added from .noise (`make window_records` at commit 0524dc1, doc/window_records.md):
+
+| 60 us window | Figure | Limit |
+|---|---|---|
+| worst simulated drift of the five corners | 64.7 mV (ff_hot) | |
+| three sigma of the sampled drift plus the worst simulated drift | 138.3 mV (ff_cold) | at most 200 mV |
+| least node margin at full scale, without noise | 80.8 mV (ss_cold) | at least 50 mV |
+| node margin at full scale less three sigma of the sampled drift | 16.0 mV (ff_cold), 37.0 mV (ff_hot) | at least 50 mV |
 
 The steps come from the model bench (`signoff sim signoff/kenit.toml model --corner tt` at commit c00019d), whose bursts fill each window. The agree bench checks the model against the transistor channel with two 150 mV bursts in the 7.5 us window at tt, ff_cold and ss_hot (agree_short, in the table below). Code 11 does not hold at 60 us. With the sink gates' sampled noise counted, the node keeps 16.0 mV of margin at ff_cold and 37.0 mV at ff_hot at full scale against 50 mV, while the drift, three sigma of the sampled part plus the worst simulated drift, stays at 138.3 mV against 200 mV (extracted core, `make window_records` at commit 0524dc1, doc/window_records.md). Three sinks of lower gm did not hold it either, and on the schematic the margin is still 33.2 mV at 45 us, because the mirror sets the top of the node's range (the note on the sink for the 60 us window in doc/failures/). Code 11 is therefore outside the specification and stays in signoff/pending (design review, P2 and W7 to W10).
 
