@@ -172,27 +172,27 @@ C {devices/lab_pin.sym} 420 1080 0 1 {name=l96 lab=vss}
 C {devices/lab_pin.sym} 420 1050 0 1 {name=l97 lab=vss}
 T {pulls vcm_rst, its 20 pF and Cout through the closed reset switch below 10 mV within 0.2 us at tt, and leaks only pA onto vcm_rst while PD is low} 340 980 0 0 0.2 0.2 {}
 T {PRECHARGE} 800 900 0 0 0.4 0.4 {}
-T {A copy of the divider for each filter, closed for the first microsecond of the wake. Each copy is the divider's own resistors, twenty of each in parallel,} 800 930 0 0 0.2 0.2 {}
-T {so its tap lands on tapref or tapsplit. The resistor arrays are written R20[19:0] rather than with mult, which the kit's resistor models do not apply.} 800 950 0 0 0.2 0.2 {}
+T {A copy of the divider for each filter, closed for the first microsecond of the wake. Each copy is the divider's own resistors, five of each in parallel,} 800 930 0 0 0.2 0.2 {}
+T {so its tap lands on tapref or tapsplit. The resistor arrays are written R20[4:0] rather than with mult, which the kit's resistor models do not apply.} 800 950 0 0 0.2 0.2 {}
 T {The gates open before the rail switches, and the top rail switch before the bottom one, so the open string rests near VSS and the lvt PMOS of each gate stays off.} 800 970 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 900 1100 0 0 {name=MP20 L=0.35 W=5 nf=1 mult=36 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 920 1070 0 1 {name=l99 lab=ref_top}
 C {devices/lab_pin.sym} 880 1100 0 0 {name=l100 lab=precharge_rail_b}
 C {devices/lab_pin.sym} 920 1130 0 1 {name=l101 lab=vdd}
 C {devices/lab_pin.sym} 920 1100 0 1 {name=l102 lab=vdd}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1100 1200 0 0 {name=R20[19:0] L=50 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1100 1200 0 0 {name=R20[4:0] L=50 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1100 1170 0 1 {name=l103 lab=ref_top}
 C {devices/lab_pin.sym} 1100 1230 0 1 {name=l104 lab=ref_upper}
 C {devices/lab_pin.sym} 1080 1200 0 0 {name=l105 lab=vss}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1100 1300 0 0 {name=R21[19:0] L=50 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1100 1300 0 0 {name=R21[4:0] L=50 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1100 1270 0 1 {name=l106 lab=ref_upper}
 C {devices/lab_pin.sym} 1100 1330 0 1 {name=l107 lab=ref_tap}
 C {devices/lab_pin.sym} 1080 1300 0 0 {name=l108 lab=vss}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1100 1400 0 0 {name=R22[19:0] L=44 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1100 1400 0 0 {name=R22[4:0] L=44 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1100 1370 0 1 {name=l109 lab=ref_tap}
 C {devices/lab_pin.sym} 1100 1430 0 1 {name=l110 lab=ref_lower}
 C {devices/lab_pin.sym} 1080 1400 0 0 {name=l111 lab=vss}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1100 1500 0 0 {name=R23[19:0] L=56 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1100 1500 0 0 {name=R23[4:0] L=56 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1100 1470 0 1 {name=l112 lab=ref_lower}
 C {devices/lab_pin.sym} 1100 1530 0 1 {name=l113 lab=ref_bottom}
 C {devices/lab_pin.sym} 1080 1500 0 0 {name=l114 lab=vss}
@@ -212,7 +212,7 @@ C {devices/lab_pin.sym} 1530 1300 0 0 {name=l124 lab=precharge_b}
 C {devices/lab_pin.sym} 1570 1330 0 1 {name=l125 lab=vref}
 C {devices/lab_pin.sym} 1570 1300 0 1 {name=l126 lab=vdd}
 T {standard-Vt, because lvt leaks 0.1 uA/um at ff_hot with the open string across it. 180 um against the 70 um NMOS below puts the tap within 1 mV of tapref} 860 1020 0 0 0.2 0.2 {}
-T {10 kohm at tt, about 25 ns on the 10 pF} 1140 1190 0 0 0.2 0.2 {}
+T {40 kohm at tt, about 100 ns on the 10 pF, ten time constants in the first microsecond} 1140 1190 0 0 0.2 0.2 {}
 T {L=0.5 to leak little, 70 um against the PMOS above} 860 1680 0 0 0.2 0.2 {}
 T {lvt gate, which conducts at mid-rail at ss, -20 C and 1.62 V. Small, so that it injects little as it opens} 1310 1220 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1800 1100 0 0 {name=MP22 L=0.35 W=5 nf=1 mult=24 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -220,19 +220,19 @@ C {devices/lab_pin.sym} 1820 1070 0 1 {name=l127 lab=split_top}
 C {devices/lab_pin.sym} 1780 1100 0 0 {name=l128 lab=precharge_rail_b}
 C {devices/lab_pin.sym} 1820 1130 0 1 {name=l129 lab=vdd}
 C {devices/lab_pin.sym} 1820 1100 0 1 {name=l130 lab=vdd}
-C {sky130_fd_pr/res_high_po_0p35.sym} 2000 1200 0 0 {name=R24[19:0] L=50 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 2000 1200 0 0 {name=R24[4:0] L=50 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 2000 1170 0 1 {name=l131 lab=split_top}
 C {devices/lab_pin.sym} 2000 1230 0 1 {name=l132 lab=split_upper}
 C {devices/lab_pin.sym} 1980 1200 0 0 {name=l133 lab=vss}
-C {sky130_fd_pr/res_high_po_0p35.sym} 2000 1300 0 0 {name=R25[19:0] L=50 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 2000 1300 0 0 {name=R25[4:0] L=50 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 2000 1270 0 1 {name=l134 lab=split_upper}
 C {devices/lab_pin.sym} 2000 1330 0 1 {name=l135 lab=split_middle}
 C {devices/lab_pin.sym} 1980 1300 0 0 {name=l136 lab=vss}
-C {sky130_fd_pr/res_high_po_0p35.sym} 2000 1400 0 0 {name=R26[19:0] L=44 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 2000 1400 0 0 {name=R26[4:0] L=44 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 2000 1370 0 1 {name=l137 lab=split_middle}
 C {devices/lab_pin.sym} 2000 1430 0 1 {name=l138 lab=split_tap}
 C {devices/lab_pin.sym} 1980 1400 0 0 {name=l139 lab=vss}
-C {sky130_fd_pr/res_high_po_0p35.sym} 2000 1500 0 0 {name=R27[19:0] L=56 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 2000 1500 0 0 {name=R27[4:0] L=56 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 2000 1470 0 1 {name=l140 lab=split_tap}
 C {devices/lab_pin.sym} 2000 1530 0 1 {name=l141 lab=split_bottom}
 C {devices/lab_pin.sym} 1980 1500 0 0 {name=l142 lab=vss}
