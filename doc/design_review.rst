@@ -256,7 +256,7 @@ The fixes for the wake (the pseudo-resistor nodes and the precharge of the filte
    * - W3
      - A 1 µs precharge leaves 4 µs of a 5 µs wake to divide its error by about 12, so the string must land within about 1 mV, and mismatch of the divider counts.
      - medium
-     - Each string is the divider's own four resistors, twenty of each in parallel. The product's wake stays 10 µs, because with mismatch the precharge lands up to 7 mV from the divider's settled level, whose own single resistors spread as much.
+     - Each string is the divider's own four resistors, five of each in parallel (twenty in the first cut, which slowed every channel run). The product's wake stays 10 µs, because with mismatch the precharge lands up to 7 mV from the divider's settled level, whose own single resistors spread as much.
      - vcm deck alone, ten fixed-seed samples at ss_cold and ff_hot (doc/precharge.md): vref and vsplit within ±18 µV of their levels 10 µs after the release at ss_cold, up to 0.33 mV off at 5 µs. wake_5us stays in signoff/pending.
    * - W4
      - ibn_pcas and VB also restart from zero, and the precharge cannot help them.

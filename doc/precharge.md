@@ -17,7 +17,7 @@ A reset inside PRE ends it, and the next release starts a full one. In the chann
 
 ## Precharge strings
 
-Each filter has its own string, so vref and vsplit are never joined. A string is the divider's own four resistors (res_high_po_0p35, 50, 50, 44 and 56 um), twenty of each in parallel, which is 10 kohm at tt. Its tap therefore lies on tapref or tapsplit, and the time constant on the 10 pF is about 25 ns. The string is closed to VDD and VSS by rail switches and joined to the filter node by a gate.
+Each filter has its own string, so vref and vsplit are never joined. A string is the divider's own four resistors (res_high_po_0p35, 50, 50, 44 and 56 um), five of each in parallel, which is 40 kohm at tt. Its tap therefore lies on tapref or tapsplit, and the time constant on the 10 pF is about 100 ns, so ten of them fit in the microsecond of PRE. The first cut had twenty of each in parallel (10 kohm, 25 ns), and its 160 resistor instances made every channel run about 15% slower a Newton iteration (the run-time note), so the strings now have 40. The string is closed to VDD and VSS by rail switches and joined to the filter node by a gate.
 
 | Device | vref string | vsplit string | Reason |
 |---|---|---|---|
@@ -29,9 +29,24 @@ The rail switches are standard-Vt because the open string puts up to 1 V across 
 
 The order of opening at the end of PRE matters more than the sizes. If the bottom switch opens a nanosecond before the top one while the gate is still closed, the string drives the 10 pF toward VDD and leaves a kick of tens of millivolts, which the filters do not remove within the wake. So the gates open first, from the lightly loaded driver, and the rail switches follow through two inverters in turn, which open the top switch before the bottom one. The open string then rests near VSS, where the lvt PMOS of each gate has its gate at VDD and its source near the filter node, so it stays off. In power-down the rail switches are open and the strings draw nothing.
 
-Note that the kit's resistor models do not apply `mult` or `m` to res_high_po_0p35 (the model's inner subcircuit uses it only for mismatch), so a string drawn as one instance with mult=20 simulates as one resistor. The arrays are written as xschem instance arrays (R20[19:0]), which the netlist expands into twenty instances.
+Note that the kit's resistor models do not apply `mult` or `m` to res_high_po_0p35 (the model's inner subcircuit uses it only for mismatch), so a string drawn as one instance with mult=20 simulates as one resistor. The arrays are written as xschem instance arrays (R20[4:0]), which the netlist expands into five instances.
 
 ## Results
+
+The figures in this section come from the first cut, with twenty resistors of each kind in a string, at commit 876448d. The strings of five were run at commit e5225bb on the vcm deck alone and in the wake bench:
+
+| Figure, strings of five | ss_cold, 1.62 V | ff_hot, 1.98 V | tt |
+|---|---|---|---|
+| vref at the end of PRE, against its settled level | -2.25 mV | +0.72 mV | |
+| vsplit at the end of PRE, against its settled level | -0.30 mV | +0.64 mV | |
+| vref kick as PRE ends | -0.75 mV | +0.39 mV | |
+| vsplit kick as PRE ends | -0.71 mV | -0.46 mV | |
+| vref 10 us after the release | -19.0 uV | +0.5 uV | |
+| vsplit 10 us after the release | -16.8 uV | +0.6 uV | |
+| wake_step_pct, extracted core | 0.0063% | 0.0035% | 0.0022% |
+
+The vref string lands 2.25 mV low at ss_cold, because its rail switches were sized against the 10 kohm string, and the wake takes it within 19 uV of its level by 10 us, as close as the strings of twenty (-10.7 uV nominal and up to 18 uV in mismatch, in Strings alone below).
+
 
 All figures are at commit 876448d. The wake, zero and chan runs are on the extracted core; vcm, bias and the OTAs are schematics in every run. The earlier figures are the CI run of commit 60f7e9a.
 

@@ -132,3 +132,22 @@ Each of the two long faults is now judged on a row of its own that holds one cor
 | pd_pulldown_polarity | pd_current | 52.2 to 57.3 uA at the five corners (at most 10) | 119 s |
 
 So the faults group now takes about 7 minutes instead of 39, and the whole run about 85 to 90 minutes by the spec group of the run of commit 60f7e9a.
+
+## The run of commit c570fc3
+
+The fresh-clone `.ci/run` of commit c570fc3 (the core's midpoint switches, the precharge of the filters and the one-corner fault rows) was started at 15:10 on 2026-12-25 and had not finished when this note was written, 60 minutes into its spec group, with the ripple commands still in their first runs. core.toml ended SIGNOFF PASS (LVS 61 devices and 20 ports). Its runs were far slower than those of the run of commit 60f7e9a: one chan run at tt took 503 s of CPU against 298 s, and one zero run at tt 323 s against 143 s, with nearly the same counts (173,968 against 171,017 iterations in chan, 90,037 against 86,906 in zero).
+
+Two causes were separated by copies of the zero run at tt started side by side in the same minute, so that both met the same load:
+
+| Deck | Iterations | CPU | CPU per iteration |
+|---|---|---|---|
+| the zero run at tt of the CI run of commit 60f7e9a | 86,906 | 270.0 s | 3.11 ms |
+| the zero run at tt of the CI run of commit c570fc3 | 90,037 | 352.4 s | 3.91 ms |
+| the same later, with a tenth ngspice run on the machine | 90,037 | 406.7 s | 4.52 ms |
+| the same with each precharge string as four plain resistors in place of its 80 kit resistor instances | 97,914 | 375.7 s | 3.84 ms |
+
+- The design of commit c570fc3 costs about 26% more a Newton iteration than that of commit 60f7e9a. The precharge strings' 160 instances of the kit's poly resistor are about 15% of it, and the precharge drivers and switches and the core's four midpoint switches the rest.
+- The machine itself gave the old deck 3.11 ms an iteration with nine runs on it, against 1.66 ms in the CI run of commit 60f7e9a with eight (143 s for 86,906 iterations). It was therefore about 1.7 times slower that afternoon than the day before, for the same work.
+
+At the speed of the day before, the spec group of commit 60f7e9a (80 minutes) grows by about a quarter with the design of commit c570fc3, and the faults group is now about 7 minutes, so a whole run of that commit is expected near 110 minutes. The strings then went from twenty resistors of each kind in parallel to five (commit e5225bb, the precharge note), which takes three quarters of their 15% away, and the whole run is expected near 100 minutes. No whole run of that commit was made here: the run of commit c570fc3 was still in its spec group when the session ended.
+
