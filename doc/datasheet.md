@@ -59,6 +59,14 @@ The steps come from the model bench (`signoff sim signoff/kenit.toml model --cor
 
 PD high turns the channel off within 0.2 us, with no clock. The bias block pulls its mirror lines to their rails, a series PMOS opens the vcm divider, VOUT, vcm_rst and the integrating node are pulled to VSS, and the sequencer is held in reset (every switch in its IDLE state, HOLD, REF and DONE low). IBIAS keeps flowing (10 uA, to VSS through the input diode) unless the host stops it. The channel's own VDD current in power-down is the pd row in the table below. The sequencer's standard cells add their leakage from report_power on the routed block (`make flow` at commit bee180a): 1.39 uA at 1.95 V with the ff_100C_1v95 library and 0.56 nA at 1.80 V with tt_025C_1v80.
 
+The channel's own current in power-down and the routed sequencer's leakage add up to this, at the two corners that a Liberty library of the sequencer's cells matches. The channel figures are the pd bench in the CI run of commit 60f7e9a (IBIAS from its own source and not counted), and the leakage is report_power on the routed block (`make flow` at commit bee180a). The pd bench gave 0.8388 uA at ff_hot and 4.306 nA at tt with the precharge strings in place (doc/precharge.md).
+
+| Corner | Channel, VDD current in power-down | Sequencer leakage | Sum |
+|---|---|---|---|
+| tt (27 C, 1.80 V) | 4.29 nA | 0.56 nA (tt_025C_1v80) | 4.85 nA |
+| ff_hot (85 C, 1.98 V) | 0.838 uA | 1.39 uA (ff_100C_1v95, at 1.95 V and 100 C) | 2.23 uA |
+| ss_cold, ff_cold, ss_hot | 0.26 nA, 1.57 nA, 17.0 nA | no library at these conditions | |
+
 After the PD release the sequencer's reset is released on a clock edge through two flops. For the first microsecond of the wake (PRE) vref and vsplit are precharged from a copy of the divider (doc/precharge.md), and DONE rises after the wake time (10 us plus two clocks), as after power-up. The pair gates' pseudo-resistor midpoints are set to VB with the gates in every reset, so a power-down leaves no history in them (doc/failures/, the note on the wake). The wake row in the table below compares the first measurement after the wake with the next one at tt, ss_cold and ff_hot. At ss_hot the wake bench gives 0.0068% (`signoff sim signoff/kenit.toml wake --corner ss_hot --samples 0` at commit 398ef7d, extracted core), and at ff_cold 0.015% before the precharge (`make window_records` at commit 0524dc1).
 
 ## Operating notes
