@@ -61,7 +61,7 @@ Step, residual and drift are in mV, ripple in %, noise in uV rms, the phase marg
 
 The datasheet sets the step on the core's schematic beside the extracted one at each corner.
 
-Every row of the specification is met in that run. The project rows vcm_rst_diff (at ff_hot) and wake_step (at ss_cold and ff_hot) were missed in it. Since then the core sets its pair gates' pseudo-resistor midpoints with the gates, and vref and vsplit are precharged in the first microsecond of the wake (doc/failures/, the note on the wake, and doc/precharge.md), so the wake bench gives 0.0022, 0.0063 and 0.0035% at tt, ss_cold and ff_hot at commit e5225bb, and wake_step has left the pending list. The fresh-clone CI run of commit c570fc3, the same design with longer precharge strings, had not finished when the session ended; its chan, zero and model runs give steps of 299.9, 356.8, 248.4, 422.0 and 210.0 mV (tt, ss_cold, ff_hot, ff_cold, ss_hot), a residual of at most 0.265 mV, a drift of at most 35.0 mV and a linearity of at most 0.298%, and vcm_rst_diff stays at 117.6 uV at ff_hot. The figures of the plan that are not met, the cases still open and the parts of the second release not built yet stand in signoff/pending, with their reasons. CI prints that list. The design review findings and the runs that cover them are in doc/design_review.rst, and each design failure met so far has a note in doc/failures/.
+Every row of the specification is met in that run. The project rows vcm_rst_diff (at ff_hot) and wake_step (at ss_cold and ff_hot) were missed in it. Since then the core sets its pair gates' pseudo-resistor midpoints with the gates, and vref and vsplit are precharged in the first microsecond of the wake (doc/failures/, the note on the wake, and doc/precharge.md), so the wake bench gives 0.0022, 0.0063 and 0.0035% at tt, ss_cold and ff_hot at commit e5225bb, and wake_step has left the pending list. The fresh-clone CI run of commit c570fc3, the same design with longer precharge strings, was stopped before its verdict when the session ended; its chan, zero and model runs give steps of 299.9, 356.8, 248.4, 422.0 and 210.0 mV (tt, ss_cold, ff_hot, ff_cold, ss_hot), a residual of at most 0.265 mV, a drift of at most 35.0 mV and a linearity of at most 0.298%, and vcm_rst_diff stays at 117.6 uV at ff_hot; its wake runs give 0.0023, 0.0033 and 0.0075% at tt, ss_cold and ff_hot, its ripple runs at most 0.917% (ff_cold), its agreement rows at most 0.148% and 0.709% (agree_short, ss_hot), the least node margin in 14 of its 20 headroom samples 84.5 mV, and its flow 0 violations with 0.2377 and 0.1403 ns of slack. The figures of the plan that are not met, the cases still open and the parts of the second release not built yet stand in signoff/pending, with their reasons. CI prints that list. The design review findings and the runs that cover them are in doc/design_review.rst, and each design failure met so far has a note in doc/failures/.
 
 Use
 ---

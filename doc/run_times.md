@@ -149,5 +149,5 @@ Two causes were separated by copies of the zero run at tt started side by side i
 - The design of commit c570fc3 costs about 26% more a Newton iteration than that of commit 60f7e9a. The precharge strings' 160 instances of the kit's poly resistor are about 15% of it, and the precharge drivers and switches and the core's four midpoint switches the rest.
 - The machine itself gave the old deck 3.11 ms an iteration with nine runs on it, against 1.66 ms in the CI run of commit 60f7e9a with eight (143 s for 86,906 iterations). It was therefore about 1.7 times slower that afternoon than the day before, for the same work.
 
-At the speed of the day before, the spec group of commit 60f7e9a (80 minutes) grows by about a quarter with the design of commit c570fc3, and the faults group is now about 7 minutes, so a whole run of that commit is expected near 110 minutes. The strings then went from twenty resistors of each kind in parallel to five (commit e5225bb, the precharge note), which takes three quarters of their 15% away, and the whole run is expected near 100 minutes. No whole run of that commit was made here: the run of commit c570fc3 was still in its spec group when the session ended.
+At the speed of the day before, the spec group of commit 60f7e9a (80 minutes) grows by about a quarter with the design of commit c570fc3, and the faults group is now about 7 minutes, so a whole run of that commit is expected near 110 minutes. The strings then went from twenty resistors of each kind in parallel to five (commit e5225bb, the precharge note), which takes three quarters of their 15% away, and the whole run is expected near 100 minutes. No whole run of that commit was made here. The run of commit c570fc3 had finished every bench of its spec group but the headroom samples and pd at 17:17, two hours and seven minutes after it started, and was stopped then, before its verdict, because the session ended.
 
