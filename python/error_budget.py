@@ -466,7 +466,8 @@ def write_document(path, context, sweeps, target, ci, records):
         f"{worst_start} | {extracted}, zero |",
         f"| | drift, signal window less reference window | {tt['drift']:+.3f} mV at tt, {split[worst_drift]['drift']:+.3f} mV at "
         f"{worst_drift} | {extracted}, zero |",
-        f"| sampled noise on the 150 mV step | Cout samples and the pair gates' frozen difference | {sampled_tt:.1f} uV rms "
+        f"| sampled noise on the 150 mV step | reset samples alone (Cout and the pair gates' frozen difference), "
+        f"the current noise integrated in the windows is not estimated | {sampled_tt:.1f} uV rms "
         f"({percent(sampled_tt * 1e-3, typical):.3f}%) at tt, {sampled_ff_cold:.1f} uV rms at ff_cold | schematic, .noise "
         "estimate, sampled-noise record |",
         f"| VDD ripple, 30 mV pp at 3.3 MHz | edges 10 ns before each release and sample | {ripple['tt']:.2f}% at tt, at "

@@ -80,7 +80,7 @@ Model figures are at tt and come from the runs above. Extracted figures simulate
 | | reset levels, signal window less reference window | -0.002 mV at tt, +0.262 mV at ff_hot | extracted core, CI run, zero |
 | | of which vcm_rst at the two releases | -0.005 mV at tt, +0.128 mV at ff_hot | extracted core, CI run, zero |
 | | drift, signal window less reference window | +0.128 mV at tt, -0.421 mV at ff_hot | extracted core, CI run, zero |
-| sampled noise on the 150 mV step | Cout samples and the pair gates' frozen difference | 77.4 uV rms (0.026%) at tt, 78.0 uV rms at ff_cold | schematic, .noise estimate, sampled-noise record |
+| sampled noise on the 150 mV step | reset samples alone (Cout and the pair gates' frozen difference), the current noise integrated in the windows is not estimated | 77.4 uV rms (0.026%) at tt, 78.0 uV rms at ff_cold | schematic, .noise estimate, sampled-noise record |
 | VDD ripple, 30 mV pp at 3.3 MHz | edges 10 ns before each release and sample | 0.36% at tt, at most 0.88% (ff_cold) | extracted core, CI run, ripple |
 | | twelve phases over one period at ff_cold | at most 0.714% (phase 08) | extracted core, ripple phase sweep record |
 | step over the corners | process, supply, temperature and passives | 209.8 mV (ss_hot) to 421.2 mV (ff_cold), -30.0% to +40.6% of tt | extracted core, CI run, chan |
