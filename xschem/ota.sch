@@ -52,11 +52,11 @@ C {devices/lab_pin.sym} 2080 150 0 0 {name=l30 sig_type=std_logic lab=first}
 C {devices/lab_pin.sym} 2120 180 0 1 {name=l31 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 2120 150 0 1 {name=l32 sig_type=std_logic lab=vss}
 T {8x M4 for no systematic offset, VDSAT near 0.1 V} 2240 140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_1p41.sym} 1400 -100 0 0 {name=R1 L=1 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_1p41.sym} 1400 -100 0 0 {name=R1 L=6 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1400 -130 0 1 {name=l33 sig_type=std_logic lab=first}
 C {devices/lab_pin.sym} 1400 -70 0 1 {name=l34 sig_type=std_logic lab=zero}
 C {devices/lab_pin.sym} 1380 -100 0 0 {name=l35 sig_type=std_logic lab=vss}
-T {about 500 ohm, zero moved past the second pole} 1540 -110 0 0 0.2 0.2 {}
+T {about 1.7 kohm, left-half-plane zero near 200 MHz for lead at the follower crossover} 1540 -110 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 150 0 0 {name=C1 model=cap_mim_m3_1 W=16 L=16 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1400 120 0 1 {name=l36 sig_type=std_logic lab=zero}
 C {devices/lab_pin.sym} 1400 180 0 1 {name=l37 sig_type=std_logic lab=out}
