@@ -25,27 +25,27 @@ The ripple bench is left out because it is too long for this sweep. Each of its 
 
 ## Results
 
-The figures below come from `make crossings CROSSINGS_JOBS=3` at commit aa5e4c7, so each one is in the run folder CROSSING_BENCH under CROSSINGS_OUT (for example ff_hot_1v62_chan). chan and zero simulate the extracted core with the other blocks as schematics, at the tolerances of benches/accuracy.inc (gear, reltol 1e-6, vntol 1e-11, 2 ns), and noise and stab hold only schematics. The table is taken from each run's spec/values.csv.
+The figures below come from `make crossings CROSSINGS_JOBS=3` at commit aa5e4c7, so each one is in the run folder CROSSING_BENCH under CROSSINGS_OUT (for example ff_hot_1v62_chan). chan and zero simulate the extracted core with the other blocks as schematics, at the tolerances of benches/accuracy.inc (gear, reltol 1e-6, vntol 1e-11, 2 ns), and noise and stab hold only schematics. The table is taken from each run's spec/values.csv. The four phase-margin columns come from a later run, `signoff sim crossings/kenit_crossings.toml stab --corner CROSSING --samples 0` at commit 3fa50dd, which takes the true loop gain by double injection and holds the OTA's longer zero resistor (design failure note on the splitter's phase margin).
 
 | Crossing | step (mV) | vint_margin (mV) | residual (mV) | drift (mV) | noise (uV rms) | pm_inv (deg) | pm_noninv (deg) | pm_buf (deg) | pm_vcm (deg) | Rows |
 |---|---|---|---|---|---|---|---|---|---|---|
 | Limit | 180 to 480 | at least 50 | at most 4 | at most 200 | at most 200 | at least 60 | at least 60 | at least 60 | at least 60 | |
 | Bench | chan | chan | zero | zero | noise | stab | stab | stab | stab | |
-| ss_cold_1v98 | 359.0 | 83.7 | 0.161 | 4.2 | 61.6 | 105.1 | 83.0 | 84.7 | 92.0 | all met |
-| ff_hot_1v62 | 246.1 | 105.2 | 0.367 | 8.1 | 90.4 | 97.6 | 76.5 | 77.0 | 91.8 | all met |
-| ss_cold_1v62_rc_low | 399.4 | 79.9 | 0.175 | 10.0 | 63.6 | 101.4 | 77.4 | 79.7 | 98.3 | all met |
-| ss_cold_1v98_rc_low | 405.2 | 83.1 | 0.205 | 10.4 | 63.0 | 102.0 | 77.7 | 79.3 | 91.8 | all met |
-| ss_hot_1v62_rc_low | 237.3 | 96.8 | 0.154 | 5.4 | 86.4 | 97.8 | 75.8 | 76.7 | 93.4 | all met |
-| ss_hot_1v98_rc_low | 239.1 | 99.8 | 0.147 | 18.1 | 85.7 | 98.2 | 75.9 | 76.0 | 91.2 | all met |
-| ff_cold_1v62_rc_high | 371.8 | 90.0 | 0.167 | 3.7 | 65.1 | 103.8 | 82.8 | 84.9 | 92.9 | all met |
-| ff_cold_1v98_rc_high | 375.2 | 93.3 | 0.177 | 18.3 | 64.6 | 104.3 | 83.0 | 85.2 | 91.0 | all met |
-| ff_hot_1v62_rc_high | 216.7 | 105.5 | 0.371 | 1.2 | 88.6 | 100.3 | 81.4 | 82.0 | 92.0 | all met |
-| ff_hot_1v98_rc_high | 217.8 | 108.5 | 0.148 | 25.6 | 87.7 | 100.7 | 81.3 | 81.8 | 91.0 | all met |
+| ss_cold_1v98 | 359.0 | 83.7 | 0.161 | 4.2 | 61.6 | 97.1 | 77.1 | 71.7 | 91.9 | all met |
+| ff_hot_1v62 | 246.1 | 105.2 | 0.367 | 8.1 | 90.4 | 86.2 | 66.1 | 62.7 | 91.6 | all met |
+| ss_cold_1v62_rc_low | 399.4 | 79.9 | 0.175 | 10.0 | 63.6 | 88.9 | 66.0 | 67.2 | 98.2 | all met |
+| ss_cold_1v98_rc_low | 405.2 | 83.1 | 0.205 | 10.4 | 63.0 | 89.2 | 65.9 | 65.8 | 91.6 | all met |
+| ss_hot_1v62_rc_low | 237.3 | 96.8 | 0.154 | 5.4 | 86.4 | 86.8 | 66.3 | 62.3 | 93.3 | all met |
+| ss_hot_1v98_rc_low | 239.1 | 99.8 | 0.147 | 18.1 | 85.7 | 87.2 | 66.5 | 61.2 | 91.1 | all met |
+| ff_cold_1v62_rc_high | 371.8 | 90.0 | 0.167 | 3.7 | 65.1 | 96.4 | 77.9 | 72.1 | 92.7 | all met |
+| ff_cold_1v98_rc_high | 375.2 | 93.3 | 0.177 | 18.3 | 64.6 | 96.8 | 77.8 | 72.1 | 90.9 | all met |
+| ff_hot_1v62_rc_high | 216.7 | 105.5 | 0.371 | 1.2 | 88.6 | 92.8 | 76.6 | 68.3 | 91.9 | all met |
+| ff_hot_1v98_rc_high | 217.8 | 108.5 | 0.148 | 25.6 | 87.7 | 93.9 | 78.0 | 67.4 | 90.8 | all met |
 
 Every one of the 90 rows is met. No crossing misses a limit, and every one of the 40 runs finished with its figures. The closest approaches are these:
 - the step is 216.7 mV at ff_hot_1v62_rc_high, 37 mV above its floor, and 405.2 mV at ss_cold_1v98_rc_low, 75 mV below its ceiling;
 - the least margin on the integrating node is 79.9 mV, at ss_cold_1v62_rc_low;
-- the least phase margin is 75.8 deg, on the non-inverting splitter stage at ss_hot_1v62_rc_low.
+- the least phase margin is 61.2 deg, on the follower at ss_hot_1v98_rc_low, and the non-inverting splitter stage's is 65.9 deg, at ss_cold_1v98_rc_low.
 
 The passives move the step by about 12% against the transistors. With slow transistors at -20 C and 1.98 V, low passives raise the step from 359.0 to 405.2 mV, and with fast transistors at 85 C and 1.62 V, high passives lower it from 246.1 to 216.7 mV. The supply moves it by less than 1.5% at every pair of crossings that differ only in VDD.
 
