@@ -3,25 +3,22 @@
 import cmath
 import math
 import re
-import subprocess
+import sys
 from pathlib import Path
 
+import pytest
+
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "python"))
+import spice_run  # noqa: E402
+
 DECK = ROOT / "tests" / "cases" / "known_loop.sp"
 
 
 def run(tmp_path, text):
-    deck = tmp_path / "known_loop.sp"
-    deck.write_text(text.replace("benches/loop_gain.inc", str(ROOT / "benches" / "loop_gain.inc")))
     (tmp_path / ".spiceinit").write_text("set num_threads=1\n")
-    done = subprocess.run(["ngspice", "-b", deck.name], cwd=tmp_path, capture_output=True, text=True, timeout=120)
-    found = {}
-    for name, value in re.findall(r"(?m)^(\w+)\s*=\s*(\S+)", done.stdout):
-        try:
-            found[name] = float(value)
-        except ValueError:
-            pass
-    return found, done.stdout + done.stderr
+    log = spice_run.ngspice(tmp_path, "known_loop", text.replace("benches/loop_gain.inc", str(ROOT / "benches" / "loop_gain.inc")))
+    return {name: float(value) for name, value in re.findall(r"(?m)^(\w+) = (\S+)$", log)}, log
 
 
 def exact_margin():
@@ -59,6 +56,5 @@ def test_voltage_injection_alone_is_not_the_loop_gain(tmp_path):
 
 def test_missing_current_source_fails(tmp_path):
     text = "\n".join(line for line in DECK.read_text().splitlines() if not line.startswith("iinj_known"))
-    found, log = run(tmp_path, text + "\n")
-    assert "pm_known_deg" not in found
-    assert "Error" in log
+    with pytest.raises(RuntimeError):
+        run(tmp_path, text + "\n")
