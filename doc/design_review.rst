@@ -367,7 +367,7 @@ Found in our own runs
      - The model bench takes the table on the differential and common-mode axes at the Cc plates, and the model interpolates it with a cubic rule along vd (Catmull-Rom on the uniform axis, exact for a square law) and linearly along vc, scaled so that its curvature at the origin is K.
      - seq (CI): on the hand-made square-law table of tests/cases/model_params_sample.txt the model's 150 mV step lies within 2% of the closed form K·g²·∫vin²dt/Cout (0.295 V against 0.296 V). model bench at tt (commit 17975d9): 298.64 mV against the extracted channel's 298.61 mV.
    * - D11
-     - stab used voltage injection alone (about 20 deg high). Double injection (commit efdc3b6) gave the non-inverting stage 57.8 deg at ff_hot, 56.8 at ff_cold.
+     - stab's voltage injection read about 20 deg high. By double injection (commit efdc3b6) the non-inverting stage had 56.8 deg at ff_cold.
      - low
-     - Double injection. OTA zero resistor 1.7 kohm.
-     - stab at every corner (CI run); tests/test_loop_gain.py.
+     - Double injection, OTA zero resistor 1.7 kohm.
+     - stab, CI run of commit a765425: at least 66.8 deg. tests/test_loop_gain.py.

@@ -74,6 +74,7 @@ The fresh-clone CI run of commit d7bd7f1 ran the ripple, model and agree benches
 | commit e5b2d8a, command benches running one run at a time | extracted | 93.0 min (spec group 4441 s, faults 1098 s) | SIGNOFF PASS for core.toml. SIGNOFF FAIL for kenit.toml, exit 2: the ripple command at tt, its runs now one after the other, passed its 45 minutes in its fifth run. Every other item passed or stood on the pending list, and the faults check passed 3 of 3. The ripple command now has 90 minutes (commit 2976a16). |
 | commit ee9a622, the ripple command given 90 minutes, nothing else that CI runs changed in its circuits or settings | extracted | 87.1 min (5224 s), the run on landing | passed, exit 0 |
 | commit 60f7e9a, with power-down, the wake bench, the window length and the agree bench's short run | extracted | 119.0 min (spec group 4798 s, faults 2318 s) | SIGNOFF PASS for core.toml. SIGNOFF FAIL for kenit.toml, exit 2: the win_decode fault made the sequencer's reset test stop on a DONE that came later than its wait, so the bench gave no value instead of failing its row. Every spec item passed or stood on the pending list (vcm_rst_diff, wake_step). |
+| commit a765425, the precharge, the core's midpoint switches, the one-corner fault rows, the stab bench by double injection and the OTA's longer zero resistor | extracted | 34.6 min (spec group 1847 s, faults 213 s) | SIGNOFF PASS for core.toml and SIGNOFF OPEN for kenit.toml (vcm_rst_diff on the pending list), exit 0. One chan run at tt took 162 s of CPU with eight runs side by side, against 503 s in the unfinished run of commit c570fc3 with nearly the same design, so the machine was far faster that day. |
 
 ## Budget of the CI run of commit e5b2d8a
 
