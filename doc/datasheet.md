@@ -154,34 +154,34 @@ At tt the model splits the 150 mV step's error against its ideal value K·g²·�
 
 | Error | Source | Figure | Comes from |
 |---|---|---|---|
-| step at 150 mV, against the ideal 316.12 mV | all sources in the model | -16.98 mV (-5.37%) | model, model runs |
-| | residual bias current Ires(V), its slope at vcm_rst | -16.444 mV (-5.202%) | model, model runs |
-| | residual bias current Ires(V), its bend away from that slope | -0.383 mV (-0.121%) | model, model runs |
-| | squarer table against a square law of the same curvature | +0.371 mV (+0.117%) | model, model runs |
-| | splitter gains against their mean | +0.084 mV (+0.026%) | model, model runs |
+| step at 150 mV, against the ideal 314.74 mV | all sources in the model | -15.95 mV (-5.07%) | model, model runs |
+| | residual bias current Ires(V), its slope at vcm_rst | -15.429 mV (-4.902%) | model, model runs |
+| | residual bias current Ires(V), its bend away from that slope | -0.362 mV (-0.115%) | model, model runs |
+| | squarer table against a square law of the same curvature | +0.367 mV (+0.117%) | model, model runs |
+| | splitter gains against their mean | +0.081 mV (+0.026%) | model, model runs |
 | | follower against unity gain | +0.006 mV (+0.002%) | model, model runs |
-| | K against the node voltage | -0.532 mV (-0.168%) | model, model runs |
-| | the effects together, beyond the sum of their shares | -0.085 mV | model, model runs |
-| | integration of the model | -2.4e-08 mV | model, model runs |
-| | model against the transistor channel | -0.159% | model and extracted core, agree bench |
-| linearity, 0 to 150 mV | all sources in the model | -0.0296% FS at 150 mV | model, model runs |
+| | K against the node voltage | -0.532 mV (-0.169%) | model, model runs |
+| | the effects together, beyond the sum of their shares | -0.079 mV | model, model runs |
+| | integration of the model | -3.5e-08 mV | model, model runs |
+| | model against the transistor channel | -0.167% | model and extracted core, agree bench |
+| linearity, 0 to 150 mV | all sources in the model | -0.0262% FS at 150 mV | model, model runs |
 | | residual bias current Ires(V), its slope at vcm_rst alone | below 0.0001% FS | model, model runs |
-| | residual bias current Ires(V) as written, alone | -0.0471% FS at 150 mV | model, model runs |
+| | residual bias current Ires(V) as written, alone | -0.0440% FS at 150 mV | model, model runs |
 | | squarer table as written, alone | +0.0609% FS at 150 mV | model, model runs |
-| | splitter gains as written, alone | -0.0014% FS at 150 mV | model, model runs |
+| | splitter gains as written, alone | -0.0013% FS at 150 mV | model, model runs |
 | | follower as written, alone | +0.0012% FS at 150 mV | model, model runs |
-| | K against the node voltage as written, alone | -0.0448% FS at 150 mV | model, model runs |
-| zero-input residual | all sources | 0.126 mV at tt, at most 0.202 mV (ss_hot), at most 0.135 mV in 40 mismatch samples at tt and ff_cold | extracted core, CI run, zero |
-| | reset levels, signal window less reference window | -0.002 mV at tt, +0.262 mV at ff_hot | extracted core, CI run, zero |
-| | of which vcm_rst at the two releases | -0.005 mV at tt, +0.128 mV at ff_hot | extracted core, CI run, zero |
-| | drift, signal window less reference window | +0.128 mV at tt, -0.421 mV at ff_hot | extracted core, CI run, zero |
-| sampled noise on the 150 mV step | reset samples alone (Cout and the pair gates' frozen difference), the current noise integrated in the windows is not estimated | 77.4 uV rms (0.026%) at tt, 78.0 uV rms at ff_cold | schematic, .noise estimate, sampled-noise record |
-| VDD ripple, 30 mV pp at 3.3 MHz | edges 10 ns before each release and sample | 0.36% at tt, at most 0.88% (ff_cold) | extracted core, CI run, ripple |
+| | K against the node voltage as written, alone | -0.0445% FS at 150 mV | model, model runs |
+| zero-input residual | all sources | 0.124 mV at tt, at most 0.250 mV (ff_hot), at most 0.132 mV in 40 mismatch samples at tt and ff_cold | extracted core, CI run, zero |
+| | reset levels, signal window less reference window | +0.005 mV at tt, +0.252 mV at ff_hot | extracted core, CI run, zero |
+| | of which vcm_rst at the two releases | +0.002 mV at tt, +0.123 mV at ff_hot | extracted core, CI run, zero |
+| | drift, signal window less reference window | +0.119 mV at tt, -0.501 mV at ff_hot | extracted core, CI run, zero |
+| sampled noise on the 150 mV step | reset samples alone (Cout and the pair gates' frozen difference), the current noise integrated in the windows is not estimated | 79.7 uV rms (0.027%) at tt, 80.3 uV rms at ff_cold | schematic, .noise estimate, sampled-noise record |
+| VDD ripple, 30 mV pp at 3.3 MHz | edges 10 ns before each release and sample | 0.37% at tt, at most 0.91% (ff_cold) | extracted core, CI run, ripple |
 | | twelve phases over one period at ff_cold | at most 0.714% (phase 08) | extracted core, ripple phase sweep record |
-| step over the corners | process, supply, temperature and passives | 209.8 mV (ss_hot) to 421.2 mV (ff_cold), -30.0% to +40.6% of tt | extracted core, CI run, chan |
-| signal-window rise under mismatch (the step less the idle reference window's result) | 20 fixed-seed samples at ff_cold | 409.6 to 424.4 mV, sigma 3.68 mV (0.88% of the mean 417.7 mV) | extracted core, CI run, headroom samples of headroom_mc |
+| step over the corners | process, supply, temperature and passives | 209.4 mV (ss_hot) to 421.5 mV (ff_cold), -30.0% to +40.8% of tt | extracted core, CI run, chan |
+| signal-window rise under mismatch (the step less the idle reference window's result) | 20 fixed-seed samples at ff_cold | 412.4 to 427.4 mV, sigma 3.83 mV (0.91% of the mean 418.5 mV) | extracted core, CI run, headroom samples of headroom_mc |
 
-Generated by python/error_budget.py (`make error_budget PARAMS=build/signoff/kenit/spec/agree/tt/model_params.txt CI=build/signoff/kenit/spec BUDGET_OUT=build/error_budget`, commit 9f7d516); the runs behind each figure are named in doc/error_budget.md.
+Generated by python/error_budget.py (`make error_budget PARAMS=build/signoff/kenit/spec/agree/tt/model_params.txt CI=build/signoff/kenit/spec BUDGET_OUT=build/error_budget`, commit 7b38698); the runs behind each figure are named in doc/error_budget.md.
 <!-- generated by python/error_budget.py end -->
 
 ## Layout
